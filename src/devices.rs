@@ -1,0 +1,296 @@
+// ----------------------------------------------------------------------------
+// devices.rs    Device list shared by the netlist and the layout
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use crate::record::{format_nanometres, BgrCore, Size};
+
+// ============================================================================
+// Devices
+// ============================================================================
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Kind {
+    Npn  { nx: u32, le: Size, we: Size },
+    Rppd { w: Size, l: Size, ps: Size },
+    Mos  { model: String, fingers: u32, finger_w: Size, l: Size },
+}
+
+impl Kind {
+    pub fn pcell(&self) -> &str {
+        match self {
+            Kind::Npn { .. }         => "npn13G2",
+            Kind::Rppd { .. }        => "rppd",
+            Kind::Mos { model, .. } if model.starts_with("sg13_hv_p") => "pmosHV",
+            Kind::Mos { model, .. } if model.starts_with("sg13_hv_n") => "nmosHV",
+            Kind::Mos { model, .. } if model.starts_with("sg13_lv_p") => "pmos",
+            Kind::Mos { .. }         => "nmos",
+        }
+    }
+
+    /// The PCell parameters, as strings in the record's own form.
+    pub fn pcell_parameters(&self) -> BTreeMap<String, String> {
+        let mut parameters = BTreeMap::new();
+        match self {
+            Kind::Npn { nx, le, we } => {
+                parameters.insert("Nx".to_string(), nx.to_string());
+                parameters.insert("le".to_string(), le.text.clone());
+                parameters.insert("we".to_string(), we.text.clone());
+            }
+            Kind::Rppd { w, l, ps } => {
+                parameters.insert("w".to_string(), w.text.clone());
+                parameters.insert("l".to_string(), l.text.clone());
+                parameters.insert("b".to_string(), "0".to_string());
+                parameters.insert("ps".to_string(), ps.text.clone());
+            }
+            Kind::Mos { fingers, finger_w, l, .. } => {
+                parameters.insert("w".to_string(), format_nanometres(finger_w.nanometres * *fingers as i64));
+                parameters.insert("l".to_string(), l.text.clone());
+                parameters.insert("ng".to_string(), fingers.to_string());
+            }
+        }
+        parameters
+    }
+
+    /// The model and its instance parameters for the SPICE netlist.
+    pub fn spice(&self) -> (String, Vec<(String, String)>) {
+        match self {
+            Kind::Npn { nx, le, we } => ("npn13G2".to_string(), vec![
+                ("Nx".to_string(), nx.to_string()),
+                ("le".to_string(), le.spice()),
+                ("we".to_string(), we.spice()),
+            ]),
+            Kind::Rppd { w, l, ps } => ("rppd".to_string(), vec![
+                ("w".to_string(),  w.spice()),
+                ("l".to_string(),  l.spice()),
+                ("b".to_string(),  "0".to_string()),
+                ("ps".to_string(), ps.spice()),
+            ]),
+            Kind::Mos { model, fingers, finger_w, l } => (model.clone(), vec![
+                ("w".to_string(),  format_nanometres(finger_w.nanometres * *fingers as i64)),
+                ("l".to_string(),  l.spice()),
+                ("ng".to_string(), fingers.to_string()),
+            ]),
+        }
+    }
+
+    /// A cell name that is the same for every device drawn alike.
+    pub fn variant(&self) -> String {
+        let mut name = self.pcell().to_string();
+        for (key, value) in self.pcell_parameters() {
+            name.push('_');
+            name.push_str(&key);
+            name.push_str(&value.replace('.', "p"));
+        }
+        name
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Slot {
+    Array { row: u32, column: u32 },
+    Resistor { position: u32 },
+}
+
+#[derive(Clone, Debug)]
+pub struct Device {
+    pub name:      String,
+    pub kind:      Kind,
+    pub terminals: Vec<(String, String)>,
+    pub slot:      Slot,
+}
+
+impl Device {
+    pub fn net(&self, terminal: &str) -> Option<&str> {
+        self.terminals.iter().find(|(name, _)| name == terminal).map(|(_, net)| net.as_str())
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct DeviceList {
+    pub cell:    String,
+    pub about:   String,
+    pub ports:   Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+// ============================================================================
+// Bandgap core
+// ============================================================================
+
+pub const ARRAY_SIDE: u32 = 5;
+
+struct ResistorString {
+    prefix: &'static str,
+    start:  &'static str,
+    end:    &'static str,
+    units:  u32,
+}
+
+pub fn bgr_core(core: &BgrCore) -> DeviceList {
+    let npn = Kind::Npn { nx: 1, le: core.npn_le.clone(), we: core.npn_we.clone() };
+    let unit = Kind::Rppd { w: core.resistor_w.clone(), l: core.resistor_l.clone(), ps: core.resistor_ps.clone() };
+    let mut devices = Vec::new();
+
+    // Common-centroid npn13G2 array
+    let centre = ARRAY_SIDE / 2;
+    let (mut q2, mut dummy) = (0, 0);
+    for row in 0..ARRAY_SIDE {
+        for column in 0..ARRAY_SIDE {
+            let ring = row.abs_diff(centre).max(column.abs_diff(centre));
+            let (name, node) = match ring {
+                0 => ("xq1".to_string(), "A"),
+                1 => { q2 += 1; (format!("xq2_{q2}"), "q2_base") }
+                _ => { dummy += 1; (format!("xq_dummy{dummy}"), "VSS") }
+            };
+            devices.push(Device {
+                name,
+                kind:      npn.clone(),
+                terminals: vec![
+                    ("C".to_string(),  node.to_string()),
+                    ("B".to_string(),  node.to_string()),
+                    ("E".to_string(),  "VSS".to_string()),
+                    ("BN".to_string(), "VSS".to_string()),
+                ],
+                slot:      Slot::Array { row, column },
+            });
+        }
+    }
+
+    // Interleaved resistor strings
+    let strings = [
+        ResistorString { prefix: "xr1a", start: "A",       end: "VSS", units: core.r1_units },
+        ResistorString { prefix: "xr1b", start: "B",       end: "VSS", units: core.r1_units },
+        ResistorString { prefix: "xr0",  start: "q2_base", end: "B",   units: core.r0_units },
+    ];
+    let half = core.r1_units / 2;
+    let mut order: Vec<(usize, u32)> = Vec::new();
+    for index in 0..half {
+        order.push((0, index));
+        order.push((1, index));
+    }
+    for index in 0..core.r0_units {
+        order.push((2, index));
+    }
+    for index in half..core.r1_units {
+        order.push((1, index));
+        order.push((0, index));
+    }
+
+    let mut position = 0;
+    let push_dummies = |devices: &mut Vec<Device>, position: &mut u32, count: u32, first: u32| {
+        for number in 0..count {
+            devices.push(Device {
+                name:      format!("xr_dummy{}", first + number),
+                kind:      unit.clone(),
+                terminals: vec![
+                    ("1".to_string(),  "VSS".to_string()),
+                    ("2".to_string(),  "VSS".to_string()),
+                    ("BN".to_string(), "VSS".to_string()),
+                ],
+                slot:      Slot::Resistor { position: *position },
+            });
+            *position += 1;
+        }
+    };
+    let left_dummies = core.resistor_dummies / 2;
+    push_dummies(&mut devices, &mut position, left_dummies, 1);
+    for (string_index, unit_index) in order {
+        let string = &strings[string_index];
+        let node = |step: u32| -> String {
+            if step == 0 {
+                string.start.to_string()
+            } else if step == string.units {
+                string.end.to_string()
+            } else {
+                format!("{}_{}", &string.prefix[1..], step)
+            }
+        };
+        let (toward_start, toward_end) = (node(unit_index), node(unit_index + 1));
+        let (bottom, top) = if unit_index % 2 == 0 { (toward_start, toward_end) } else { (toward_end, toward_start) };
+        devices.push(Device {
+            name:      format!("{}_{}", string.prefix, unit_index + 1),
+            kind:      unit.clone(),
+            terminals: vec![
+                ("1".to_string(),  bottom),
+                ("2".to_string(),  top),
+                ("BN".to_string(), "VSS".to_string()),
+            ],
+            slot:      Slot::Resistor { position },
+        });
+        position += 1;
+    }
+    push_dummies(&mut devices, &mut position, core.resistor_dummies - left_dummies, left_dummies + 1);
+
+    DeviceList {
+        cell:    "bgr_core".to_string(),
+        about:   "Bandgap core with npn13G2 1:8 pair and rppd branches".to_string(),
+        ports:   vec!["A".to_string(), "B".to_string(), "VSS".to_string()],
+        devices,
+    }
+}
+
+// ============================================================================
+// Tests
+// ============================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::record::Record;
+
+    fn list() -> DeviceList {
+        let record = Record::parse("designs/ldo12.toml", include_str!("../designs/ldo12.toml")).expect("record");
+        bgr_core(&record.bgr_core)
+    }
+
+    #[test]
+    fn array_is_common_centroid() {
+        let devices = list().devices;
+        let mut sums: BTreeMap<String, (i64, i64, i64)> = BTreeMap::new();
+        for device in &devices {
+            if let Slot::Array { row, column } = device.slot {
+                let entry = sums.entry(device.net("C").unwrap_or("").to_string()).or_insert((0, 0, 0));
+                entry.0 += row as i64;
+                entry.1 += column as i64;
+                entry.2 += 1;
+            }
+        }
+        assert_eq!(sums["A"], (2, 2, 1));
+        assert_eq!(sums["q2_base"], (16, 16, 8));
+        assert_eq!(sums["VSS"].2, 16);
+    }
+
+    #[test]
+    fn resistor_strings_run_end_to_end() {
+        let devices = list().devices;
+        let mut degree: BTreeMap<String, u32> = BTreeMap::new();
+        for device in devices.iter().filter(|device| matches!(device.kind, Kind::Rppd { .. })) {
+            for terminal in ["1", "2"] {
+                *degree.entry(device.net(terminal).unwrap_or("").to_string()).or_insert(0) += 1;
+            }
+        }
+        for (net, count) in &degree {
+            if net.starts_with("r") {
+                assert_eq!(*count, 2, "inner node {net} joins two units");
+            }
+        }
+        assert_eq!(degree["A"], 1);
+        assert_eq!(degree["q2_base"], 1);
+        assert_eq!(degree["B"], 2);
+        assert_eq!(degree["VSS"], 2 + 4);
+    }
+
+    #[test]
+    fn mos_width_is_fingers_times_finger_width() {
+        let kind = Kind::Mos {
+            model:    "sg13_hv_pmos".to_string(),
+            fingers:  5,
+            finger_w: Size::parse("w", "0.37u").expect("size"),
+            l:        Size::parse("l", "0.45u").expect("size"),
+        };
+        assert_eq!(kind.pcell_parameters()["w"], "1.85u");
+        assert_eq!(kind.spice().1[0].1, "1.85u");
+    }
+}

@@ -1,0 +1,112 @@
+// ----------------------------------------------------------------------------
+// netlist.rs    SPICE writer for device lists
+// ----------------------------------------------------------------------------
+
+use crate::devices::{DeviceList, Kind};
+
+/// Terminal order of each kit model, as its subcircuit declares it.
+fn terminal_order(kind: &Kind) -> &'static [&'static str] {
+    match kind {
+        Kind::Npn { .. }  => &["C", "B", "E", "BN"],
+        Kind::Rppd { .. } => &["1", "2", "BN"],
+        Kind::Mos { .. }  => &["D", "G", "S", "B"],
+    }
+}
+
+pub fn subcircuit(list: &DeviceList) -> Result<String, String> {
+    let mut text = String::new();
+    text.push_str(&format!("* {}    {}\n", list.cell, list.about));
+    text.push_str(&format!(".subckt {} {}\n", list.cell, list.ports.join(" ")));
+    let width = list.devices.iter().map(|device| device.name.len()).max().unwrap_or(0);
+    for device in &list.devices {
+        let mut nets = Vec::new();
+        for terminal in terminal_order(&device.kind) {
+            let net = device.net(terminal)
+                .ok_or_else(|| format!("{}: terminal {terminal} is not connected", device.name))?;
+            nets.push(net.to_string());
+        }
+        let (model, parameters) = device.kind.spice();
+        let parameters: Vec<String> = parameters.iter().map(|(key, value)| format!("{key}={value}")).collect();
+        text.push_str(&format!("{:width$} {} {} {}\n", device.name, nets.join(" "), model, parameters.join(" ")));
+    }
+    text.push_str(&format!(".ends {}\n", list.cell));
+    Ok(text)
+}
+
+pub fn file(list: &DeviceList) -> Result<String, String> {
+    let mut text = format!("* {} netlist written by kaldo generate\n", list.cell);
+    text.push_str(&subcircuit(list)?);
+    text.push_str(".end\n");
+    Ok(text)
+}
+
+// ============================================================================
+// Tests
+// ============================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::devices::{bgr_core, Device, Slot};
+    use crate::record::{Record, Size};
+
+    fn list() -> DeviceList {
+        let record = Record::parse("designs/ldo12.toml", include_str!("../designs/ldo12.toml")).expect("record");
+        bgr_core(&record.bgr_core)
+    }
+
+    fn instance_parameters(line: &str) -> Vec<(String, String)> {
+        line.split_whitespace()
+            .filter_map(|word| word.split_once('=').map(|(key, value)| (key.to_string(), value.to_string())))
+            .collect()
+    }
+
+    #[test]
+    fn netlist_sizes_equal_device_list_sizes() {
+        let mut list = list();
+        list.devices.push(Device {
+            name:      "xm_probe".to_string(),
+            kind:      Kind::Mos {
+                model:    "sg13_hv_pmos".to_string(),
+                fingers:  5,
+                finger_w: Size::parse("w", "0.37u").expect("size"),
+                l:        Size::parse("l", "0.45u").expect("size"),
+            },
+            terminals: ["D", "G", "S", "B"].iter().map(|name| (name.to_string(), "VSS".to_string())).collect(),
+            slot:      Slot::Resistor { position: 0 },
+        });
+        let text = subcircuit(&list).expect("netlist");
+        for device in &list.devices {
+            let line = text.lines().find(|line| line.split_whitespace().next() == Some(device.name.as_str()))
+                .unwrap_or_else(|| panic!("{} missing from the netlist", device.name));
+            let written = instance_parameters(line);
+            let value = |key: &str| written.iter().find(|(name, _)| name == key).map(|(_, value)| value.clone());
+            match &device.kind {
+                Kind::Mos { fingers, finger_w, .. } => {
+                    let width = Size::parse("w", &value("w").expect("w")).expect("w on grid");
+                    assert_eq!(width.nanometres, *fingers as i64 * finger_w.nanometres, "{}", device.name);
+                    assert_eq!(value("ng"), Some(fingers.to_string()));
+                }
+                Kind::Rppd { w, l, .. } => {
+                    assert_eq!(value("w"), Some(w.text.clone()));
+                    assert_eq!(value("l"), Some(l.text.clone()));
+                }
+                Kind::Npn { nx, .. } => assert_eq!(value("Nx"), Some(nx.to_string())),
+            }
+        }
+    }
+
+    #[test]
+    fn repeated_devices_are_repeated_instances() {
+        let text = subcircuit(&list()).expect("netlist");
+        assert!(!text.lines().any(|line| line.split_whitespace().any(|word| word.starts_with("m="))));
+        assert_eq!(text.lines().filter(|line| line.contains(" npn13G2 ")).count(), 25);
+    }
+
+    #[test]
+    fn unconnected_terminal_fails() {
+        let mut list = list();
+        list.devices[0].terminals.retain(|(name, _)| name != "E");
+        assert!(subcircuit(&list).is_err());
+    }
+}

@@ -1,0 +1,252 @@
+// ----------------------------------------------------------------------------
+// record.rs    Sizing record types and grid-checked sizes
+// ----------------------------------------------------------------------------
+
+use std::fmt;
+use std::fs;
+use std::path::Path;
+
+use serde::Deserialize;
+use uom::si::f64::Length;
+use uom::si::length::nanometer;
+
+// ============================================================================
+// Errors
+// ============================================================================
+
+#[derive(Debug)]
+pub enum RecordError {
+    Read { path: String, message: String },
+    Parse { path: String, message: String },
+    Size { field: String, value: String, message: String },
+}
+
+impl fmt::Display for RecordError {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            RecordError::Read { path, message }         => write!(formatter, "cannot read record {path}: {message}"),
+            RecordError::Parse { path, message }        => write!(formatter, "record {path} is not valid: {message}"),
+            RecordError::Size { field, value, message } => write!(formatter, "{field} = \"{value}\": {message}"),
+        }
+    }
+}
+
+impl std::error::Error for RecordError {}
+
+// ============================================================================
+// Sizes
+// ============================================================================
+
+pub const GRID_NM: i64 = 5;
+
+/// A length as the record writes it ("0.5u"), kept with its value on the grid.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Size {
+    pub text:        String,
+    pub nanometres:  i64,
+}
+
+impl Size {
+    pub fn parse(field: &str, text: &str) -> Result<Size, RecordError> {
+        let error = |message: &str| RecordError::Size {
+            field:   field.to_string(),
+            value:   text.to_string(),
+            message: message.to_string(),
+        };
+        let trimmed = text.trim();
+        let (number, scale) = match trimmed.chars().last() {
+            Some('u') => (&trimmed[..trimmed.len() - 1], 1000.0),
+            Some('n') => (&trimmed[..trimmed.len() - 1], 1.0),
+            _         => return Err(error("needs a unit suffix u or n")),
+        };
+        let value: f64 = number.parse().map_err(|_| error("is not a number"))?;
+        if !value.is_finite() || value <= 0.0 {
+            return Err(error("must be positive"));
+        }
+        let exact = value * scale;
+        let nanometres = exact.round() as i64;
+        if (exact - nanometres as f64).abs() > 1e-6 || nanometres % GRID_NM != 0 {
+            return Err(error("is off the 5 nm grid"));
+        }
+        Ok(Size { text: trimmed.to_string(), nanometres })
+    }
+
+    pub fn length(&self) -> Length {
+        Length::new::<nanometer>(self.nanometres as f64)
+    }
+
+    pub fn spice(&self) -> String {
+        format_nanometres(self.nanometres)
+    }
+}
+
+/// Writes a whole number of nanometres in the record's form, "0.5u" or "35u".
+pub fn format_nanometres(nanometres: i64) -> String {
+    let microns = nanometres / 1000;
+    let rest    = nanometres % 1000;
+    if rest == 0 {
+        format!("{microns}u")
+    } else {
+        let digits = format!("{:03}", rest.abs());
+        format!("{}{}.{}u", if nanometres < 0 { "-" } else { "" }, microns.abs(), digits.trim_end_matches('0'))
+    }
+}
+
+// ============================================================================
+// Record
+// ============================================================================
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RecordText {
+    bgr_core: BgrCoreText,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BgrCoreText {
+    branch_current:   String,
+    npn_le:           String,
+    npn_we:           String,
+    q1_units:         u32,
+    q2_units:         u32,
+    npn_dummies:      u32,
+    resistor_w:       String,
+    resistor_l:       String,
+    resistor_ps:      String,
+    r0_units:         u32,
+    r1_units:         u32,
+    resistor_dummies: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct BgrCore {
+    pub branch_current:   String,
+    pub npn_le:           Size,
+    pub npn_we:           Size,
+    pub q1_units:         u32,
+    pub q2_units:         u32,
+    pub npn_dummies:      u32,
+    pub resistor_w:       Size,
+    pub resistor_l:       Size,
+    pub resistor_ps:      Size,
+    pub r0_units:         u32,
+    pub r1_units:         u32,
+    pub resistor_dummies: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct Record {
+    pub bgr_core: BgrCore,
+}
+
+impl Record {
+    pub fn load(path: &Path) -> Result<Record, RecordError> {
+        let shown = path.display().to_string();
+        let text = fs::read_to_string(path).map_err(|error| RecordError::Read {
+            path:    shown.clone(),
+            message: error.to_string(),
+        })?;
+        Record::parse(&shown, &text)
+    }
+
+    pub fn parse(path: &str, text: &str) -> Result<Record, RecordError> {
+        let raw: RecordText = toml::from_str(text).map_err(|error| RecordError::Parse {
+            path:    path.to_string(),
+            message: error.to_string(),
+        })?;
+        let core = raw.bgr_core;
+        let record = Record {
+            bgr_core: BgrCore {
+                branch_current:   core.branch_current,
+                npn_le:           Size::parse("bgr_core.npn_le", &core.npn_le)?,
+                npn_we:           Size::parse("bgr_core.npn_we", &core.npn_we)?,
+                q1_units:         core.q1_units,
+                q2_units:         core.q2_units,
+                npn_dummies:      core.npn_dummies,
+                resistor_w:       Size::parse("bgr_core.resistor_w", &core.resistor_w)?,
+                resistor_l:       Size::parse("bgr_core.resistor_l", &core.resistor_l)?,
+                resistor_ps:      Size::parse("bgr_core.resistor_ps", &core.resistor_ps)?,
+                r0_units:         core.r0_units,
+                r1_units:         core.r1_units,
+                resistor_dummies: core.resistor_dummies,
+            },
+        };
+        record.check()?;
+        Ok(record)
+    }
+
+    fn check(&self) -> Result<(), RecordError> {
+        let core = &self.bgr_core;
+        let fail = |field: &str, value: String, message: &str| {
+            Err(RecordError::Size { field: field.to_string(), value, message: message.to_string() })
+        };
+        if core.q1_units != 1 {
+            return fail("bgr_core.q1_units", core.q1_units.to_string(), "the array places one unit in its centre");
+        }
+        if core.q2_units != 8 || core.npn_dummies != 16 {
+            return fail("bgr_core.q2_units", core.q2_units.to_string(), "the 5 x 5 array holds 8 units and 16 dummies");
+        }
+        if core.resistor_w.nanometres < 500 {
+            return fail("bgr_core.resistor_w", core.resistor_w.text.clone(), "rppd is at least 0.5 um wide");
+        }
+        if core.resistor_l.nanometres < 500 {
+            return fail("bgr_core.resistor_l", core.resistor_l.text.clone(), "rppd is at least 0.5 um long");
+        }
+        if core.r0_units == 0 || core.r0_units % 2 != 0 {
+            return fail("bgr_core.r0_units", core.r0_units.to_string(), "R0 needs an even, non-zero count so both ends meet below");
+        }
+        if core.r1_units == 0 {
+            return fail("bgr_core.r1_units", core.r1_units.to_string(), "R1 needs at least one unit");
+        }
+        Ok(())
+    }
+}
+
+// ============================================================================
+// Tests
+// ============================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const RECORD: &str = include_str!("../designs/ldo12.toml");
+
+    #[test]
+    fn committed_record_reads() {
+        let record = Record::parse("designs/ldo12.toml", RECORD).expect("record");
+        assert_eq!(record.bgr_core.resistor_l.nanometres, 35_000);
+        assert_eq!(record.bgr_core.npn_we.nanometres, 70);
+    }
+
+    #[test]
+    fn sizes_on_and_off_the_grid() {
+        assert_eq!(Size::parse("w", "0.5u").expect("on grid").nanometres, 500);
+        assert_eq!(Size::parse("w", "905n").expect("on grid").nanometres, 905);
+        assert!(Size::parse("w", "0.502u").is_err());
+        assert!(Size::parse("w", "0.5").is_err());
+        assert!(Size::parse("w", "-1u").is_err());
+        assert!(Size::parse("w", "abcu").is_err());
+    }
+
+    #[test]
+    fn nanometres_print_as_the_record_writes() {
+        assert_eq!(format_nanometres(500), "0.5u");
+        assert_eq!(format_nanometres(35_000), "35u");
+        assert_eq!(format_nanometres(1_830), "1.83u");
+        assert_eq!(format_nanometres(70), "0.07u");
+    }
+
+    #[test]
+    fn garbled_and_out_of_range_records_fail() {
+        assert!(Record::parse("x", "this is not toml = = ").is_err());
+        assert!(Record::parse("x", "[bgr_core]\nq1_units = 1\n").is_err());
+        let odd_r0 = RECORD.replace("r0_units         = 4", "r0_units         = 3");
+        assert!(Record::parse("x", &odd_r0).is_err());
+        let narrow = RECORD.replace("resistor_w       = \"0.5u\"", "resistor_w       = \"0.495u\"");
+        assert!(Record::parse("x", &narrow).is_err());
+        let even = RECORD.replace("r0_units         = 4", "r0_units         = 2");
+        assert!(Record::parse("x", &even).is_ok());
+    }
+}

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# make_cases.py    Guard ring test layouts around a real npn13G2
+# ----------------------------------------------------------------------------
+# The project generates these cases at test time (tests/guard_ring.rs) with
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#   klayout -zz -r tests/cases/guard_ring/make_cases.py -rd out=DIR
+# and never commits the GDS files.
+
+import os
+
+import pya
+
+# ----------------------------------------------------------------------------
+# Layers and dimensions (um)
+# ----------------------------------------------------------------------------
+
+ACTIV       = (1, 0)
+PSD         = (14, 0)
+CONT        = (6, 0)
+METAL1      = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2      = (10, 0)
+VIA1        = (19, 0)
+
+RING_WIDTH     = 0.6
+PSD_ENCLOSURE  = 0.18
+CONT_SIZE      = 0.16
+CONT_PITCH     = 0.36
+CONT_ENCLOSURE = 0.07
+VIA_SIZE       = 0.19
+GAP_LENGTH     = 1.0
+
+RING_INNER     = pya.DBox(-4.0, -3.95, 4.0, 4.4)
+OUTSIDE_NPN    = pya.DVector(20.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+def new_case(name):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout, layout.create_cell(name)
+
+
+def draw(layout, cell, layer, box):
+    cell.shapes(layout.layer(*layer)).insert(box)
+
+
+def place_npn(layout, cell, offset=pya.DVector()):
+    npn = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
+    if npn is None:
+        raise RuntimeError("npn13G2 PCell not found in library SG13_dev (is KLAYOUT_PATH set?)")
+    cell.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(offset)))
+
+
+def ring_bars(inner, gap):
+    """Four bars around inner; with gap, the right bar loses a stretch at mid height."""
+    outer  = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    left   = pya.DBox(outer.left, outer.bottom, inner.left, outer.top)
+    right  = pya.DBox(inner.right, outer.bottom, outer.right, outer.top)
+    bottom = pya.DBox(inner.left, outer.bottom, inner.right, inner.bottom)
+    top    = pya.DBox(inner.left, inner.top, inner.right, outer.top)
+    if not gap:
+        return [left, right, bottom, top]
+    middle = inner.center().y
+    lower  = pya.DBox(right.left, right.bottom, right.right, middle - GAP_LENGTH / 2)
+    upper  = pya.DBox(right.left, middle + GAP_LENGTH / 2, right.right, right.top)
+    return [left, lower, upper, bottom, top]
+
+
+def contacts(bar):
+    horizontal = bar.width() > bar.height()
+    length     = bar.width() if horizontal else bar.height()
+    count      = int((length - 2 * CONT_ENCLOSURE - CONT_SIZE) / CONT_PITCH) + 1
+    span       = (count - 1) * CONT_PITCH
+    squares    = []
+    for index in range(count):
+        along = -span / 2 + index * CONT_PITCH
+        centre = bar.center() + (pya.DVector(along, 0) if horizontal else pya.DVector(0, along))
+        squares.append(pya.DBox(centre.x - CONT_SIZE / 2, centre.y - CONT_SIZE / 2,
+                                centre.x + CONT_SIZE / 2, centre.y + CONT_SIZE / 2))
+    return squares
+
+
+def draw_ring(layout, cell, gap=False, contacted=True, label="VSS"):
+    for bar in ring_bars(RING_INNER, gap):
+        draw(layout, cell, ACTIV, bar)
+        draw(layout, cell, PSD, bar.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+        draw(layout, cell, METAL1, bar)
+        if contacted:
+            for square in contacts(bar):
+                draw(layout, cell, CONT, square)
+    if label:
+        left_bar = pya.DPoint(RING_INNER.left - RING_WIDTH / 2, RING_INNER.center().y)
+        cell.shapes(layout.layer(*METAL1_TEXT)).insert(pya.DText(label, pya.DTrans(left_bar.to_v())))
+
+
+def draw_strap_to_pad(layout, cell, label):
+    """A Metal1 pad right of the ring, tied to the ring's Metal1 through Via1 and Metal2."""
+    ring_point = pya.DPoint(RING_INNER.right + RING_WIDTH / 2, RING_INNER.center().y)
+    pad        = pya.DBox(8.0, -1.0, 10.0, 1.0).moved(pya.DVector(0, ring_point.y))
+    pad_point  = pad.center()
+    half       = VIA_SIZE / 2
+    draw(layout, cell, METAL1, pad)
+    for point in (ring_point, pad_point):
+        draw(layout, cell, VIA1, pya.DBox(point.x - half, point.y - half, point.x + half, point.y + half))
+    draw(layout, cell, METAL2, pya.DBox(ring_point.x - 0.3, ring_point.y - 0.3, pad_point.x + 0.3, pad_point.y + 0.3))
+    cell.shapes(layout.layer(*METAL1_TEXT)).insert(pya.DText(label, pya.DTrans(pad_point.to_v())))
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def closed(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell)
+
+
+def gap(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell, gap=True)
+
+
+def no_ring(layout, cell):
+    place_npn(layout, cell)
+
+
+def vdd_label(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell, label="VDD")
+
+
+def no_contacts(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell, contacted=False)
+
+
+def one_outside(layout, cell):
+    place_npn(layout, cell)
+    place_npn(layout, cell, OUTSIDE_NPN)
+    draw_ring(layout, cell)
+
+
+def no_npn(layout, cell):
+    draw_ring(layout, cell)
+
+
+def vss_through_metal2(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell, label=None)
+    draw_strap_to_pad(layout, cell, "VSS")
+
+
+CASES = [closed, gap, no_ring, vdd_label, no_contacts, one_outside, no_npn, vss_through_metal2]
+
+# Write every case
+os.makedirs(out, exist_ok=True)
+for case in CASES:
+    layout, cell = new_case(case.__name__)
+    case(layout, cell)
+    layout.write(os.path.join(out, f"{case.__name__}.gds"))
