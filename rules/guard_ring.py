@@ -98,7 +98,10 @@ def ground_rings(layout, cell):
     cont, metal1, via1, metal2 = layer(CONT), layer(METAL1), layer(VIA1), layer(METAL2)
     netlist.register(pplus, "pplus")
 
-    # Connect the metal stack
+    # Connect each layer to itself, because the deep boolean above splits a ring
+    # into pieces that would otherwise land on separate nets.
+    for conductor in (pplus, cont, metal1, via1, metal2):
+        netlist.connect(conductor)
     for lower, upper in ((pplus, cont), (cont, metal1), (metal1, via1), (via1, metal2)):
         netlist.connect(lower, upper)
     for label in labels:
@@ -108,8 +111,8 @@ def ground_rings(layout, cell):
     # Collect rings on VSS nets
     rings = db.Region()
     for net in netlist.netlist().top_circuit().each_net():
-        names = {text.string for label in labels for text in netlist.texts_of_net(net, netlist.layer_index(label)).each()}
-        if GROUND_LABEL in names:
+        texts = [netlist.texts_of_net(net, netlist.layer_index(label)) for label in labels]
+        if any(text.string == GROUND_LABEL for collection in texts for text in collection.each()):
             rings += netlist.shapes_of_net(net, pplus)
     return rings.merged()
 
@@ -138,7 +141,8 @@ def main(arguments):
 
     # Devices outside every hole
     holes = ring_holes(ground_rings(layout, cell))
-    open_devices = [centre for body, centre in devices if body.inside(holes).is_empty()]
+    open_devices = sorted((centre for body, centre in devices if body.inside(holes).is_empty()),
+                          key=lambda centre: (centre.x, centre.y))
     for centre in open_devices:
         print(f"guard_ring: FAIL npn13G2 at ({centre.x:.3f}, {centre.y:.3f}) um "
               f"has no closed p+ ring tied to VSS")

@@ -52,7 +52,7 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
     let gds_path = folder(build, "gds")?.join(format!("{}.gds", list.cell));
     gds::write(&cell, &cells.library, &gds_path)?;
     let lef_path = folder(build, "lef")?.join(format!("{}.lef", list.cell));
-    lef::write(&cell, &["VSS"], &lef_path)?;
+    lef::write(&cell, &list.ports, &["VSS"], &lef_path)?;
 
     println!("kaldo: wrote {}, {} and {}", spice.display(), gds_path.display(), lef_path.display());
     Ok(())

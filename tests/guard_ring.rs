@@ -111,6 +111,11 @@ fn closed_ring_labelled_vss_passes() {
 }
 
 #[test]
+fn ring_contacted_on_one_side_passes() {
+    assert_pass("contacts_on_bottom_only", 1);
+}
+
+#[test]
 fn ring_tied_to_vss_through_metal2_passes() {
     assert_pass("vss_through_metal2", 1);
 }
@@ -121,7 +126,7 @@ fn ring_tied_to_vss_through_metal2_passes() {
 
 #[test]
 fn ring_with_gap_fails() {
-    assert_fail(&case("gap"), "gap", &[AT_ORIGIN, OPEN_RING]);
+    assert_fail(&case("gap_in_ring"), "gap_in_ring", &[AT_ORIGIN, OPEN_RING]);
 }
 
 #[test]

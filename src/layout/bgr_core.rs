@@ -79,6 +79,7 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
 
     // npn13G2 array
     let mut net_at: BTreeMap<(u32, u32), String> = BTreeMap::new();
+    let mut open_emitters: Vec<(u32, i64, i64)> = Vec::new();
     for device in &list.devices {
         if let Slot::Array { row, column } = device.slot {
             let (x, y) = array_origin(row, column);
@@ -88,6 +89,9 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
                 return Err(format!("{} is not diode connected", device.name));
             }
             net_at.insert((row, column), node.to_string());
+            if device.net("E") != Some("VSS") {
+                open_emitters.push((row, x + npn.bbox.x0, x + npn.bbox.x1));
+            }
 
             // Collector to base straps
             let strap_y0 = base.y0;
@@ -164,7 +168,9 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
     let mut bars = Vec::new();
     for row in 0..ARRAY_SIDE {
         let (_, y) = array_origin(row, 0);
-        bars.push((y + emitter.y0, y + emitter.y1));
+        let mut gaps: Vec<(i64, i64)> = open_emitters.iter().filter(|open| open.0 == row).map(|open| (open.1, open.2)).collect();
+        gaps.sort();
+        bars.push((y + emitter.y0, y + emitter.y1, gaps));
     }
 
     // Resistor row
@@ -214,6 +220,7 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
     let mut vss_tracks = Vec::new();
     let mut port_b = None;
     let mut port_a = None;
+    let mut probes = Vec::new();
     for (segments, is_upper) in [(&lower, false), (&upper, true)] {
         for segment in segments.iter() {
             let y = if is_upper { upper_track_y(segment.track) } else { lower_track_y(segment.track) };
@@ -228,8 +235,10 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
                 if let Some((_, exit_x, exit_y)) = exits.iter().find(|(net, exit_x, _)| *net == segment.net && exit_x == x && !is_upper) {
                     cell.vertical(Metal::Metal4, *exit_x, *exit_y, y);
                     cell.via_stack(*exit_x, y, Metal::Metal2, Metal::Metal4);
-                    if segment.net == "A" {
-                        port_a = Some(Rect::new(exit_x - WIRE / 2, array_top, exit_x + WIRE / 2, y));
+                    let exit = Rect::new(exit_x - WIRE / 2, array_top, exit_x + WIRE / 2, y);
+                    match segment.net.as_str() {
+                        "A" => port_a = Some(exit),
+                        _   => probes.push((segment.net.clone(), exit)),
                     }
                     continue;
                 }
@@ -248,8 +257,14 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
     let ring = guard_ring::draw(&mut cell, inside.grown(RING_CLEAR));
 
     // Emitter bars and supply tracks onto the ring
-    for (y0, y1) in bars {
-        cell.wire(Metal::Metal2, Rect::new(ring.inner.x0 - RING_WIDTH, y0, ring.inner.x1 + RING_WIDTH, y1));
+    // A unit whose emitter is not on VSS is left out of its row's bar.
+    for (y0, y1, gaps) in bars {
+        let mut start = ring.inner.x0 - RING_WIDTH;
+        for (gap_x0, gap_x1) in gaps {
+            cell.wire(Metal::Metal2, Rect::new(start, y0, gap_x0, y1));
+            start = gap_x1;
+        }
+        cell.wire(Metal::Metal2, Rect::new(start, y0, ring.inner.x1 + RING_WIDTH, y1));
         for x in [ring.inner.x0 - RING_WIDTH / 2, ring.inner.x1 + RING_WIDTH / 2] {
             let mut y = y0 + VN_C1 + VN_A / 2;
             while y + VN_A / 2 + VN_C1 <= y1 {
@@ -271,6 +286,9 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
     cell.label(Metal::Metal4, "A", port_a);
     cell.label(Metal::Metal2, "B", port_b);
     cell.label(Metal::Metal1, "VSS", ring.label);
+    for (net, rect) in probes {
+        cell.label(Metal::Metal4, &net, rect);
+    }
     cell.boundary = Some(ring.outer);
     cell.translate(-ring.outer.x0, -ring.outer.y0);
     Ok(cell)

@@ -23,17 +23,15 @@ fn rectangle(rect: &Rect, origin: &Rect) -> LefGeometry {
     ))
 }
 
-/// Pins on their labelled metal, and every used metal layer blocked over the whole cell.
-pub fn abstract_view(cell: &Cell, ground: &[&str]) -> Result<LefLibrary, String> {
+/// Ports on their labelled metal, and every metal layer blocked over the whole cell.
+pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<LefLibrary, String> {
     let boundary = cell.boundary.ok_or_else(|| format!("{} has no boundary", cell.name))?;
     let mut view = LefMacro::new(cell.name.clone());
     view.class  = Some(LefMacroClass::Block { tp: None });
     view.origin = Some(LefPoint { x: microns(0), y: microns(0) });
     view.size   = Some((microns(boundary.width()), microns(boundary.height())));
 
-    let mut names: Vec<&str> = cell.labels.iter().map(|label| label.text.as_str()).collect();
-    names.dedup();
-    for name in names {
+    for name in ports.iter().map(String::as_str) {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
         for label in cell.labels.iter().filter(|label| label.text == name) {
             layers.push(LefLayerGeometries {
@@ -41,6 +39,9 @@ pub fn abstract_view(cell: &Cell, ground: &[&str]) -> Result<LefLibrary, String>
                 geometries: vec![rectangle(&label.rect, &boundary)],
                 ..Default::default()
             });
+        }
+        if layers.is_empty() {
+            return Err(format!("{}: port {name} has no label", cell.name));
         }
         let is_ground = ground.contains(&name);
         view.pins.push(LefPin {
@@ -65,6 +66,6 @@ pub fn abstract_view(cell: &Cell, ground: &[&str]) -> Result<LefLibrary, String>
     Ok(library)
 }
 
-pub fn write(cell: &Cell, ground: &[&str], path: &Path) -> Result<(), String> {
-    abstract_view(cell, ground)?.save(path).map_err(|error| format!("cannot write {}: {error:?}", path.display()))
+pub fn write(cell: &Cell, ports: &[String], ground: &[&str], path: &Path) -> Result<(), String> {
+    abstract_view(cell, ports, ground)?.save(path).map_err(|error| format!("cannot write {}: {error:?}", path.display()))
 }

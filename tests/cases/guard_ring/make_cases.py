@@ -28,9 +28,11 @@ CONT_SIZE      = 0.16
 CONT_PITCH     = 0.36
 CONT_ENCLOSURE = 0.07
 VIA_SIZE       = 0.19
+STRAP_MARGIN   = 0.3
 GAP_LENGTH     = 1.0
 
 RING_INNER     = pya.DBox(-4.0, -3.95, 4.0, 4.4)
+RING_SIDES     = ("left", "right", "bottom", "top")
 OUTSIDE_NPN    = pya.DVector(20.0, 0.0)
 
 
@@ -57,18 +59,18 @@ def place_npn(layout, cell, offset=pya.DVector()):
 
 
 def ring_bars(inner, gap):
-    """Four bars around inner; with gap, the right bar loses a stretch at mid height."""
+    """Named bars around inner; with gap, the right bar loses a stretch at mid height."""
     outer  = inner.enlarged(RING_WIDTH, RING_WIDTH)
     left   = pya.DBox(outer.left, outer.bottom, inner.left, outer.top)
     right  = pya.DBox(inner.right, outer.bottom, outer.right, outer.top)
     bottom = pya.DBox(inner.left, outer.bottom, inner.right, inner.bottom)
     top    = pya.DBox(inner.left, inner.top, inner.right, outer.top)
     if not gap:
-        return [left, right, bottom, top]
+        return [("left", left), ("right", right), ("bottom", bottom), ("top", top)]
     middle = inner.center().y
     lower  = pya.DBox(right.left, right.bottom, right.right, middle - GAP_LENGTH / 2)
     upper  = pya.DBox(right.left, middle + GAP_LENGTH / 2, right.right, right.top)
-    return [left, lower, upper, bottom, top]
+    return [("left", left), ("right", lower), ("right", upper), ("bottom", bottom), ("top", top)]
 
 
 def contacts(bar):
@@ -85,12 +87,12 @@ def contacts(bar):
     return squares
 
 
-def draw_ring(layout, cell, gap=False, contacted=True, label="VSS"):
-    for bar in ring_bars(RING_INNER, gap):
+def draw_ring(layout, cell, gap=False, contacted_sides=RING_SIDES, label="VSS"):
+    for side, bar in ring_bars(RING_INNER, gap):
         draw(layout, cell, ACTIV, bar)
         draw(layout, cell, PSD, bar.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
         draw(layout, cell, METAL1, bar)
-        if contacted:
+        if side in contacted_sides:
             for square in contacts(bar):
                 draw(layout, cell, CONT, square)
     if label:
@@ -107,7 +109,8 @@ def draw_strap_to_pad(layout, cell, label):
     draw(layout, cell, METAL1, pad)
     for point in (ring_point, pad_point):
         draw(layout, cell, VIA1, pya.DBox(point.x - half, point.y - half, point.x + half, point.y + half))
-    draw(layout, cell, METAL2, pya.DBox(ring_point.x - 0.3, ring_point.y - 0.3, pad_point.x + 0.3, pad_point.y + 0.3))
+    strap = pya.DBox(ring_point, pad_point).enlarged(STRAP_MARGIN, STRAP_MARGIN)
+    draw(layout, cell, METAL2, strap)
     cell.shapes(layout.layer(*METAL1_TEXT)).insert(pya.DText(label, pya.DTrans(pad_point.to_v())))
 
 
@@ -120,7 +123,7 @@ def closed(layout, cell):
     draw_ring(layout, cell)
 
 
-def gap(layout, cell):
+def gap_in_ring(layout, cell):
     place_npn(layout, cell)
     draw_ring(layout, cell, gap=True)
 
@@ -136,7 +139,7 @@ def vdd_label(layout, cell):
 
 def no_contacts(layout, cell):
     place_npn(layout, cell)
-    draw_ring(layout, cell, contacted=False)
+    draw_ring(layout, cell, contacted_sides=())
 
 
 def one_outside(layout, cell):
@@ -149,13 +152,19 @@ def no_npn(layout, cell):
     draw_ring(layout, cell)
 
 
+def contacts_on_bottom_only(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell, contacted_sides=("bottom",))
+
+
 def vss_through_metal2(layout, cell):
     place_npn(layout, cell)
     draw_ring(layout, cell, label=None)
     draw_strap_to_pad(layout, cell, "VSS")
 
 
-CASES = [closed, gap, no_ring, vdd_label, no_contacts, one_outside, no_npn, vss_through_metal2]
+CASES = [closed, gap_in_ring, no_ring, vdd_label, no_contacts, one_outside, no_npn,
+         contacts_on_bottom_only, vss_through_metal2]
 
 # Write every case
 os.makedirs(out, exist_ok=True)

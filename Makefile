@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build, test and sign-off entry points
+# ----------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+CARGO      ?= cargo
+KALDO      := target/debug/kaldo
+RECORD     := designs/ldo12.toml
+SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+
+export PDK_ROOT PYTHON_EXE
+export OMP_NUM_THREADS = 1
+
+.PHONY: all views test guard-ring signoff clean
+
+# ============================================================================
+# Views
+# ============================================================================
+
+all: views
+
+$(KALDO): $(SOURCES)
+	$(CARGO) build --locked
+
+views: $(KALDO) $(RECORD) klayout/pcells.py
+	$(KALDO) generate $(RECORD)
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+test: $(KALDO)
+	$(CARGO) test --locked
+
+guard-ring: views
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/bgr_core.gds bgr_core
+
+signoff: views
+	signoff run signoff/ldo12.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst    Review findings, fixes and their tests
+   ---------------------------------------------------------------------------
+
+=====================
+ldo12 design review
+=====================
+
+1 Findings of the plan review
+=============================
+
+The table below takes each finding of the plan review, "Design review of the
+ldo12 plan", sections 1 to 6. Severity is high where a binding row fails,
+medium where a stretch row or a check fails, and low where only a figure is
+off. The last column names the test or run that covers the fix, or says that
+the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - VBE slope of npn13G2 is about −1.4 mV/K, so R1/R0 near 12 puts VOUT
+       outside 1.164 V to 1.236 V at ss and ff
+     - high
+     - R1/R0 from the npn13G2 sweep, near 7.3; bgr_core holds 29 and 4 equal
+       rppd units, a ratio of 7.25
+     - bgr_core_dvbe_ratio at tt, ss and ff checks the 1:8 pair; the tables,
+       the sizer and spec:vout are not built yet
+   * - 2
+     - the start-up fault patched the netlist only, and a bench from all
+       nodes at zero starts the core without the branch
+     - high
+     - the fault patches the device list that both views come from; the
+       bench starts from the EN-low operating point
+     - not built yet; kaldo:fault:startup_removed on signoff/pending
+   * - 3
+     - the start-up bench from all nodes at zero, an ideal 10 mA sink, and a
+       start-up estimate of 5.3 µs that is nearer 9 µs
+     - high
+     - start from the EN-low operating point, resistive load, stage 2 boost,
+       6 µs target
+     - not built yet; ldo12:spec:startup_time on signoff/pending
+   * - 4
+     - finger widths snapped on the layout path only, a 1.1 % LVS size error
+     - medium
+     - sizes are on the grid in the record, and the netlist writer and the
+       PCell bridge use the same strings
+     - unit test netlist_sizes_equal_device_list_sizes; Size::parse refuses
+       an off-grid size; signoff lvs of bgr_core
+   * - 5
+     - undershoot of 0.4 V to 1 V against 120 mV
+     - medium
+     - capacitively coupled transient path on G, present in every bench
+     - not built yet; kaldo:cell:transient_path and kaldo:spec:undershoot
+   * - 6
+     - PSRR at 1 MHz near 0 dB against −20 dB
+     - medium
+     - feed-forward capacitor into the stage 2 cascode source as the first
+       recorded attempt
+     - not built yet; kaldo:spec:psrr_1mhz
+
+2 Cases of the second plan review
+=================================
+
+The second review was also done by reading the plan and the specification.
+Each case below still holds for the plan, and each concerns a part that is
+not built yet, so none has been simulated. The rule that each part must keep
+is stated with it, and each case is a row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Pending row
+   * - 1
+     - the load falls from 10 mA to 0 in 100 ns; G rises only through Cc
+       and the slow stage 2, so VOUT overshoots by about 0.4 V and only the
+       divider discharges Cout
+     - high
+     - a fast path pulls G up and a sink loads VOUT while VOUT is high; the
+       step bench also steps 10 mA to 0 and holds a peak limit safe for
+       1.2 V circuits
+     - kaldo:case:load_release
+   * - 2
+     - below about 0.5 V both bandgap branches are equal resistors, so an
+       amplifier offset of the wrong sign can hold the core at the start-up
+       threshold with VREF near 0.24 V
+     - high
+     - the start-up branch is released by a branch voltage showing that the
+       npn13G2 pair conducts, not by current flow; transient start-up runs
+       with ±3σ amplifier offset, including slow and cold at 2.2 V
+     - kaldo:case:bandgap_resistor_state
+   * - 3
+     - with EN tied to VIN and a 1 µs VIN ramp, nothing holds G at VIN, and
+       capacitive division puts VOUT near 2 V
+     - high
+     - G is held at VIN until the bandgap and amplifier bias are valid;
+       start-up runs with EN tied to VIN, fast and slow ramps, and a limit
+       on peak VOUT
+     - kaldo:case:enable_tied_to_vin
+   * - 4
+     - a user adds the load's own supply capacitance; about 140 pF more takes
+       the zero-load phase margin below 45°
+     - high
+     - the datasheet states a maximum load capacitance that suits a 10 mA
+       sensor chip, compensation is sized for it, and the loop, start-up and
+       step benches run with none and with that maximum
+     - kaldo:case:load_capacitance

@@ -1,0 +1,65 @@
+# KALDO
+
+KALDO (Kit-Aware LDO Optimiser) sizes, draws and signs off `ldo12`, a capless
+1.2 V low-dropout regulator on IHP SG13G2 for sensor chips that power up,
+convert and sleep. The block holds its own bandgap reference, a two-stage
+error amplifier, an sg13_hv_pmos pass device, a divider and its cap_cmim
+capacitors. KALDO is a Rust program that writes the netlist, the GDS and the
+LEF of each cell from one sizing record, through the kit's SG13_dev PCells.
+
+## 1 Use
+
+On a fresh machine, two commands do the work.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | builds `kaldo` and writes every netlist, layout and abstract from source into build/ |
+| `make test` | runs the tests of the tool and of the project's own checks |
+
+`make signoff` runs `signoff run signoff/ldo12.toml` on what `make` built,
+and `make guard-ring` runs the project's guard-ring rule on the bandgap core.
+`bash .ci/run` is the continuous-integration job: it installs what it uses,
+builds, tests, signs off and prints signoff/pending.
+
+## 2 Status
+
+Only the bandgap core, `bgr_core`, is drawn. It passes DRC, LVS, extraction
+and the LEF check in signoff, and its own row holds at tt, ss and ff on the
+extracted netlist. The rest of `ldo12` is listed in signoff/pending, one row
+for each row, cell, fault and variant not built or not met.
+
+## 3 Requirements
+
+The tools below are on the project's machines and are not installed by
+`.ci/run`. The script stops with a message naming any that is missing.
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing stands on signoff/pending |
+| ngspice 45 | simulation, one process a run with OMP_NUM_THREADS=1 |
+| KLayout 0.30 | the SG13_dev PCells, run as `klayout -zz` |
+| Magic and Netgen | extraction and LVS inside signoff |
+| Rust and cargo | the `kaldo` tool |
+| IHP SG13G2 0.3.0 | the kit, under `$PDK_ROOT/ihp-sg13g2` |
+| `$PYTHON_EXE` | a Python with the `klayout` module, for rules/guard_ring.py |
+
+The crates are pinned in Cargo.toml. gds21 and lef21 are pinned at 0.2.0,
+their newest releases that are not pre-releases.
+
+## 4 Layout of the repository
+
+| Path | Contents |
+|------|----------|
+| src/record.rs | sizing record and grid-checked sizes |
+| src/devices.rs | device list shared by the netlist and the layout |
+| src/netlist.rs | SPICE writer |
+| src/layout | PCell bridge, rules, placement, routing, guard ring, GDS and LEF writers |
+| src/spice | ngspice runner and result reader |
+| klayout/pcells.py | SG13_dev PCell instances and their terminal shapes |
+| rules/guard_ring.py | the project's guard-ring rule |
+| benches | ngspice decks in the signoff form |
+| designs | sizing record |
+| signoff | configuration, copy of the locked limits, pending list |
+| lef | committed abstracts, compared with the rebuilt ones by signoff |
+| doc | design review table and cell notes |
+| tests/cases, tests/fixtures, tests/faults | own test inputs, outside inputs, planted faults |
