@@ -12,7 +12,7 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views test guard-ring signoff clean
+.PHONY: all views test guard-ring signoff clean study-low-current
 
 # ============================================================================
 # Views
@@ -41,3 +41,13 @@ signoff: views
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Studies
+# ============================================================================
+
+study-low-current: views
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	cp studies/bgr_core_low_current.sp build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_low_current.sp | grep -E '^(temp_c|below_1mv_ua|peak_mv|operating_ua) ='

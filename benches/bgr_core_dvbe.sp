@@ -16,9 +16,9 @@ btemp kelvin 0 v = temper + 273.15
 
 .control
 dc ia 0.5u 6u 0.01u
-meas dc branch find i(vsense) when v(a)=v(b)
-meas dc va     find v(a) when v(a)=v(b)
-meas dc vq2    find v(xdut.q2_base) when v(a)=v(b)
+meas dc branch find i(vsense) when v(a)=v(b) cross=last
+meas dc va     find v(a) when v(a)=v(b) cross=last
+meas dc vq2    find v(xdut.q2_base) when v(a)=v(b) cross=last
 meas dc tk     find v(kelvin) at=2u
 let vt     = 1.380649e-23 * tk / 1.602176634e-19
 let ratio  = (va - vq2) / (vt * ln(8))

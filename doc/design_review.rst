@@ -71,8 +71,9 @@ the part is not built yet.
 
 The second review was also done by reading the plan and the specification.
 Each case below still holds for the plan, and each concerns a part that is
-not built yet, so none has been simulated. The rule that each part must keep
-is stated with it, and each case is a row on signoff/pending.
+not built yet. Case 2 was simulated on the part that exists, the bandgap
+core; the others were not simulated. The rule that each part must keep is
+stated with it, and each case is a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +101,9 @@ is stated with it, and each case is a row on signoff/pending.
      - the start-up branch is released by a branch voltage showing that the
        npn13G2 pair conducts, not by current flow; transient start-up runs
        with ±3σ amplifier offset, including slow and cold at 2.2 V
-     - kaldo:case:bandgap_resistor_state
+     - kaldo:case:bandgap_resistor_state; ``make study-low-current`` on
+       bgr_core shows A and B within 1 mV up to 1.15 µA a branch at −40 °C
+       and 0.87 µA at 27 °C
    * - 3
      - with EN tied to VIN and a 1 µs VIN ramp, nothing holds G at VIN, and
        capacitive division puts VOUT near 2 V
@@ -117,3 +120,30 @@ is stated with it, and each case is a row on signoff/pending.
        sensor chip, compensation is sized for it, and the loop, start-up and
        step benches run with none and with that maximum
      - kaldo:case:load_capacitance
+
+3 Findings of the bgr_core runs
+===============================
+
+The finding below came from the signoff runs of the bandgap core and is not
+in either review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 7
+     - the kit's npn13G2 mismatch model gives each instance a 10 % area σ
+       whatever its Nx, so a pair of one and eight instances has σ(ΔVBE) of
+       2.7 mV by hand and 3.4 mV in 30 samples; multiplied by 8.5 that is
+       a σ of 23 mV to 29 mV at VOUT, so about one part in six would miss
+       the binding ±3 % of VOUT, where the plan review found a 3σ spread of
+       1.7 % to 1.8 % without it
+     - high
+     - more instances on both sides of the pair; the sizer is to choose the
+       count against the VOUT spread
+     - stretch row bgr_core_dvbe_spread, missed and on signoff/pending
