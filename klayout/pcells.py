@@ -142,4 +142,5 @@ options = pya.SaveLayoutOptions()
 options.write_context_info = False
 layout.write(gds_path, options)
 with open(json_path, "w") as handle:
-    json.dump({"dbu_um": layout.dbu, "cells": records}, handle, indent=1, sort_keys=True)
+    json.dump({"generator": "klayout/pcells.py", "dbu_um": layout.dbu, "cells": records},
+              handle, indent=1, sort_keys=True)

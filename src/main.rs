@@ -48,7 +48,7 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
 
     // Device cells, placement and routing
     let cells = pcell::draw(&list, pcells, &folder(build, "pcells")?)?;
-    let cell = bgr_core::build(&list, &cells)?;
+    let cell = bgr_core::build(&list, &cells.cells)?;
     let gds_path = folder(build, "gds")?.join(format!("{}.gds", list.cell));
     gds::write(&cell, &cells.library, &gds_path)?;
     let lef_path = folder(build, "lef")?.join(format!("{}.lef", list.cell));

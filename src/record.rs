@@ -8,7 +8,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 use uom::si::f64::Length;
-use uom::si::length::nanometer;
+use uom::si::length::{micrometer, nanometer};
 
 // ============================================================================
 // Errors
@@ -187,10 +187,11 @@ impl Record {
         if core.q2_units != 8 || core.npn_dummies != 16 {
             return fail("bgr_core.q2_units", core.q2_units.to_string(), "the 5 x 5 array holds 8 units and 16 dummies");
         }
-        if core.resistor_w.nanometres < 500 {
+        let rppd_minimum = Length::new::<micrometer>(0.5);
+        if core.resistor_w.length() < rppd_minimum {
             return fail("bgr_core.resistor_w", core.resistor_w.text.clone(), "rppd is at least 0.5 um wide");
         }
-        if core.resistor_l.nanometres < 500 {
+        if core.resistor_l.length() < rppd_minimum {
             return fail("bgr_core.resistor_l", core.resistor_l.text.clone(), "rppd is at least 0.5 um long");
         }
         if core.r0_units == 0 || core.r0_units % 2 != 0 {

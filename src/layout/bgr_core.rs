@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use crate::devices::{DeviceList, Kind, Slot, ARRAY_SIDE};
 use crate::layout::geometry::{Cell, Rect};
-use crate::layout::pcell::{DeviceCell, DeviceCells};
+use crate::layout::pcell::DeviceCell;
 use crate::layout::rules::*;
 use crate::layout::guard_ring;
 
@@ -26,11 +26,11 @@ fn array_origin(row: u32, column: u32) -> (i64, i64) {
     (column as i64 * ARRAY_PITCH_X, -(row as i64) * ARRAY_PITCH_Y)
 }
 
-fn single_variant<'a>(list: &DeviceList, cells: &'a DeviceCells, pick: fn(&Kind) -> bool) -> Result<&'a DeviceCell, String> {
+fn single_variant<'a>(list: &DeviceList, cells: &'a BTreeMap<String, DeviceCell>, pick: fn(&Kind) -> bool) -> Result<&'a DeviceCell, String> {
     let mut variants: Vec<String> = list.devices.iter().filter(|device| pick(&device.kind)).map(|device| device.kind.variant()).collect();
     variants.dedup();
     match variants.as_slice() {
-        [only] => cells.cells.get(only).ok_or_else(|| format!("no device cell {only}")),
+        [only] => cells.get(only).ok_or_else(|| format!("no device cell {only}")),
         _      => Err(format!("{} expects one drawn variant of each device, found {variants:?}", list.cell)),
     }
 }
@@ -67,7 +67,7 @@ fn assign_tracks(segments: &mut [Segment]) -> usize {
 // Cell
 // ============================================================================
 
-pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
+pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<Cell, String> {
     let mut cell = Cell::new(&list.cell);
     let npn = single_variant(list, cells, |kind| matches!(kind, Kind::Npn { .. }))?;
     let unit = single_variant(list, cells, |kind| matches!(kind, Kind::Rppd { .. }))?;
@@ -207,7 +207,7 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
         if is_upper { upper.push(segment) } else { lower.push(segment) }
     }
     let lower_tracks = assign_tracks(&mut lower) as i64;
-    let upper_tracks = assign_tracks(&mut upper);
+    assign_tracks(&mut upper);
 
     let lowest_track = array_top + BLOCK_GAP;
     let row_y = lowest_track + (lower_tracks - 1) * TRACK_PITCH + TRACK_OFFSET - lower_pin.y0;
@@ -248,7 +248,6 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
             }
         }
     }
-    let _ = upper_tracks;
 
     // Guard ring around both blocks
     let mut inside = Rect::new(array_left, array_bottom, array_right, array_top);
@@ -292,4 +291,90 @@ pub fn build(list: &DeviceList, cells: &DeviceCells) -> Result<Cell, String> {
     cell.boundary = Some(ring.outer);
     cell.translate(-ring.outer.x0, -ring.outer.y0);
     Ok(cell)
+}
+
+// ============================================================================
+// Tests
+// ============================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::devices::bgr_core;
+    use crate::layout::pcell::read_terminals;
+    use crate::record::{Record, GRID_NM};
+    use std::path::Path;
+
+    fn drawn() -> Cell {
+        let record = Record::parse("designs/ldo12.toml", include_str!("../../designs/ldo12.toml")).expect("record");
+        let list = bgr_core(&record.bgr_core);
+        let cells = read_terminals(Path::new("tests/cases/pcells/bgr_core.terminals.json")).expect("terminals");
+        build(&list, &cells).expect("layout")
+    }
+
+    fn segment(net: &str, x0: i64, x1: i64) -> Segment {
+        Segment { net: net.to_string(), x0, x1, taps: Vec::new(), track: 0 }
+    }
+
+    fn tracks_of(mut segments: Vec<Segment>) -> BTreeMap<String, usize> {
+        let count = assign_tracks(&mut segments);
+        let tracks: BTreeMap<String, usize> = segments.iter().map(|segment| (segment.net.clone(), segment.track)).collect();
+        assert!(tracks.values().all(|track| *track < count));
+        tracks
+    }
+
+    #[test]
+    fn overlapping_segments_take_separate_tracks_in_either_order() {
+        let forward = tracks_of(vec![segment("a", 0, 5_000), segment("b", 4_000, 9_000)]);
+        let reverse = tracks_of(vec![segment("b", 4_000, 9_000), segment("a", 0, 5_000)]);
+        assert_ne!(forward["a"], forward["b"]);
+        assert_eq!(forward, reverse);
+    }
+
+    #[test]
+    fn segments_share_a_track_only_beyond_the_space_rule() {
+        let apart = tracks_of(vec![segment("a", 0, 1_000), segment("b", 1_000 + WIRE + MN_B, 2_000)]);
+        assert_eq!(apart["a"], apart["b"]);
+        let close = tracks_of(vec![segment("a", 0, 1_000), segment("b", 1_000 + WIRE + MN_B - 5, 2_000)]);
+        assert_ne!(close["a"], close["b"]);
+    }
+
+    #[test]
+    fn every_shape_lies_on_the_grid() {
+        let cell = drawn();
+        for (layer, rect) in &cell.shapes {
+            for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
+                assert_eq!(value % GRID_NM, 0, "{layer:?} {rect:?}");
+            }
+        }
+        for instance in &cell.instances {
+            assert_eq!(instance.x % GRID_NM, 0);
+            assert_eq!(instance.y % GRID_NM, 0);
+        }
+    }
+
+    #[test]
+    fn ports_are_labelled_and_devices_lie_inside_the_boundary() {
+        let cell = drawn();
+        for port in ["A", "B", "VSS"] {
+            assert!(cell.labels.iter().any(|label| label.text == port), "port {port} has no label");
+        }
+        let boundary = cell.boundary.expect("boundary");
+        assert_eq!((boundary.x0, boundary.y0), (0, 0));
+        assert_eq!(cell.instances.len(), 25 + 64);
+        for instance in &cell.instances {
+            assert!(instance.x > boundary.x0 && instance.x < boundary.x1 && instance.y > boundary.y0 && instance.y < boundary.y1);
+        }
+    }
+
+    #[test]
+    fn missing_terminal_fails() {
+        let record = Record::parse("designs/ldo12.toml", include_str!("../../designs/ldo12.toml")).expect("record");
+        let list = bgr_core(&record.bgr_core);
+        let mut cells = read_terminals(Path::new("tests/cases/pcells/bgr_core.terminals.json")).expect("terminals");
+        for cell in cells.values_mut() {
+            cell.terminals.retain(|terminal| terminal.name != "E");
+        }
+        assert!(build(&list, &cells).is_err());
+    }
 }

@@ -2,7 +2,7 @@
 // layout/geometry.rs    Rectangles, labels, instances and cells
 // ----------------------------------------------------------------------------
 
-use crate::layout::rules::{Layer, Metal, VN_A, VN_C1, WIRE, PAD_LENGTH};
+use crate::layout::rules::{Layer, Metal, PAD_LENGTH, VN_A, WIRE};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {
@@ -105,21 +105,6 @@ impl Cell {
         }
     }
 
-    /// A via with end enclosure in x, for pads that run horizontally.
-    pub fn via_row(&mut self, via: Layer, x0: i64, x1: i64, y: i64, pitch: i64) {
-        let usable = x1 - x0 - 2 * VN_C1;
-        if usable < VN_A {
-            return;
-        }
-        let count = 1 + (usable - VN_A) / pitch;
-        let span = VN_A + (count - 1) * pitch;
-        let start = x0 + (x1 - x0 - span) / 2;
-        for index in 0..count {
-            let left = start + index * pitch;
-            self.add(via, Rect::new(left, y - VN_A / 2, left + VN_A, y - VN_A / 2 + VN_A));
-        }
-    }
-
     pub fn label(&mut self, metal: Metal, text: &str, rect: Rect) {
         self.labels.push(Label { metal, text: text.to_string(), rect });
     }
@@ -141,10 +126,5 @@ impl Cell {
             instance.y += dy;
         }
         self.boundary = self.boundary.map(|rect| rect.shifted(dx, dy));
-    }
-
-    /// Bounding box of every shape on the given layer, drawn here.
-    pub fn extent(&self, layer: Layer) -> Option<Rect> {
-        self.shapes.iter().filter(|(on, _)| *on == layer).map(|(_, rect)| *rect).reduce(|a, b| a.union(&b))
     }
 }

@@ -105,6 +105,18 @@ pub fn draw(list: &DeviceList, script: &Path, folder: &Path) -> Result<DeviceCel
 }
 
 pub fn read(terminals_path: &Path, gds_path: &Path) -> Result<DeviceCells, String> {
+    let cells = read_terminals(terminals_path)?;
+    let library = gds21::GdsLibrary::load(gds_path)
+        .map_err(|error| format!("cannot read {}: {error:?}", gds_path.display()))?;
+    for name in cells.keys() {
+        if !library.structs.iter().any(|structure| &structure.name == name) {
+            return Err(format!("{} has no cell {name}", gds_path.display()));
+        }
+    }
+    Ok(DeviceCells { cells, library })
+}
+
+pub fn read_terminals(terminals_path: &Path) -> Result<BTreeMap<String, DeviceCell>, String> {
     let text = fs::read_to_string(terminals_path)
         .map_err(|error| format!("cannot read {}: {error}", terminals_path.display()))?;
     let file: TerminalsFile = serde_json::from_str(&text)
@@ -125,12 +137,5 @@ pub fn read(terminals_path: &Path, gds_path: &Path) -> Result<DeviceCells, Strin
         }).collect();
         cells.insert(name.clone(), DeviceCell { name, bbox: Rect::new(x0, y0, x1, y1), terminals });
     }
-    let library = gds21::GdsLibrary::load(gds_path)
-        .map_err(|error| format!("cannot read {}: {error:?}", gds_path.display()))?;
-    for name in cells.keys() {
-        if !library.structs.iter().any(|structure| &structure.name == name) {
-            return Err(format!("{} has no cell {name}", gds_path.display()));
-        }
-    }
-    Ok(DeviceCells { cells, library })
+    Ok(cells)
 }

@@ -72,20 +72,6 @@ impl Metal {
             Metal::Metal4 => None,
         }
     }
-
-    pub fn width(self) -> i64 {
-        match self {
-            Metal::Metal1 => M1_A,
-            _             => MN_A,
-        }
-    }
-
-    pub fn space(self) -> i64 {
-        match self {
-            Metal::Metal1 => M1_B,
-            _             => MN_B,
-        }
-    }
 }
 
 // ============================================================================
@@ -105,7 +91,6 @@ pub const PSD_C:  i64 = 180;   // pSD enclosure of p+ Activ
 
 pub const M1_A:   i64 = 160;   // Metal1 width
 pub const M1_B:   i64 = 180;   // Metal1 space
-pub const M1_C1:  i64 = 50;    // Metal1 end enclosure of Cont
 pub const M1_E:   i64 = 220;   // Metal1 space beside a line over 0.3 um wide
 pub const MN_A:   i64 = 200;   // Metal2 to Metal4 width
 pub const MN_B:   i64 = 210;   // Metal2 to Metal4 space
@@ -135,8 +120,7 @@ mod tests {
         assert!(TRACK_PITCH - WIRE >= MN_B);
         assert!(PAD_LENGTH * MN_A >= MN_D);
         assert!(WIRE - VN_A >= 2 * VN_C);
-        assert!(RING_WIDTH >= CNT_A + 2 * CNT_C);
-        assert!(CNT_A + CNT_B > 0 && VN_A + VN_B > 0 && ACT_A < RING_WIDTH && ACT_B < RING_CLEAR);
-        assert!(M1_E > M1_B && M1_C1 < RING_WIDTH && PSD_C < RING_CLEAR);
+        assert!(RING_WIDTH >= CNT_A + 2 * CNT_C && RING_WIDTH >= ACT_A);
+        assert!(RING_CLEAR >= ACT_B && RING_CLEAR >= M1_E && RING_CLEAR >= PSD_C);
     }
 }
