@@ -30,8 +30,10 @@ views: $(KALDO) $(RECORD) klayout/pcells.py
 # Checks
 # ============================================================================
 
-test: $(KALDO)
+# The committed terminal case must match what the PCell bridge writes now.
+test: views
 	$(CARGO) test --locked
+	cmp build/pcells/bgr_core.terminals.json tests/cases/pcells/bgr_core.terminals.json
 
 guard-ring: views
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/bgr_core.gds bgr_core

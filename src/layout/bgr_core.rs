@@ -4,11 +4,11 @@
 
 use std::collections::BTreeMap;
 
-use crate::devices::{DeviceList, Kind, Slot, ARRAY_SIDE};
+use crate::devices::{Device, DeviceList, Kind, Slot, ARRAY_SIDE};
 use crate::layout::geometry::{Cell, Rect};
+use crate::layout::guard_ring;
 use crate::layout::pcell::DeviceCell;
 use crate::layout::rules::*;
-use crate::layout::guard_ring;
 
 // ============================================================================
 // Floor plan
@@ -16,7 +16,7 @@ use crate::layout::guard_ring;
 
 const ARRAY_PITCH_X:   i64 = 7_500;
 const ARRAY_PITCH_Y:   i64 = 8_000;
-const RESISTOR_PITCH:  i64 = 1_400;
+const RESISTOR_PITCH:  i64 = 1_400;  // keeps neighbouring SalBlock 0.5 um apart (Sal.b)
 const TRACK_OFFSET:    i64 = 600;    // pin edge to the first track centre
 const BLOCK_GAP:       i64 = 1_500;  // array top to the lowest resistor track
 const STRAP_WIDTH:     i64 = 300;    // collector to base strap, clear of the wide-Metal1 rule
@@ -28,6 +28,7 @@ fn array_origin(row: u32, column: u32) -> (i64, i64) {
 
 fn single_variant<'a>(list: &DeviceList, cells: &'a BTreeMap<String, DeviceCell>, pick: fn(&Kind) -> bool) -> Result<&'a DeviceCell, String> {
     let mut variants: Vec<String> = list.devices.iter().filter(|device| pick(&device.kind)).map(|device| device.kind.variant()).collect();
+    variants.sort();
     variants.dedup();
     match variants.as_slice() {
         [only] => cells.get(only).ok_or_else(|| format!("no device cell {only}")),
@@ -43,7 +44,7 @@ struct Segment {
     net:   String,
     x0:    i64,
     x1:    i64,
-    taps:  Vec<(i64, i64)>,
+    taps:  Vec<i64>,
     track: usize,
 }
 
@@ -64,67 +65,74 @@ fn assign_tracks(segments: &mut [Segment]) -> usize {
 }
 
 // ============================================================================
-// Cell
+// npn13G2 array
 // ============================================================================
 
-pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<Cell, String> {
-    let mut cell = Cell::new(&list.cell);
-    let npn = single_variant(list, cells, |kind| matches!(kind, Kind::Npn { .. }))?;
-    let unit = single_variant(list, cells, |kind| matches!(kind, Kind::Rppd { .. }))?;
+/// A collector net leaving the array on Metal4, from the row it starts in.
+struct Exit {
+    net: String,
+    x:   i64,
+    y:   i64,
+}
+
+struct Array {
+    extent: Rect,
+    exits:  Vec<Exit>,
+    bars:   Vec<(i64, i64, Vec<(i64, i64)>)>,
+}
+
+fn draw_array(cell: &mut Cell, devices: &[&Device], npn: &DeviceCell) -> Result<Array, String> {
     let collector = npn.terminal("C")?.rect;
     let base      = npn.terminal("B")?.rect;
     let emitter   = npn.terminal("E")?.rect;
-    let lower_pin = unit.terminal("1")?.rect;
-    let upper_pin = unit.terminal("2")?.rect;
+    let pad_y     = (collector.y0 + collector.y1) / 2;
+    let last      = ARRAY_SIDE - 1;
+    let centre    = ARRAY_SIDE / 2;
 
-    // npn13G2 array
     let mut net_at: BTreeMap<(u32, u32), String> = BTreeMap::new();
     let mut open_emitters: Vec<(u32, i64, i64)> = Vec::new();
-    for device in &list.devices {
-        if let Slot::Array { row, column } = device.slot {
-            let (x, y) = array_origin(row, column);
-            cell.place(&device.kind.variant(), x, y);
-            let node = device.net("C").ok_or_else(|| format!("{} has no collector net", device.name))?;
-            if device.net("B") != Some(node) {
-                return Err(format!("{} is not diode connected", device.name));
-            }
-            net_at.insert((row, column), node.to_string());
-            if device.net("E") != Some("VSS") {
-                open_emitters.push((row, x + npn.bbox.x0, x + npn.bbox.x1));
-            }
+    for device in devices {
+        let Slot::Array { row, column } = device.slot else { continue };
+        let (x, y) = array_origin(row, column);
+        cell.place(&device.kind.variant(), x, y);
+        let node = device.net("C").ok_or_else(|| format!("{} has no collector net", device.name))?;
+        if device.net("B") != Some(node) {
+            return Err(format!("{} is not diode connected", device.name));
+        }
+        net_at.insert((row, column), node.to_string());
+        if device.net("E") != Some("VSS") {
+            open_emitters.push((row, x + npn.bbox.x0, x + npn.bbox.x1));
+        }
 
-            // Collector to base straps
-            let strap_y0 = base.y0;
-            let strap_y1 = collector.y1;
-            for (x0, x1) in [(collector.x0, collector.x0 + STRAP_WIDTH), (collector.x1 - STRAP_WIDTH, collector.x1)] {
-                cell.wire(Metal::Metal1, Rect::new(x + x0, y + strap_y0, x + x1, y + strap_y1));
-                if node == "VSS" {
-                    let (centre_x, _) = Rect::new(x0, 0, x1, 0).centre();
-                    let centre_y = (emitter.y0 + emitter.y1) / 2 / 5 * 5;
-                    cell.add(VIA1, Rect::centred(x + centre_x, y + centre_y, VN_A, VN_A));
-                }
-            }
-
-            // Collector up to Metal3
-            if node != "VSS" {
-                let pad_y = (collector.y0 + collector.y1) / 2;
-                cell.add(VIA1, Rect::centred(x, y + pad_y, VN_A, VN_A));
-                cell.wire(Metal::Metal2, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
-                cell.add(VIA2, Rect::centred(x, y + pad_y, VN_A, VN_A));
-                cell.wire(Metal::Metal3, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
+        // Collector to base straps
+        for (x0, x1) in [(collector.x0, collector.x0 + STRAP_WIDTH), (collector.x1 - STRAP_WIDTH, collector.x1)] {
+            cell.wire(Metal::Metal1, Rect::new(x + x0, y + base.y0, x + x1, y + collector.y1));
+            if node == "VSS" {
+                let (centre_x, _) = Rect::new(x0, 0, x1, 0).centre();
+                let centre_y = (emitter.y0 + emitter.y1) / 2 / GRID * GRID;
+                cell.add(VIA1, Rect::centred(x + centre_x, y + centre_y, VN_A, VN_A));
             }
         }
+
+        // Collector up to Metal3
+        if node != "VSS" {
+            cell.add(VIA1, Rect::centred(x, y + pad_y, VN_A, VN_A));
+            cell.wire(Metal::Metal2, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
+            cell.add(VIA2, Rect::centred(x, y + pad_y, VN_A, VN_A));
+            cell.wire(Metal::Metal3, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
+        }
     }
-    let pad_y = (collector.y0 + collector.y1) / 2;
-    let last = ARRAY_SIDE - 1;
+    if net_at.len() != (ARRAY_SIDE * ARRAY_SIDE) as usize {
+        return Err(format!("the array holds {} of {} units", net_at.len(), ARRAY_SIDE * ARRAY_SIDE));
+    }
 
     // Metal3 runs along rows
     for row in 0..ARRAY_SIDE {
         let mut column = 0;
         while column < ARRAY_SIDE {
-            let net = net_at[&(row, column)].clone();
+            let net = &net_at[&(row, column)];
             let mut end = column;
-            while end < last && net_at[&(row, end + 1)] == net {
+            while end < last && &net_at[&(row, end + 1)] == net {
                 end += 1;
             }
             if net != "VSS" && end > column {
@@ -137,8 +145,7 @@ pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<
     }
 
     // Metal4 columns: outer ones join the eight units, the centre one leaves with Q1
-    let centre = ARRAY_SIDE / 2;
-    let mut exits: Vec<(String, i64, i64)> = Vec::new();
+    let mut exits = Vec::new();
     for column in [centre - 1, centre, centre + 1] {
         let rows: Vec<u32> = if column == centre { vec![centre] } else { (centre - 1..=centre + 1).collect() };
         let net = net_at[&(rows[0], column)].clone();
@@ -149,22 +156,16 @@ pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<
             let (x, y) = array_origin(*row, column);
             cell.add(VIA3, Rect::centred(x, y + pad_y, VN_A, VN_A));
         }
-        let (x, low) = array_origin(*rows.last().unwrap_or(&centre), column);
-        if column != centre + 1 {
-            exits.push((net.clone(), x, low + pad_y));
-        } else {
+        let (x, low) = array_origin(rows[rows.len() - 1], column);
+        if column == centre + 1 {
             let (_, high) = array_origin(rows[0], column);
             cell.vertical(Metal::Metal4, x, low + pad_y, high + pad_y);
+        } else {
+            exits.push(Exit { net, x, y: low + pad_y });
         }
     }
 
-    // Emitter bars, one per row
-    let (array_x0, _) = array_origin(0, 0);
-    let (array_x1, _) = array_origin(0, last);
-    let array_left  = array_x0 + npn.bbox.x0;
-    let array_right = array_x1 + npn.bbox.x1;
-    let array_top   = npn.bbox.y1;
-    let array_bottom = array_origin(last, 0).1 + npn.bbox.y0;
+    // Emitter bars, one per row, with a gap at any unit whose emitter is not on VSS
     let mut bars = Vec::new();
     for row in 0..ARRAY_SIDE {
         let (_, y) = array_origin(row, 0);
@@ -173,120 +174,164 @@ pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<
         bars.push((y + emitter.y0, y + emitter.y1, gaps));
     }
 
-    // Resistor row
-    let resistors: Vec<_> = list.devices.iter().filter_map(|device| match device.slot {
-        Slot::Resistor { position } => Some((position, device)),
+    let (left, top) = array_origin(0, 0);
+    let (right, bottom) = array_origin(last, last);
+    let extent = Rect::new(left + npn.bbox.x0, bottom + npn.bbox.y0, right + npn.bbox.x1, top + npn.bbox.y1);
+    Ok(Array { extent, exits, bars })
+}
+
+// ============================================================================
+// Resistor row
+// ============================================================================
+
+struct Ports {
+    a:      Option<Rect>,
+    b:      Option<Rect>,
+    probes: Vec<(String, Rect)>,
+    vss:    Vec<i64>,
+    extent: Rect,
+}
+
+fn draw_resistors(cell: &mut Cell, devices: &[&Device], unit: &DeviceCell, array: &Array) -> Result<Ports, String> {
+    let lower_pin = unit.terminal("1")?.rect;
+    let upper_pin = unit.terminal("2")?.rect;
+    let mut resistors: Vec<(u32, &Device)> = devices.iter().filter_map(|device| match device.slot {
+        Slot::Resistor { position } => Some((position, *device)),
         _                           => None,
     }).collect();
+    resistors.sort_by_key(|(position, _)| *position);
     let count = resistors.len() as i64;
-    let pin_centre_x = (lower_pin.x0 + lower_pin.x1) / 2;
-    let array_centre = (array_left + array_right) / 2;
-    let row_x0 = array_centre - (count - 1) * RESISTOR_PITCH / 2 - pin_centre_x;
+    if count == 0 {
+        return Err("the resistor row is empty".to_string());
+    }
+    let pin_x = (lower_pin.x0 + lower_pin.x1) / 2;
+    let (array_centre, _) = array.extent.centre();
+    let row_x0 = array_centre - (count - 1) * RESISTOR_PITCH / 2 - pin_x;
+    let row_x1 = row_x0 + (count - 1) * RESISTOR_PITCH + unit.bbox.x1;
 
-    let mut lower: Vec<Segment> = Vec::new();
-    let mut upper: Vec<Segment> = Vec::new();
+    // Segments by side and net
     let mut taps: BTreeMap<(bool, String), Vec<i64>> = BTreeMap::new();
     for (position, device) in &resistors {
-        let x = row_x0 + *position as i64 * RESISTOR_PITCH + pin_centre_x;
+        let x = row_x0 + *position as i64 * RESISTOR_PITCH + pin_x;
         for (terminal, is_upper) in [("1", false), ("2", true)] {
             let net = device.net(terminal).ok_or_else(|| format!("{} terminal {terminal} open", device.name))?;
             taps.entry((is_upper, net.to_string())).or_default().push(x);
         }
     }
-    for (net, x, _) in &exits {
-        taps.entry((false, net.clone())).or_default().push(*x);
+    for exit in &array.exits {
+        taps.entry((false, exit.net.clone())).or_default().push(exit.x);
     }
-    let span = (row_x0 - RING_CLEAR, row_x0 + (count - 1) * RESISTOR_PITCH + unit.bbox.x1 + RING_CLEAR);
+    let (mut lower, mut upper) = (Vec::new(), Vec::new());
     for ((is_upper, net), points) in taps {
-        let (mut x0, mut x1) = (*points.iter().min().unwrap_or(&0), *points.iter().max().unwrap_or(&0));
+        let mut x0 = points.iter().copied().min().unwrap_or(0);
+        let mut x1 = points.iter().copied().max().unwrap_or(0);
         if net == "VSS" {
-            x0 = x0.min(span.0).min(array_left);
-            x1 = x1.max(span.1).max(array_right);
+            x0 = x0.min(row_x0 - RING_CLEAR).min(array.extent.x0);
+            x1 = x1.max(row_x1 + RING_CLEAR).max(array.extent.x1);
         }
-        let segment = Segment { net, x0, x1, taps: points.iter().map(|x| (*x, 0)).collect(), track: 0 };
+        let segment = Segment { net, x0, x1, taps: points, track: 0 };
         if is_upper { upper.push(segment) } else { lower.push(segment) }
     }
     let lower_tracks = assign_tracks(&mut lower) as i64;
-    assign_tracks(&mut upper);
+    let upper_tracks = assign_tracks(&mut upper) as i64;
 
-    let lowest_track = array_top + BLOCK_GAP;
-    let row_y = lowest_track + (lower_tracks - 1) * TRACK_PITCH + TRACK_OFFSET - lower_pin.y0;
+    // Row above the lower tracks
+    let row_y = array.extent.y1 + BLOCK_GAP + (lower_tracks - 1) * TRACK_PITCH + TRACK_OFFSET - lower_pin.y0;
     for (position, device) in &resistors {
         cell.place(&device.kind.variant(), row_x0 + *position as i64 * RESISTOR_PITCH, row_y);
     }
-    let lower_track_y = |track: usize| row_y + lower_pin.y0 - TRACK_OFFSET - track as i64 * TRACK_PITCH;
-    let upper_track_y = |track: usize| row_y + upper_pin.y1 + TRACK_OFFSET + track as i64 * TRACK_PITCH;
+    let track_y = |is_upper: bool, track: i64| {
+        if is_upper {
+            row_y + upper_pin.y1 + TRACK_OFFSET + track * TRACK_PITCH
+        } else {
+            row_y + lower_pin.y0 - TRACK_OFFSET - track * TRACK_PITCH
+        }
+    };
 
-    let mut vss_tracks = Vec::new();
-    let mut port_b = None;
-    let mut port_a = None;
-    let mut probes = Vec::new();
+    // Tracks, pin stubs and array exits
+    let mut ports = Ports {
+        a:      None,
+        b:      None,
+        probes: Vec::new(),
+        vss:    Vec::new(),
+        extent: Rect::new(row_x0 + unit.bbox.x0, track_y(false, lower_tracks - 1) - WIRE, row_x1, track_y(true, upper_tracks - 1) + WIRE),
+    };
     for (segments, is_upper) in [(&lower, false), (&upper, true)] {
-        for segment in segments.iter() {
-            let y = if is_upper { upper_track_y(segment.track) } else { lower_track_y(segment.track) };
+        let pin = if is_upper { upper_pin } else { lower_pin };
+        for segment in segments {
+            let y = track_y(is_upper, segment.track as i64);
             cell.horizontal(Metal::Metal2, segment.x0, segment.x1, y);
-            if segment.net == "VSS" {
-                vss_tracks.push(y);
+            match segment.net.as_str() {
+                "VSS"            => ports.vss.push(y),
+                "B" if !is_upper => ports.b = Some(Rect::new(segment.x0, y - WIRE / 2, segment.x1, y + WIRE / 2)),
+                _                => {}
             }
-            if segment.net == "B" && !is_upper {
-                port_b = Some(Rect::new(segment.x0, y - WIRE / 2, segment.x1, y + WIRE / 2));
-            }
-            for (x, _) in &segment.taps {
-                if let Some((_, exit_x, exit_y)) = exits.iter().find(|(net, exit_x, _)| *net == segment.net && exit_x == x && !is_upper) {
-                    cell.vertical(Metal::Metal4, *exit_x, *exit_y, y);
-                    cell.via_stack(*exit_x, y, Metal::Metal2, Metal::Metal4);
-                    let exit = Rect::new(exit_x - WIRE / 2, array_top, exit_x + WIRE / 2, y);
-                    match segment.net.as_str() {
-                        "A" => port_a = Some(exit),
-                        _   => probes.push((segment.net.clone(), exit)),
+            for x in &segment.taps {
+                let exit = array.exits.iter().find(|exit| exit.net == segment.net && exit.x == *x && !is_upper);
+                if let Some(exit) = exit {
+                    cell.vertical(Metal::Metal4, exit.x, exit.y, y);
+                    cell.via_stack(exit.x, y, Metal::Metal2, Metal::Metal4);
+                    let shape = Rect::new(exit.x - WIRE / 2, array.extent.y1, exit.x + WIRE / 2, y);
+                    match exit.net.as_str() {
+                        "A" => ports.a = Some(shape),
+                        _   => ports.probes.push((exit.net.clone(), shape)),
                     }
-                    continue;
+                } else {
+                    cell.vertical(Metal::Metal1, *x, row_y + (pin.y0 + pin.y1) / 2, y);
+                    cell.add(VIA1, Rect::centred(*x, y, VN_A, VN_A));
                 }
-                let pin_y = if is_upper { row_y + (upper_pin.y0 + upper_pin.y1) / 2 } else { row_y + (lower_pin.y0 + lower_pin.y1) / 2 };
-                cell.vertical(Metal::Metal1, *x, pin_y, y);
-                cell.add(VIA1, Rect::centred(*x, y, VN_A, VN_A));
             }
         }
     }
+    Ok(ports)
+}
+
+// ============================================================================
+// Cell
+// ============================================================================
+
+pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<Cell, String> {
+    let mut cell = Cell::new(&list.cell);
+    let npn = single_variant(list, cells, |kind| matches!(kind, Kind::Npn { .. }))?;
+    let unit = single_variant(list, cells, |kind| matches!(kind, Kind::Rppd { .. }))?;
+    let devices: Vec<&Device> = list.devices.iter().collect();
+    let array = draw_array(&mut cell, &devices, npn)?;
+    let ports = draw_resistors(&mut cell, &devices, unit, &array)?;
 
     // Guard ring around both blocks
-    let mut inside = Rect::new(array_left, array_bottom, array_right, array_top);
-    inside = inside.union(&Rect::new(row_x0 + unit.bbox.x0, lower_track_y(lower_tracks as usize - 1) - WIRE,
-                                     row_x0 + (count - 1) * RESISTOR_PITCH + unit.bbox.x1, upper_track_y(upper.iter().map(|s| s.track).max().unwrap_or(0)) + WIRE));
-    let ring = guard_ring::draw(&mut cell, inside.grown(RING_CLEAR));
+    let ring = guard_ring::draw(&mut cell, array.extent.union(&ports.extent).grown(RING_CLEAR));
+    let left  = ring.inner.x0 - RING_WIDTH / 2;
+    let right = ring.inner.x1 + RING_WIDTH / 2;
 
     // Emitter bars and supply tracks onto the ring
-    // A unit whose emitter is not on VSS is left out of its row's bar.
-    for (y0, y1, gaps) in bars {
+    for (y0, y1, gaps) in &array.bars {
         let mut start = ring.inner.x0 - RING_WIDTH;
         for (gap_x0, gap_x1) in gaps {
-            cell.wire(Metal::Metal2, Rect::new(start, y0, gap_x0, y1));
-            start = gap_x1;
+            cell.wire(Metal::Metal2, Rect::new(start, *y0, *gap_x0, *y1));
+            start = *gap_x1;
         }
-        cell.wire(Metal::Metal2, Rect::new(start, y0, ring.inner.x1 + RING_WIDTH, y1));
-        for x in [ring.inner.x0 - RING_WIDTH / 2, ring.inner.x1 + RING_WIDTH / 2] {
+        cell.wire(Metal::Metal2, Rect::new(start, *y0, ring.inner.x1 + RING_WIDTH, *y1));
+        for x in [left, right] {
             let mut y = y0 + VN_C1 + VN_A / 2;
-            while y + VN_A / 2 + VN_C1 <= y1 {
+            while y + VN_A / 2 + VN_C1 <= *y1 {
                 cell.add(VIA1, Rect::centred(x, y, VN_A, VN_A));
                 y += VN_A + VN_B;
             }
         }
     }
-    for y in vss_tracks {
-        cell.horizontal(Metal::Metal2, ring.inner.x0 - RING_WIDTH / 2, ring.inner.x1 + RING_WIDTH / 2, y);
-        for x in [ring.inner.x0 - RING_WIDTH / 2, ring.inner.x1 + RING_WIDTH / 2] {
-            cell.add(VIA1, Rect::centred(x, y, VN_A, VN_A));
+    for y in &ports.vss {
+        cell.horizontal(Metal::Metal2, left, right, *y);
+        for x in [left, right] {
+            cell.add(VIA1, Rect::centred(x, *y, VN_A, VN_A));
         }
     }
 
     // Port labels
-    let port_a = port_a.ok_or("net A has no exit from the array")?;
-    let port_b = port_b.ok_or("net B has no track")?;
-    cell.label(Metal::Metal4, "A", port_a);
-    cell.label(Metal::Metal2, "B", port_b);
+    cell.label(Metal::Metal4, "A", ports.a.ok_or("net A has no exit from the array")?);
+    cell.label(Metal::Metal2, "B", ports.b.ok_or("net B has no track")?);
     cell.label(Metal::Metal1, "VSS", ring.label);
-    for (net, rect) in probes {
-        cell.label(Metal::Metal4, &net, rect);
+    for (net, rect) in &ports.probes {
+        cell.label(Metal::Metal4, net, *rect);
     }
     cell.boundary = Some(ring.outer);
     cell.translate(-ring.outer.x0, -ring.outer.y0);
