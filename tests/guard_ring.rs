@@ -120,6 +120,11 @@ fn ring_tied_to_vss_through_metal2_passes() {
     assert_pass("vss_through_metal2", 1);
 }
 
+#[test]
+fn ring_one_grid_step_clear_of_the_device_passes() {
+    assert_pass("ring_just_clear", 1);
+}
+
 // ----------------------------------------------------------------------------
 // Failing layouts
 // ----------------------------------------------------------------------------
@@ -127,6 +132,16 @@ fn ring_tied_to_vss_through_metal2_passes() {
 #[test]
 fn ring_with_gap_fails() {
     assert_fail(&case("gap_in_ring"), "gap_in_ring", &[AT_ORIGIN, OPEN_RING]);
+}
+
+#[test]
+fn ring_with_one_grid_step_gap_fails() {
+    assert_fail(&case("one_step_gap"), "one_step_gap", &[AT_ORIGIN, OPEN_RING]);
+}
+
+#[test]
+fn ring_one_grid_step_over_the_device_fails() {
+    assert_fail(&case("ring_over_device"), "ring_over_device", &[AT_ORIGIN, OPEN_RING]);
 }
 
 #[test]

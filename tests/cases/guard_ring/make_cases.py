@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # make_cases.py    Guard ring test layouts around a real npn13G2
 # ----------------------------------------------------------------------------
-# The project generates these cases at test time (tests/guard_ring.rs) with
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#   klayout -zz -r tests/cases/guard_ring/make_cases.py -rd out=DIR
-# and never commits the GDS files.
 
 import os
 
@@ -30,6 +26,8 @@ CONT_ENCLOSURE = 0.07
 VIA_SIZE       = 0.19
 STRAP_MARGIN   = 0.3
 GAP_LENGTH     = 1.0
+GRID_STEP      = 0.005
+TRANS_RIGHT    = 2.45     # right edge of the npn13G2 TRANS body
 
 RING_INNER     = pya.DBox(-4.0, -3.95, 4.0, 4.4)
 RING_SIDES     = ("left", "right", "bottom", "top")
@@ -59,7 +57,7 @@ def place_npn(layout, cell, offset=pya.DVector()):
 
 
 def ring_bars(inner, gap):
-    """Named bars around inner; with gap, the right bar loses a stretch at mid height."""
+    """Named bars around inner; a gap takes that length out of the right bar at mid height."""
     outer  = inner.enlarged(RING_WIDTH, RING_WIDTH)
     left   = pya.DBox(outer.left, outer.bottom, inner.left, outer.top)
     right  = pya.DBox(inner.right, outer.bottom, outer.right, outer.top)
@@ -68,8 +66,8 @@ def ring_bars(inner, gap):
     if not gap:
         return [("left", left), ("right", right), ("bottom", bottom), ("top", top)]
     middle = inner.center().y
-    lower  = pya.DBox(right.left, right.bottom, right.right, middle - GAP_LENGTH / 2)
-    upper  = pya.DBox(right.left, middle + GAP_LENGTH / 2, right.right, right.top)
+    lower  = pya.DBox(right.left, right.bottom, right.right, middle - gap / 2)
+    upper  = pya.DBox(right.left, middle + gap / 2, right.right, right.top)
     return [("left", left), ("right", lower), ("right", upper), ("bottom", bottom), ("top", top)]
 
 
@@ -87,8 +85,8 @@ def contacts(bar):
     return squares
 
 
-def draw_ring(layout, cell, gap=False, contacted_sides=RING_SIDES, label="VSS"):
-    for side, bar in ring_bars(RING_INNER, gap):
+def draw_ring(layout, cell, gap=0.0, contacted_sides=RING_SIDES, label="VSS", inner=RING_INNER):
+    for side, bar in ring_bars(inner, gap):
         draw(layout, cell, ACTIV, bar)
         draw(layout, cell, PSD, bar.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
         draw(layout, cell, METAL1, bar)
@@ -96,7 +94,7 @@ def draw_ring(layout, cell, gap=False, contacted_sides=RING_SIDES, label="VSS"):
             for square in contacts(bar):
                 draw(layout, cell, CONT, square)
     if label:
-        left_bar = pya.DPoint(RING_INNER.left - RING_WIDTH / 2, RING_INNER.center().y)
+        left_bar = pya.DPoint(inner.left - RING_WIDTH / 2, inner.center().y)
         cell.shapes(layout.layer(*METAL1_TEXT)).insert(pya.DText(label, pya.DTrans(left_bar.to_v())))
 
 
@@ -125,7 +123,24 @@ def closed(layout, cell):
 
 def gap_in_ring(layout, cell):
     place_npn(layout, cell)
-    draw_ring(layout, cell, gap=True)
+    draw_ring(layout, cell, gap=GAP_LENGTH)
+
+
+def one_step_gap(layout, cell):
+    place_npn(layout, cell)
+    draw_ring(layout, cell, gap=GRID_STEP)
+
+
+def ring_over_device(layout, cell):
+    place_npn(layout, cell)
+    inner = pya.DBox(RING_INNER.left, RING_INNER.bottom, TRANS_RIGHT - GRID_STEP, RING_INNER.top)
+    draw_ring(layout, cell, inner=inner)
+
+
+def ring_just_clear(layout, cell):
+    place_npn(layout, cell)
+    inner = pya.DBox(RING_INNER.left, RING_INNER.bottom, TRANS_RIGHT + GRID_STEP, RING_INNER.top)
+    draw_ring(layout, cell, inner=inner)
 
 
 def no_ring(layout, cell):
@@ -163,8 +178,8 @@ def vss_through_metal2(layout, cell):
     draw_strap_to_pad(layout, cell, "VSS")
 
 
-CASES = [closed, gap_in_ring, no_ring, vdd_label, no_contacts, one_outside, no_npn,
-         contacts_on_bottom_only, vss_through_metal2]
+CASES = [closed, gap_in_ring, one_step_gap, ring_over_device, ring_just_clear, no_ring,
+         vdd_label, no_contacts, one_outside, no_npn, contacts_on_bottom_only, vss_through_metal2]
 
 # Write every case
 os.makedirs(out, exist_ok=True)
