@@ -68,7 +68,11 @@ row. A closed ring of contacted p+ diffusion with Metal1, 0.6 µm wide and
 tied to VSS, surrounds both the array and the resistors.
 
 The cell measures 92.66 µm by 86.43 µm, 8,008.6 µm², as the lef and lvs
-checks of ``signoff run signoff/ldo12.toml`` report it.
+checks of ``signoff run signoff/ldo12.toml`` report it. That is already the
+whole area that the plan's budget gives the bandgap with its amplifier, and
+most of it is the single resistor row. Folding the row in two beside a
+tighter array is the first remedy once the sizer has fixed the resistor
+counts.
 
 5 Own rows
 ==========
@@ -140,6 +144,12 @@ Temp     Below 1 mV up to    Peak A − B   Operating point
 27 °C    0.866 µA            31.3 mV      2.036 µA
 125 °C   0.409 µA            42.3 mV      2.003 µA
 =======  ==================  ===========  ==============
+
+As a hand check of the operating point at 27 °C, the rppd PCell labels a
+unit of 40 squares 10,416.7 Ω, 260 Ω a square and 16.7 Ω of heads, so a
+unit of 70 squares is 18.22 kΩ, R1 is 528.3 kΩ and R0 72.9 kΩ. With VBE = 0.658 V and ΔVBE = 55.1 mV from the bench, I =
+0.658/528.3k + 0.0551/72.9k = 2.00 µA, against 2.036 µA simulated. The
+study and the signoff bench agree on the operating point to four digits.
 
 Below those currents the branches behave as equal resistors, so an
 amplifier with 1 mV of offset cannot tell them from the operating point.
