@@ -17,7 +17,8 @@ On a fresh machine, two commands do the work.
 | `make test` | runs the tests of the tool and of the project's own checks |
 
 `make signoff` runs `signoff run signoff/ldo12.toml` on what `make` built,
-and `make guard-ring` runs the project's guard-ring rule on the bandgap core.
+`make guard-ring` runs the project's guard-ring rule on the bandgap core, and
+`make study-low-current` repeats the low-current study of doc/bgr_core.rst.
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
 builds, tests, signs off and prints signoff/pending.
 
@@ -58,6 +59,7 @@ their newest releases that are not pre-releases.
 | klayout/pcells.py | SG13_dev PCell instances and their terminal shapes |
 | rules/guard_ring.py | the project's guard-ring rule |
 | benches | ngspice decks in the signoff form |
+| studies | ngspice decks run outside sign-off, whose figures the notes quote |
 | designs | sizing record |
 | signoff | configuration, copy of the locked limits, pending list |
 | lef | committed abstracts, compared with the rebuilt ones by signoff |
