@@ -48,31 +48,35 @@ npn dummies    16     npn13G2, Nx 1                     all on VSS
 R0             4      rppd, w 0.5 µm, l 35 µm           q2_base to B
 R1a            29     rppd, w 0.5 µm, l 35 µm           A to VSS
 R1b            29     rppd, w 0.5 µm, l 35 µm           B to VSS
-rppd dummies   2      rppd, w 0.5 µm, l 35 µm           both ends on VSS
+rppd dummies   4      rppd, w 0.5 µm, l 35 µm           both ends on VSS
 =============  =====  ================================  ==================
 
 4 Layout
 ========
 
-The npn13G2 array is 5 × 5 at a pitch of 7.5 µm by 8 µm: Q1 in the centre,
-the eight Q2 units around it and 16 dummies in the outer ring, so the pair
-is common centroid. Each unit's collector and base are strapped on Metal1.
-The emitters of a row share one Metal2 bar that ends on the guard ring, and
-each dummy's strap drops onto that bar. Q2 units join on Metal3 along rows
-1 and 3 and on Metal4 in columns 1 and 3. Q1 leaves on Metal4 in column 2.
+The npn13G2 array is 5 × 5 with the unit cells abutted at a pitch of 6.7 µm
+by 7.11 µm: Q1 in the centre, the eight Q2 units around it and 16 dummies
+in the outer ring, so the pair is common centroid. Each unit's collector
+and base are strapped on Metal1. The emitters of a row share one Metal2
+bar that ends on the guard ring, and each dummy's strap drops onto that
+bar. Q2 units join on Metal3 along rows 1 and 3 and on Metal4 in columns 1
+and 3. Q1 leaves on Metal4 in column 2.
 
-The 64 rppd units stand in one row above the array at a pitch of 1.4 µm,
-with a dummy at each end. R1a and R1b alternate unit by unit and R0 sits in
-the middle. Units are joined end to end on Metal2 tracks above and below the
-row. A closed ring of contacted p+ diffusion with Metal1, 0.6 µm wide and
-tied to VSS, surrounds both the array and the resistors.
+The 66 rppd units stand in two rows of 33 above the array at a pitch of
+1.32 µm, the least that keeps neighbouring SalBlock 0.42 µm apart, with a
+dummy at each end of each row. R1a and R1b alternate unit by unit, and the
+lower row holds 15 of R1a and 14 of R1b where the upper row holds the
+reverse, so the two strings share a centroid in both directions. Each row
+holds two of the four R0 units in its middle. A string runs along the lower
+row and back along the upper, and units are joined end to end on Metal2
+tracks above and below each row. Four Metal3 links join the nets that reach
+both rows. A closed ring of contacted p+ diffusion with Metal1, 0.6 µm wide
+and tied to VSS, surrounds the array and the resistors.
 
-The cell measures 92.66 µm by 86.43 µm, 8,008.6 µm², as the lef and lvs
-checks of ``signoff run signoff/ldo12.toml`` report it. That is already the
-whole area that the plan's budget gives the bandgap with its amplifier, and
-most of it is the single resistor row. Folding the row in two beside a
-tighter array is the first remedy once the sizer has fixed the resistor
-counts.
+The cell measures 46.7 µm by 124.83 µm, 5,829.6 µm², as the lef and lvs
+checks of ``signoff run signoff/ldo12.toml`` report it. That is most of
+the 8,000 µm² that the plan's budget gives the bandgap with its amplifier,
+and the resistor rows take about three fifths of it.
 
 5 Own rows
 ==========
@@ -124,10 +128,12 @@ would have to stay below 0.94 mV, a ratio σ of 0.0175.
 The kit's mismatch model gives each npn13G2 instance an emitter area with
 a σ of 10 %, whatever its Nx. Q1 is one instance and Q2 eight, so the
 hand estimate is σ(ΔVBE) = Vt · 0.1 · √(1 + 1/8) = 2.74 mV, a ratio σ of
-0.051. The signoff run measured 0.064 over 30 samples, from 0.928 to 1.167,
-with the rppd mismatch added. The row is a stretch row and is missed by a
-factor of 3.6. It stands on signoff/pending, and a fix needs more instances
-on both sides of the pair, which the sizer is to decide.
+0.051. The signoff run measured 0.045 over 30 samples with the rppd
+mismatch added. An earlier run with the single resistor row, whose
+instances drew other random values, measured 0.064, which shows how far a
+30-sample σ moves. The row is a stretch row and is missed by a factor of
+2.6. It stands on signoff/pending, and a fix needs more instances on both
+sides of the pair, which the sizer is to decide.
 
 6 Low-current states
 ====================
@@ -161,7 +167,7 @@ branch voltage that shows the npn13G2 pair conducting.
 7 Checks
 ========
 
-``signoff run signoff/ldo12.toml`` passes drc, lvs (89 devices, 3 ports),
+``signoff run signoff/ldo12.toml`` passes drc, lvs (91 devices, 3 ports),
 pex and lef for this cell, and compares the committed lef/bgr_core.lef with
 the one rebuilt. The project's guard-ring rule, ``make guard-ring``, passes
 with 25 npn13G2 inside the ring, and the fault ``guard_ring_deleted``, which

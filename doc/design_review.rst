@@ -139,10 +139,10 @@ in either review.
    * - 7
      - the kit's npn13G2 mismatch model gives each instance a 10 % area σ
        whatever its Nx, so a pair of one and eight instances has σ(ΔVBE) of
-       2.7 mV from Vt·0.1·√(1 + 1/8) and 3.4 mV in 30 samples; times 8.5 that is
-       a σ of 23 mV to 29 mV at VOUT, so about one part in six would miss
-       the binding ±3 % of VOUT, where the plan review found a 3σ spread of
-       1.7 % to 1.8 % without it
+       2.7 mV from Vt·0.1·√(1 + 1/8) and 2.4 mV to 3.4 mV in two runs of 30
+       samples; times 8.5 that is a σ of 20 mV to 29 mV at VOUT, so one
+       part in fifteen to one in five would miss the binding ±3 % of VOUT,
+       where the plan review found a 3σ spread of 1.7 % to 1.8 % without it
      - high
      - more instances on both sides of the pair; the sizer is to choose the
        count against the VOUT spread

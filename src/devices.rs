@@ -90,7 +90,7 @@ impl Kind {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Slot {
     Array { row: u32, column: u32 },
-    Resistor { position: u32 },
+    Resistor { row: u32, column: u32 },
 }
 
 #[derive(Clone, Debug)]
@@ -119,13 +119,34 @@ pub struct DeviceList {
 // Bandgap core
 // ============================================================================
 
-pub const ARRAY_SIDE: u32 = 5;
+pub const ARRAY_SIDE:    u32 = 5;
+pub const RESISTOR_ROWS: u32 = 2;
 
 struct ResistorString {
     prefix: &'static str,
     start:  &'static str,
     end:    &'static str,
     units:  u32,
+}
+
+/// One row of R1 units alternating by string, split around its share of R0.
+fn row_pattern(first: (usize, u32), second: (usize, u32), r0_units: u32) -> Vec<usize> {
+    let mut remaining = [(first.0, first.1), (second.0, second.1)];
+    let left = (first.1 + second.1) / 2;
+    let mut pattern = Vec::new();
+    for step in 0..left {
+        let pick = &mut remaining[(step % 2) as usize];
+        pattern.push(pick.0);
+        pick.1 -= 1;
+    }
+    pattern.extend(std::iter::repeat(2).take(r0_units as usize));
+    let mut index = if remaining[0].1 > remaining[1].1 { 0 } else { 1 };
+    while remaining[index].1 > 0 {
+        pattern.push(remaining[index].0);
+        remaining[index].1 -= 1;
+        index = 1 - index;
+    }
+    pattern
 }
 
 pub fn bgr_core(core: &BgrCore) -> DeviceList {
@@ -158,46 +179,30 @@ pub fn bgr_core(core: &BgrCore) -> DeviceList {
         }
     }
 
-    // Interleaved resistor strings
+    // Interleaved resistor strings, two rows
     let strings = [
         ResistorString { prefix: "xr1a", start: "A",       end: "VSS", units: core.r1_units },
         ResistorString { prefix: "xr1b", start: "B",       end: "VSS", units: core.r1_units },
         ResistorString { prefix: "xr0",  start: "q2_base", end: "B",   units: core.r0_units },
     ];
-    let half = core.r1_units / 2;
-    let mut order: Vec<(usize, u32)> = Vec::new();
-    for index in 0..half {
-        order.push((0, index));
-        order.push((1, index));
-    }
-    for index in 0..core.r0_units {
-        order.push((2, index));
-    }
-    for index in half..core.r1_units {
-        order.push((1, index));
-        order.push((0, index));
-    }
+    let (larger, smaller) = (core.r1_units - core.r1_units / 2, core.r1_units / 2);
+    let rows = [
+        row_pattern((0, larger), (1, smaller), core.r0_units / 2),
+        row_pattern((1, larger), (0, smaller), core.r0_units / 2),
+    ];
 
-    let mut position = 0;
-    let push_dummies = |devices: &mut Vec<Device>, position: &mut u32, count: u32, first: u32| {
-        for number in 0..count {
-            devices.push(Device {
-                name:      format!("xr_dummy{}", first + number),
-                kind:      unit.clone(),
-                terminals: vec![
-                    ("1".to_string(),  "VSS".to_string()),
-                    ("2".to_string(),  "VSS".to_string()),
-                    ("BN".to_string(), "VSS".to_string()),
-                ],
-                slot:      Slot::Resistor { position: *position },
-            });
-            *position += 1;
+    // Chain order runs along the first row and back along the second.
+    let mut chains: Vec<Vec<(u32, u32)>> = vec![Vec::new(); strings.len()];
+    for (row, pattern) in rows.iter().enumerate() {
+        let mut columns: Vec<(u32, usize)> = pattern.iter().enumerate().map(|(column, string)| (column as u32 + 1, *string)).collect();
+        if row % 2 == 1 {
+            columns.reverse();
         }
-    };
-    let left_dummies = core.resistor_dummies / 2;
-    push_dummies(&mut devices, &mut position, left_dummies, 1);
-    for (string_index, unit_index) in order {
-        let string = &strings[string_index];
+        for (column, string) in columns {
+            chains[string].push((row as u32, column));
+        }
+    }
+    for (string, chain) in strings.iter().zip(&chains) {
         let node = |step: u32| -> String {
             if step == 0 {
                 string.start.to_string()
@@ -207,21 +212,38 @@ pub fn bgr_core(core: &BgrCore) -> DeviceList {
                 format!("{}_{}", &string.prefix[1..], step)
             }
         };
-        let (toward_start, toward_end) = (node(unit_index), node(unit_index + 1));
-        let (bottom, top) = if unit_index % 2 == 0 { (toward_start, toward_end) } else { (toward_end, toward_start) };
-        devices.push(Device {
-            name:      format!("{}_{}", string.prefix, unit_index + 1),
-            kind:      unit.clone(),
-            terminals: vec![
-                ("1".to_string(),  bottom),
-                ("2".to_string(),  top),
-                ("BN".to_string(), "VSS".to_string()),
-            ],
-            slot:      Slot::Resistor { position },
-        });
-        position += 1;
+        for (index, (row, column)) in chain.iter().enumerate() {
+            let index = index as u32;
+            let (toward_start, toward_end) = (node(index), node(index + 1));
+            let (bottom, top) = if index % 2 == 0 { (toward_start, toward_end) } else { (toward_end, toward_start) };
+            devices.push(Device {
+                name:      format!("{}_{}", string.prefix, index + 1),
+                kind:      unit.clone(),
+                terminals: vec![
+                    ("1".to_string(),  bottom),
+                    ("2".to_string(),  top),
+                    ("BN".to_string(), "VSS".to_string()),
+                ],
+                slot:      Slot::Resistor { row: *row, column: *column },
+            });
+        }
     }
-    push_dummies(&mut devices, &mut position, core.resistor_dummies - left_dummies, left_dummies + 1);
+
+    // Dummies at both ends of each row
+    for (row, pattern) in rows.iter().enumerate() {
+        for (side, column) in [0, pattern.len() as u32 + 1].iter().enumerate() {
+            devices.push(Device {
+                name:      format!("xr_dummy{}", 2 * row + side + 1),
+                kind:      unit.clone(),
+                terminals: vec![
+                    ("1".to_string(),  "VSS".to_string()),
+                    ("2".to_string(),  "VSS".to_string()),
+                    ("BN".to_string(), "VSS".to_string()),
+                ],
+                slot:      Slot::Resistor { row: row as u32, column: *column },
+            });
+        }
+    }
 
     DeviceList {
         cell:    "bgr_core".to_string(),
@@ -279,7 +301,35 @@ mod tests {
         assert_eq!(degree["A"], 1);
         assert_eq!(degree["q2_base"], 1);
         assert_eq!(degree["B"], 2);
-        assert_eq!(degree["VSS"], 2 + 4);
+        assert_eq!(degree["VSS"], 2 + 2 * 4);
+    }
+
+    #[test]
+    fn resistor_rows_balance_both_r1_strings() {
+        let devices = list().devices;
+        let mut count: BTreeMap<(String, u32), u32> = BTreeMap::new();
+        let mut r0_columns = Vec::new();
+        for device in &devices {
+            if let Slot::Resistor { row, column } = device.slot {
+                let string = device.name.trim_end_matches(|c: char| c.is_ascii_digit()).to_string();
+                *count.entry((string.clone(), row)).or_insert(0) += 1;
+                if string == "xr0_" {
+                    r0_columns.push(column);
+                }
+            }
+        }
+        assert_eq!(count[&("xr1a_".to_string(), 0)] + count[&("xr1a_".to_string(), 1)], 29);
+        assert_eq!(count[&("xr1a_".to_string(), 0)], count[&("xr1b_".to_string(), 1)]);
+        assert_eq!(count[&("xr1a_".to_string(), 1)], count[&("xr1b_".to_string(), 0)]);
+        assert_eq!(count[&("xr0_".to_string(), 0)], count[&("xr0_".to_string(), 1)]);
+        let middle = 31 / 2 + 1;
+        assert!(r0_columns.iter().all(|column| column.abs_diff(middle) <= 1), "{r0_columns:?}");
+    }
+
+    #[test]
+    fn row_pattern_alternates_around_r0() {
+        assert_eq!(row_pattern((0, 3), (1, 2), 2), vec![0, 1, 2, 2, 0, 1, 0]);
+        assert_eq!(row_pattern((1, 3), (0, 2), 2), vec![1, 0, 2, 2, 1, 0, 1]);
     }
 
     #[test]

@@ -73,7 +73,7 @@ mod tests {
                 l:        Size::parse("l", "0.45u").expect("size"),
             },
             terminals: ["D", "G", "S", "B"].iter().map(|name| (name.to_string(), "VSS".to_string())).collect(),
-            slot:      Slot::Resistor { position: 0 },
+            slot:      Slot::Resistor { row: 0, column: 0 },
         });
         let text = subcircuit(&list).expect("netlist");
         for device in &list.devices {

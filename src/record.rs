@@ -195,10 +195,13 @@ impl Record {
             return fail("bgr_core.resistor_l", core.resistor_l.text.clone(), "rppd is at least 0.5 um long");
         }
         if core.r0_units == 0 || core.r0_units % 2 != 0 {
-            return fail("bgr_core.r0_units", core.r0_units.to_string(), "R0 needs an even, non-zero count so both ends meet below");
+            return fail("bgr_core.r0_units", core.r0_units.to_string(), "R0 needs an even, non-zero count to share between the rows");
         }
-        if core.r1_units == 0 {
-            return fail("bgr_core.r1_units", core.r1_units.to_string(), "R1 needs at least one unit");
+        if core.r1_units < 2 {
+            return fail("bgr_core.r1_units", core.r1_units.to_string(), "R1 needs a unit in each row");
+        }
+        if core.resistor_dummies != 4 {
+            return fail("bgr_core.resistor_dummies", core.resistor_dummies.to_string(), "the two resistor rows take a dummy at each end");
         }
         Ok(())
     }

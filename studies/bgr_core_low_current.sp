@@ -15,7 +15,7 @@ fb    0 b vsense 1
 .control
 foreach celsius -40 27 125
   set temp = $celsius
-  dc ia 1n 3u 1n
+  dc ia 5n 3u 5n
   let millivolts = (v(a) - v(b)) * 1000
   meas dc dead_ua when millivolts=1 cross=1
   meas dc peak_mv max millivolts

@@ -14,9 +14,9 @@ use crate::layout::rules::*;
 // Floor plan
 // ============================================================================
 
-const ARRAY_PITCH_X:   i64 = 7_500;
-const ARRAY_PITCH_Y:   i64 = 8_000;
-const RESISTOR_PITCH:  i64 = 1_400;  // keeps neighbouring SalBlock 0.5 um apart (Sal.b)
+const ARRAY_PITCH_X:   i64 = 6_700;
+const ARRAY_PITCH_Y:   i64 = 7_110;
+const RESISTOR_PITCH:  i64 = 1_320;  // keeps neighbouring SalBlock 0.5 um apart (Sal.b)
 const TRACK_OFFSET:    i64 = 600;    // pin edge to the first track centre
 const BLOCK_GAP:       i64 = 1_500;  // array top to the lowest resistor track
 const STRAP_WIDTH:     i64 = 300;    // collector to base strap, clear of the wide-Metal1 rule
@@ -181,7 +181,7 @@ fn draw_array(cell: &mut Cell, devices: &[&Device], npn: &DeviceCell) -> Result<
 }
 
 // ============================================================================
-// Resistor row
+// Resistor rows
 // ============================================================================
 
 struct Ports {
@@ -192,82 +192,139 @@ struct Ports {
     extent: Rect,
 }
 
+/// Tracks of one side of one row, keyed by net.
+#[derive(Default)]
+struct Side {
+    segments: Vec<Segment>,
+    tracks:   i64,
+}
+
+/// A vertical Metal3 link joining the tracks of one net in several rows.
+struct Link {
+    net: String,
+    x:   i64,
+}
+
+/// A column gap for the link of `net`, near its taps and clear of array exits and other links.
+fn link_column(taps: &[i64], exits: &[Exit], links: &[Link], row_x0: i64, columns: i64) -> Result<i64, String> {
+    let centre = taps.iter().sum::<i64>() / taps.len().max(1) as i64;
+    let clearance = PAD_LENGTH / 2 + WIRE / 2 + MN_B;
+    (0..columns - 1)
+        .map(|column| row_x0 + column * RESISTOR_PITCH + RESISTOR_PITCH / 2)
+        .filter(|x| exits.iter().all(|exit| (exit.x - x).abs() > clearance))
+        .filter(|x| links.iter().all(|link| (link.x - x).abs() >= RESISTOR_PITCH))
+        .min_by_key(|x| (x - centre).abs())
+        .ok_or_else(|| "no free column for a link between resistor rows".to_string())
+}
+
 fn draw_resistors(cell: &mut Cell, devices: &[&Device], unit: &DeviceCell, array: &Array) -> Result<Ports, String> {
     let lower_pin = unit.terminal("1")?.rect;
     let upper_pin = unit.terminal("2")?.rect;
-    let mut resistors: Vec<(u32, &Device)> = devices.iter().filter_map(|device| match device.slot {
-        Slot::Resistor { position } => Some((position, *device)),
-        _                           => None,
+    let resistors: Vec<(u32, u32, &Device)> = devices.iter().filter_map(|device| match device.slot {
+        Slot::Resistor { row, column } => Some((row, column, *device)),
+        _                              => None,
     }).collect();
-    resistors.sort_by_key(|(position, _)| *position);
-    let count = resistors.len() as i64;
-    if count == 0 {
-        return Err("the resistor row is empty".to_string());
-    }
+    let columns = resistors.iter().map(|(_, column, _)| *column as i64 + 1).max().ok_or("the resistor rows are empty")?;
     let pin_x = (lower_pin.x0 + lower_pin.x1) / 2;
     let (array_centre, _) = array.extent.centre();
-    let row_x0 = array_centre - (count - 1) * RESISTOR_PITCH / 2 - pin_x;
-    let row_x1 = row_x0 + (count - 1) * RESISTOR_PITCH + unit.bbox.x1;
+    let row_x0 = array_centre - (columns - 1) * RESISTOR_PITCH / 2 - pin_x;
+    let row_x1 = row_x0 + (columns - 1) * RESISTOR_PITCH + unit.bbox.x1;
+    let tap_x = |column: u32| row_x0 + column as i64 * RESISTOR_PITCH + pin_x;
 
-    // Segments by side and net
-    let mut taps: BTreeMap<(bool, String), Vec<i64>> = BTreeMap::new();
-    for (position, device) in &resistors {
-        let x = row_x0 + *position as i64 * RESISTOR_PITCH + pin_x;
-        for (terminal, is_upper) in [("1", false), ("2", true)] {
+    // Taps by row, side and net; side 0 is below a row, side 1 above
+    let mut taps: BTreeMap<(u32, u32, String), Vec<i64>> = BTreeMap::new();
+    for (row, column, device) in &resistors {
+        for (terminal, side) in [("1", 0), ("2", 1)] {
             let net = device.net(terminal).ok_or_else(|| format!("{} terminal {terminal} open", device.name))?;
-            taps.entry((is_upper, net.to_string())).or_default().push(x);
+            taps.entry((*row, side, net.to_string())).or_default().push(tap_x(*column));
         }
     }
     for exit in &array.exits {
-        taps.entry((false, exit.net.clone())).or_default().push(exit.x);
+        taps.entry((0, 0, exit.net.clone())).or_default().push(exit.x);
     }
-    let (mut lower, mut upper) = (Vec::new(), Vec::new());
-    for ((is_upper, net), points) in taps {
+
+    // Links for nets that reach more than one row
+    let mut groups: BTreeMap<String, Vec<(u32, u32)>> = BTreeMap::new();
+    for (row, side, net) in taps.keys() {
+        groups.entry(net.clone()).or_default().push((*row, *side));
+    }
+    let mut links: Vec<Link> = Vec::new();
+    for (net, places) in &groups {
+        let rows: Vec<u32> = places.iter().map(|(row, _)| *row).collect();
+        if net == "VSS" || rows.iter().all(|row| *row == rows[0]) {
+            continue;
+        }
+        let points: Vec<i64> = places.iter().flat_map(|(row, side)| taps[&(*row, *side, net.clone())].clone()).collect();
+        let x = link_column(&points, &array.exits, &links, row_x0, columns)?;
+        for (row, side) in places {
+            taps.get_mut(&(*row, *side, net.clone())).ok_or("link lost its taps")?.push(x);
+        }
+        links.push(Link { net: net.clone(), x });
+    }
+
+    // Segments and tracks
+    let mut sides: BTreeMap<(u32, u32), Side> = BTreeMap::new();
+    for ((row, side, net), points) in taps {
         let mut x0 = points.iter().copied().min().unwrap_or(0);
         let mut x1 = points.iter().copied().max().unwrap_or(0);
         if net == "VSS" {
             x0 = x0.min(row_x0 - RING_CLEAR).min(array.extent.x0);
             x1 = x1.max(row_x1 + RING_CLEAR).max(array.extent.x1);
         }
-        let segment = Segment { net, x0, x1, taps: points, track: 0 };
-        if is_upper { upper.push(segment) } else { lower.push(segment) }
+        sides.entry((row, side)).or_default().segments.push(Segment { net, x0, x1, taps: points, track: 0 });
     }
-    let lower_tracks = assign_tracks(&mut lower) as i64;
-    let upper_tracks = assign_tracks(&mut upper) as i64;
+    let rows = resistors.iter().map(|(row, _, _)| *row).max().unwrap_or(0) + 1;
+    for row in 0..rows {
+        for side in 0..2 {
+            let entry = sides.entry((row, side)).or_default();
+            entry.tracks = assign_tracks(&mut entry.segments).max(1) as i64;
+        }
+    }
 
-    // Row above the lower tracks
-    let row_y = array.extent.y1 + BLOCK_GAP + (lower_tracks - 1) * TRACK_PITCH + TRACK_OFFSET - lower_pin.y0;
-    for (position, device) in &resistors {
-        cell.place(&device.kind.variant(), row_x0 + *position as i64 * RESISTOR_PITCH, row_y);
+    // Rows stacked above the array
+    let mut row_y = Vec::new();
+    let mut floor = array.extent.y1 + BLOCK_GAP;
+    for row in 0..rows {
+        let y = floor + (sides[&(row, 0)].tracks - 1) * TRACK_PITCH + TRACK_OFFSET - lower_pin.y0;
+        row_y.push(y);
+        floor = y + upper_pin.y1 + TRACK_OFFSET + sides[&(row, 1)].tracks * TRACK_PITCH;
     }
-    let track_y = |is_upper: bool, track: i64| {
-        if is_upper {
-            row_y + upper_pin.y1 + TRACK_OFFSET + track * TRACK_PITCH
+    for (row, column, device) in &resistors {
+        cell.place(&device.kind.variant(), row_x0 + *column as i64 * RESISTOR_PITCH, row_y[*row as usize]);
+    }
+    let track_y = |row: u32, side: u32, track: i64| {
+        let base = row_y[row as usize];
+        if side == 1 {
+            base + upper_pin.y1 + TRACK_OFFSET + track * TRACK_PITCH
         } else {
-            row_y + lower_pin.y0 - TRACK_OFFSET - track * TRACK_PITCH
+            base + lower_pin.y0 - TRACK_OFFSET - track * TRACK_PITCH
         }
     };
 
     // Tracks, pin stubs and array exits
+    let top_row = rows - 1;
     let mut ports = Ports {
         a:      None,
         b:      None,
         probes: Vec::new(),
         vss:    Vec::new(),
-        extent: Rect::new(row_x0 + unit.bbox.x0, track_y(false, lower_tracks - 1) - WIRE, row_x1, track_y(true, upper_tracks - 1) + WIRE),
+        extent: Rect::new(row_x0 + unit.bbox.x0, track_y(0, 0, sides[&(0, 0)].tracks - 1) - WIRE,
+                          row_x1, track_y(top_row, 1, sides[&(top_row, 1)].tracks - 1) + WIRE),
     };
-    for (segments, is_upper) in [(&lower, false), (&upper, true)] {
-        let pin = if is_upper { upper_pin } else { lower_pin };
-        for segment in segments {
-            let y = track_y(is_upper, segment.track as i64);
+    let mut link_ends: BTreeMap<String, Vec<i64>> = BTreeMap::new();
+    for ((row, side), entry) in &sides {
+        let pin = if *side == 1 { upper_pin } else { lower_pin };
+        for segment in &entry.segments {
+            let y = track_y(*row, *side, segment.track as i64);
             cell.horizontal(Metal::Metal2, segment.x0, segment.x1, y);
             match segment.net.as_str() {
-                "VSS"            => ports.vss.push(y),
-                "B" if !is_upper => ports.b = Some(Rect::new(segment.x0, y - WIRE / 2, segment.x1, y + WIRE / 2)),
-                _                => {}
+                "VSS"                          => ports.vss.push(y),
+                "B" if ports.b.is_none()       => ports.b = Some(Rect::new(segment.x0, y - WIRE / 2, segment.x1, y + WIRE / 2)),
+                _                              => {}
             }
             for x in &segment.taps {
-                let exit = array.exits.iter().find(|exit| exit.net == segment.net && exit.x == *x && !is_upper);
+                let exit = array.exits.iter().find(|exit| exit.net == segment.net && exit.x == *x && (*row, *side) == (0, 0));
+                let link = links.iter().find(|link| link.net == segment.net && link.x == *x);
                 if let Some(exit) = exit {
                     cell.vertical(Metal::Metal4, exit.x, exit.y, y);
                     cell.via_stack(exit.x, y, Metal::Metal2, Metal::Metal4);
@@ -276,12 +333,20 @@ fn draw_resistors(cell: &mut Cell, devices: &[&Device], unit: &DeviceCell, array
                         "A" => ports.a = Some(shape),
                         _   => ports.probes.push((exit.net.clone(), shape)),
                     }
+                } else if link.is_some() {
+                    cell.add(VIA2, Rect::centred(*x, y, VN_A, VN_A));
+                    link_ends.entry(segment.net.clone()).or_default().push(y);
                 } else {
-                    cell.vertical(Metal::Metal1, *x, row_y + (pin.y0 + pin.y1) / 2, y);
+                    cell.vertical(Metal::Metal1, *x, row_y[*row as usize] + (pin.y0 + pin.y1) / 2, y);
                     cell.add(VIA1, Rect::centred(*x, y, VN_A, VN_A));
                 }
             }
         }
+    }
+    for link in &links {
+        let ends = link_ends.get(&link.net).ok_or("a link has no ends")?;
+        let (low, high) = (ends.iter().copied().min().unwrap_or(0), ends.iter().copied().max().unwrap_or(0));
+        cell.vertical(Metal::Metal3, link.x, low, high);
     }
     Ok(ports)
 }
@@ -406,7 +471,7 @@ mod tests {
         }
         let boundary = cell.boundary.expect("boundary");
         assert_eq!((boundary.x0, boundary.y0), (0, 0));
-        assert_eq!(cell.instances.len(), 25 + 64);
+        assert_eq!(cell.instances.len(), 25 + 66);
         for instance in &cell.instances {
             assert!(instance.x > boundary.x0 && instance.x < boundary.x1 && instance.y > boundary.y0 && instance.y < boundary.y1);
         }
