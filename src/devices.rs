@@ -119,8 +119,7 @@ pub struct DeviceList {
 // Bandgap core
 // ============================================================================
 
-pub const ARRAY_SIDE:    u32 = 5;
-pub const RESISTOR_ROWS: u32 = 2;
+pub const ARRAY_SIDE: u32 = 5;
 
 struct ResistorString {
     prefix: &'static str,
