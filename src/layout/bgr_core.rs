@@ -116,9 +116,7 @@ fn draw_array(cell: &mut Cell, devices: &[&Device], npn: &DeviceCell) -> Result<
 
         // Collector up to Metal3
         if node != "VSS" {
-            cell.add(VIA1, Rect::centred(x, y + pad_y, VN_A, VN_A));
-            cell.wire(Metal::Metal2, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
-            cell.add(VIA2, Rect::centred(x, y + pad_y, VN_A, VN_A));
+            cell.via_stack(x, y + pad_y, Metal::Metal1, Metal::Metal3, PAD_HEIGHT);
             cell.wire(Metal::Metal3, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
         }
     }
@@ -327,7 +325,7 @@ fn draw_resistors(cell: &mut Cell, devices: &[&Device], unit: &DeviceCell, array
                 let link = links.iter().find(|link| link.net == segment.net && link.x == *x);
                 if let Some(exit) = exit {
                     cell.vertical(Metal::Metal4, exit.x, exit.y, y);
-                    cell.via_stack(exit.x, y, Metal::Metal2, Metal::Metal4);
+                    cell.via_stack(exit.x, y, Metal::Metal2, Metal::Metal4, WIRE);
                     let shape = Rect::new(exit.x - WIRE / 2, array.extent.y1, exit.x + WIRE / 2, y);
                     match exit.net.as_str() {
                         "A" => ports.a = Some(shape),

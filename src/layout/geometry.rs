@@ -92,8 +92,8 @@ impl Cell {
         self.wire(metal, Rect::new(x - WIRE / 2, ya.min(yb) - WIRE / 2, x + WIRE / 2, ya.max(yb) + WIRE / 2));
     }
 
-    /// A stack of single vias from one metal up to another, with landing pads between.
-    pub fn via_stack(&mut self, x: i64, y: i64, from: Metal, to: Metal) {
+    /// A stack of single vias from one metal up to another, with landing pads of the given height between.
+    pub fn via_stack(&mut self, x: i64, y: i64, from: Metal, to: Metal, pad_height: i64) {
         let metals: Vec<Metal> = Metal::ALL.iter().copied().filter(|metal| *metal >= from && *metal <= to).collect();
         for pair in metals.windows(2) {
             if let Some(via) = pair[0].via_up() {
@@ -101,7 +101,7 @@ impl Cell {
             }
         }
         for metal in metals.iter().skip(1).take(metals.len().saturating_sub(2)) {
-            self.wire(*metal, Rect::centred(x, y, PAD_LENGTH, WIRE));
+            self.wire(*metal, Rect::centred(x, y, PAD_LENGTH, pad_height));
         }
     }
 
