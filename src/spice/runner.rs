@@ -23,19 +23,30 @@ const SEED_LIMIT:   u32  = i32::MAX as u32;
 
 // ---------- Deck
 
-/// Deck text, title first
+/// Deck text, title first, and the files its control block sources
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Deck {
-    text: String,
+    text:  String,
+    files: Vec<(String, String)>,
 }
 
 impl Deck {
     pub fn new(text: impl Into<String>) -> Deck {
-        Deck { text: text.into() }
+        Deck { text: text.into(), files: Vec::new() }
+    }
+
+    /// Adds a file written beside the deck in the run folder
+    pub fn with_file(mut self, name: impl Into<String>, text: impl Into<String>) -> Deck {
+        self.files.push((name.into(), text.into()));
+        self
     }
 
     pub fn text(&self) -> &str {
         &self.text
+    }
+
+    pub fn files(&self) -> &[(String, String)] {
+        &self.files
     }
 
     // `set rndseed` in .spiceinit fixes only the control-language random
@@ -100,6 +111,14 @@ impl Runner {
         fs::create_dir_all(run_dir).map_err(folder_error("create the folder"))?;
         fs::write(run_dir.join(DECK_FILE), deck.seeded(seed))
             .map_err(folder_error("write the deck"))?;
+        for (name, text) in &deck.files {
+            let plain = !name.is_empty() && !name.contains('/') && name != DECK_FILE && name != INIT_FILE;
+            if !plain {
+                let source = io::Error::new(io::ErrorKind::InvalidInput, format!("{name:?} is not a plain file name"));
+                return Err(folder_error("write a sourced file")(source));
+            }
+            fs::write(run_dir.join(name), text).map_err(folder_error("write a sourced file"))?;
+        }
 
         // Kit start-up file
         let kit_error = |path: PathBuf| {
@@ -117,6 +136,10 @@ impl Runner {
             init.push('\n');
         }
         init.push_str(&format!("set rndseed={seed}\n"));
+
+        // ngspice sets its own OpenMP thread count, two unless told, and so
+        // overrides OMP_NUM_THREADS; one thread a run keeps runs on their core.
+        init.push_str("set num_threads=1\n");
         fs::write(run_dir.join(INIT_FILE), init).map_err(folder_error("write .spiceinit"))?;
 
         // ngspice process
@@ -198,8 +221,20 @@ echo vb = $&vb
 
         // Run folder contents
         let init = fs::read_to_string(run_dir.join(INIT_FILE)).expect(".spiceinit is written");
-        assert!(init.ends_with("set rndseed=1\n"));
+        assert!(init.ends_with("set rndseed=1\nset num_threads=1\n"));
         assert!(run_dir.join(OUT_FILE).is_file() && run_dir.join(ERR_FILE).is_file());
+    }
+
+    #[test]
+    fn sourced_file_is_written_beside_the_deck() {
+        let deck = Deck::new("sourced\n.control\nsource divider.cir\nop\nprint v(b)\n.endc\n.end\n")
+            .with_file("divider.cir", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 2k\n.end\n");
+        let measures = Runner::new().run(&deck, &folder("sourced"), 1, &["v(b)"]).expect("sourced circuit runs");
+        assert!((measures["v(b)"] - 2.0 / 3.0).abs() < 1e-6);
+
+        let escaping = Deck::new(DIVIDER).with_file("../divider.cir", "x");
+        let failure = Runner::new().run(&escaping, &folder("escaping"), 1, &[]);
+        assert!(matches!(failure, Err(SpiceError::Folder { .. })));
     }
 
     #[test]
