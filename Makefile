@@ -7,21 +7,30 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CARGO      ?= cargo
 KALDO      := target/debug/kaldo
 RECORD     := designs/ldo12.toml
+LIMITS     := signoff/ldo12.limits.toml
+TABLES     := build/gmid/tables.done
+CASES      := tests/cases/gmid
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views test guard-ring signoff clean study-low-current
+.PHONY: all tables views test guard-ring signoff clean study-low-current cases-gmid bench-tables
 
 # ============================================================================
-# Views
+# Tables and views
 # ============================================================================
 
-all: views
+all: tables views
 
 $(KALDO): $(SOURCES)
 	$(CARGO) build --locked
+
+$(TABLES): $(KALDO) $(LIMITS)
+	$(KALDO) tables --limits $(LIMITS) --out build/gmid
+	touch $@
+
+tables: $(TABLES)
 
 views: $(KALDO) $(RECORD) klayout/pcells.py
 	$(KALDO) generate $(RECORD)
@@ -30,10 +39,13 @@ views: $(KALDO) $(RECORD) klayout/pcells.py
 # Checks
 # ============================================================================
 
-# The committed terminal case must match what the PCell bridge writes now.
-test: views
+# The committed terminal case and the small tables must match what the
+# PCell bridge and the table build write now.
+test: views tables
 	$(CARGO) test --locked
 	cmp build/pcells/bgr_core.terminals.json tests/cases/pcells/bgr_core.terminals.json
+	$(KALDO) tables --grid small --corner tt --limits $(LIMITS) --out build/cases/gmid
+	diff -r --exclude=run build/cases/gmid $(CASES)
 
 guard-ring: views
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/bgr_core.gds bgr_core
@@ -45,8 +57,19 @@ clean:
 	rm -rf build
 
 # ============================================================================
-# Studies
+# Cases, benchmarks and studies
 # ============================================================================
+
+cases-gmid: $(KALDO)
+	$(KALDO) tables --grid small --corner tt --limits $(LIMITS) --out build/cases/gmid
+	for table in build/cases/gmid/*/tt.csv; do \
+	    case $$table in */run/*) continue ;; esac; \
+	    mkdir -p $(CASES)/$$(basename $$(dirname $$table)); \
+	    cp $$table $(CASES)/$$(basename $$(dirname $$table))/; \
+	done
+
+bench-tables: $(KALDO)
+	$(KALDO) tables --bench --limits $(LIMITS) --out build/bench-tables
 
 study-low-current: views
 	mkdir -p build/studies

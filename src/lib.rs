@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 
 pub mod devices;
+pub mod gmid;
 pub mod layout;
+pub mod limits;
 pub mod netlist;
 pub mod record;
 pub mod spice;

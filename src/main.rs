@@ -6,12 +6,15 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Parser, Subcommand, ValueEnum};
 
 use kaldo::devices;
+use kaldo::gmid::{sweep, Plan};
 use kaldo::layout::{bgr_core, gds, lef, pcell};
+use kaldo::limits::{self, Corner};
 use kaldo::netlist;
 use kaldo::record::Record;
+use kaldo::spice::Runner;
 
 #[derive(Parser)]
 #[command(name = "kaldo", about = "Sizes, draws and signs off the ldo12 regulator on IHP SG13G2")]
@@ -30,6 +33,27 @@ enum Command {
         #[arg(long, default_value = "klayout/pcells.py")]
         pcells: PathBuf,
     },
+    /// Sweeps the kit's devices at the corners of the limits and writes the gm/ID and npn13G2 tables
+    Tables {
+        #[arg(long, default_value = "signoff/ldo12.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        out: PathBuf,
+        #[arg(long, value_enum, default_value_t = Grid::Full)]
+        grid: Grid,
+        /// Only these corners (all by default)
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// Times one load a corner against one load a length instead
+        #[arg(long)]
+        bench: bool,
+    },
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum Grid {
+    Full,
+    Small,
 }
 
 fn folder(build: &Path, name: &str) -> Result<PathBuf, String> {
@@ -58,10 +82,57 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn chosen_corners(limits: &Path, names: &[String]) -> Result<Vec<Corner>, String> {
+    let corners = limits::corners(limits).map_err(|error| error.to_string())?;
+    if let Some(unknown) = names.iter().find(|name| !corners.iter().any(|corner| &corner.name == *name)) {
+        return Err(format!("{} has no corner {unknown}", limits.display()));
+    }
+    Ok(corners.into_iter().filter(|corner| names.is_empty() || names.contains(&corner.name)).collect())
+}
+
+fn tables(limits: &Path, out: &Path, grid: Grid, names: &[String]) -> Result<(), String> {
+    let corners = chosen_corners(limits, names)?;
+    let plan = match grid {
+        Grid::Full  => Plan::full(),
+        Grid::Small => Plan::small(),
+    };
+    let written = sweep::build(&Runner::new(), &plan, &corners, out).map_err(|error| error.to_string())?;
+    for path in &written {
+        println!("kaldo: wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn bench_tables(limits: &Path, out: &Path, names: &[String]) -> Result<(), String> {
+    let corners = chosen_corners(limits, names)?;
+    let plan = Plan::full();
+    let runner = Runner::new();
+    println!("{:<8} {:>16} {:>16} {:>10} {:>8} {:>18}", "corner", "per corner [s]", "per length [s]", "processes", "ratio", "largest deviation");
+    let (mut whole, mut split) = (0.0, 0.0);
+    for corner in &corners {
+        let timing = sweep::benchmark(&runner, &plan, corner, out).map_err(|error| error.to_string())?;
+        println!(
+            "{:<8} {:>16.2} {:>16.2} {:>10} {:>8.2} {:>18.1e}",
+            timing.corner,
+            timing.per_corner_s,
+            timing.per_length_s,
+            timing.per_length_runs,
+            timing.per_length_s / timing.per_corner_s,
+            timing.largest_deviation
+        );
+        whole += timing.per_corner_s;
+        split += timing.per_length_s;
+    }
+    println!("ratio = {:.2}", split / whole);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let outcome = match arguments.command {
         Command::Generate { record, build, pcells } => generate(&record, &build, &pcells),
+        Command::Tables { limits, out, bench: true, corners, .. } => bench_tables(&limits, &out, &corners),
+        Command::Tables { limits, out, grid, corners, bench: false } => tables(&limits, &out, grid, &corners),
     };
     match outcome {
         Ok(())     => ExitCode::SUCCESS,
