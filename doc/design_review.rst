@@ -31,8 +31,10 @@ the part is not built yet.
      - high
      - R1/R0 from the npn13G2 sweep, near 7.3; bgr_core holds 29 and 4 equal
        rppd units, a ratio of 7.25
-     - bgr_core_dvbe_ratio at tt, ss and ff checks the 1:8 pair; the tables,
-       the sizer and spec:vout are not built yet
+     - bgr_core_dvbe_ratio at tt, ss and ff checks the 1:8 pair; the
+       npn13G2 tables hold VBE and ΔVBE at each corner, and
+       delta_vbe_is_kt_over_q_ln8 in tests/gmid_checks.rs compares ΔVBE with
+       kT/q·ln 8; the sizer and spec:vout are not built yet
    * - 2
      - the start-up fault patched the netlist only, and a bench from all
        nodes at zero starts the core without the branch

@@ -13,12 +13,20 @@ On a fresh machine, two commands do the work.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | builds `kaldo` and writes every netlist, layout and abstract from source into build/ |
+| `make`      | builds `kaldo`, the gm/ID and npn13G2 tables, and every netlist, layout and abstract from source into build/ |
 | `make test` | runs the tests of the tool and of the project's own checks |
 
-`make signoff` runs `signoff run signoff/ldo12.toml` on what `make` built,
-`make guard-ring` runs the project's guard-ring rule on the bandgap core, and
-`make study-low-current` repeats the low-current study of doc/bgr_core.rst.
+The other targets are listed below.
+
+| Target                   | What it does |
+|--------------------------|--------------|
+| `make tables`            | sweeps the kit's devices at tt, ss and ff into build/gmid (doc/gmid_tables.rst) |
+| `make signoff`           | runs `signoff run signoff/ldo12.toml` on what `make` built |
+| `make guard-ring`        | runs the project's guard-ring rule on the bandgap core |
+| `make cases-gmid`        | writes the small tables of tests/cases/gmid again |
+| `make bench-tables`      | times the table build against one ngspice process for each device length |
+| `make study-low-current` | repeats the low-current study of doc/bgr_core.rst |
+
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
 builds, tests, signs off and prints signoff/pending.
 
@@ -28,6 +36,12 @@ Only the bandgap core, `bgr_core`, is drawn. It passes DRC, LVS, extraction
 and the LEF check in signoff, and its own row holds at tt, ss and ff on the
 extracted netlist. The rest of `ldo12` is listed in signoff/pending, one row
 for each row, cell, fault and variant not built or not met.
+
+The gm/ID and npn13G2 tables, the sizer's first input, are built at every
+corner, one ngspice process a corner with one circuit for each model
+library. One process for each device length took 2.43 times as long over
+the same points, in one run of `make bench-tables` on the 8-core
+development machine (doc/gmid_tables.rst, section 6).
 
 ## 3 Requirements
 
@@ -56,6 +70,8 @@ their newest releases that are not pre-releases.
 | src/netlist.rs | SPICE writer |
 | src/layout | PCell bridge, rules, placement, routing, guard ring, GDS and LEF writers |
 | src/spice | ngspice runner and result reader |
+| src/gmid | sweep deck, table files, interpolated lookups |
+| src/limits.rs | corners of the locked limits |
 | klayout/pcells.py | SG13_dev PCell instances and their terminal shapes |
 | rules/guard_ring.py | the project's guard-ring rule |
 | benches | ngspice decks in the signoff form |
@@ -63,5 +79,5 @@ their newest releases that are not pre-releases.
 | designs | sizing record |
 | signoff | configuration, copy of the locked limits, pending list |
 | lef | committed abstracts, compared with the rebuilt ones by signoff |
-| doc | design review table and cell notes |
+| doc | design review table, cell notes and table notes |
 | tests/cases, tests/fixtures, tests/faults | own test inputs, outside inputs, planted faults |
