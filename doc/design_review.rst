@@ -149,3 +149,37 @@ in either review.
      - more instances on both sides of the pair; the sizer is to choose the
        count against the VOUT spread
      - stretch row bgr_core_dvbe_spread, missed and on signoff/pending
+
+4 Findings of the table build
+=============================
+
+The findings below came from building the gm/ID and npn13G2 tables
+(doc/gmid_tables.rst). Neither is in a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 8
+     - the tables hold fingers of 5 µm, and a 1 µm sg13_hv_nmos finger at
+       the table's VGS for gm/ID = 12 /V carries 1.41 µA/µm against
+       0.95 µA/µm, so a sizer that draws narrow fingers from the table
+       misjudges their current by about half
+     - medium
+     - the sizer keeps fingers near 5 µm, or the tables gain a finger width
+     - narrow_finger_matches_the_table in tests/gmid_checks.rs, a listed
+       miss; kaldo:case:narrow_fingers on signoff/pending
+   * - 9
+     - at ff and −40 °C the PSP gm of a long pmos changes sign below a few
+       fA/µm, where gm/ID reads in the thousands, so a lookup from the
+       greatest gm/ID would have started in that region
+     - low
+     - rows below 10 pA/µm are left out of every table
+     - ``make tables`` reads each table back and refuses a non-positive
+       value; operating_point_values_convert_to_table_units in
+       src/gmid/sweep.rs

@@ -235,3 +235,13 @@ At N = 24 and 2 µA a branch, one Q1 unit carries 83 nA, where the excess
 over 1 µA is about 0.2 mV. A larger N or a smaller branch current moves
 the core into the rising part, and the sizer reads ΔVBE from the table at
 the density it chooses.
+
+Every table holds fingers of 5 µm. The kit's narrow-width terms raise the
+current density of narrow fingers. ``narrow_finger_matches_the_table`` in
+tests/gmid_checks.rs takes the VGS that the sg13_hv_nmos table gives for
+gm/ID = 12 /V at L = 1 µm and VDS = 1 V, and runs one finger of 1 µm at it.
+That finger carries 1.41 µA/µm against 0.95 µA/µm in the table, at a gm/ID
+of 11.5 /V. The test is a listed miss, ignored in ``make test`` and run
+with ``cargo test --test gmid_checks -- --ignored``, and the case stands on
+signoff/pending as kaldo:case:narrow_fingers. Until the tables gain a
+finger width, the sizer keeps fingers near 5 µm.

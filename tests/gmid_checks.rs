@@ -55,22 +55,16 @@ fn relative(table: f64, direct: f64) -> f64 {
 // Second simulation
 // ============================================================================
 
-/// One device at one bias point, with the table's width and fingers
-fn direct_mos(device: Device, length_um: f64, vgs: f64, vds: f64, test: &str) -> Measures {
+/// One device at one bias point, with a width and finger count of its own
+fn direct_mos(device: Device, finger_um: f64, fingers: u32, length_um: f64, vgs: f64, vds: f64, test: &str) -> Measures {
     let corner = tt();
-    let plan = Plan::full();
     let sign = if device.is_pmos() { -1.0 } else { 1.0 };
     let probe = |name: &str| format!("@n.xdut.n{}[{name}]", device.name());
     let names = ["ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol"];
     let mut deck = format!("direct operating point of {}\n.temp {}\n", device.name(), corner.celsius);
     deck.push_str(&format!(".lib {} {}\n", device.family().library(), corner.mos_section()));
     deck.push_str(&format!("vg g 0 {}\nvd d 0 {}\n", sign * vgs, sign * vds));
-    deck.push_str(&format!(
-        "xdut d g 0 0 {} w={}u l={length_um}u ng={}\n",
-        device.name(),
-        plan.width_nm() as f64 / 1000.0,
-        plan.fingers
-    ));
+    deck.push_str(&format!("xdut d g 0 0 {} w={}u l={length_um}u ng={fingers}\n", device.name(), finger_um * fingers as f64));
     deck.push_str(".control\n");
     deck.push_str(&format!("save {}\nop\n", names.map(probe).join(" ")));
     for name in names {
@@ -88,9 +82,11 @@ fn compare_mos(device: Device, length_um: f64, vds: f64, gm_id: f64) {
         .at_gm_id(Length::new::<micrometer>(length_um), per_volt(gm_id), ElectricPotential::new::<volt>(vds))
         .expect("inside the table");
     let vgs = point.vgs.get::<volt>();
-    let direct = direct_mos(device, length_um, vgs, vds, device.name());
+    let plan = Plan::full();
+    let finger_um = plan.finger_width_nm as f64 / 1000.0;
+    let direct = direct_mos(device, finger_um, plan.fingers, length_um, vgs, vds, device.name());
 
-    let width_um = Plan::full().width_nm() as f64 / 1000.0;
+    let width_um = plan.width_nm() as f64 / 1000.0;
     let gate = direct["cgg"] + direct["cgsol"] + direct["cgdol"];
     let checks = [
         ("id/w",   in_microamperes_per_micrometre(point.id_per_width), direct["ids"] / width_um * 1e6, 0.10),
@@ -157,6 +153,25 @@ fn npn_pair_between_grid_points_matches_a_direct_run() {
     assert!(vbe_error < 1e-3, "VBE off by {vbe_error} V");
     assert!(dvbe_error < 2e-4, "delta VBE off by {dvbe_error} V");
     assert!(slope_error < 0.03, "slope {} against {}", in_volts_per_kelvin(point.vbe_slope), direct["slope"]);
+}
+
+/// The tables hold fingers of 5 um. The kit's narrow-width terms raise the
+/// current density of a 1 um finger, so a device drawn that narrow departs
+/// from the table. This case stays in as a listed miss.
+#[test]
+#[ignore = "listed miss kaldo:case:narrow_fingers; the tables hold 5 um fingers only"]
+fn narrow_finger_matches_the_table() {
+    let (device, length_um, vds) = (Device::HvNmos, 1.0, 1.0);
+    let table = tables().mos(device.name(), "tt").expect("built table");
+    let point = table
+        .at_gm_id(Length::new::<micrometer>(length_um), per_volt(12.0), ElectricPotential::new::<volt>(vds))
+        .expect("grid point");
+    let direct = direct_mos(device, 1.0, 1, length_um, point.vgs.get::<volt>(), vds, "narrow");
+    let table_value = in_microamperes_per_micrometre(point.id_per_width);
+    let direct_value = direct["ids"] / 1.0 * 1e6;
+    let gm_id = direct["gm"] / direct["ids"];
+    println!("1 um finger: id/w table {table_value:.4} uA/um, direct {direct_value:.4} uA/um; gm/id direct {gm_id:.2} /V");
+    assert!(relative(table_value, direct_value) < 0.10, "id/w {table_value} against {direct_value}");
 }
 
 // ============================================================================
