@@ -181,5 +181,4 @@ The findings below came from building the gm/ID and npn13G2 tables
      - low
      - rows below 10 pA/µm are left out of every table
      - ``make tables`` reads each table back and refuses a non-positive
-       value; operating_point_values_convert_to_table_units in
-       src/gmid/sweep.rs
+       value; rows_below_the_floor_are_left_out in src/gmid/sweep.rs

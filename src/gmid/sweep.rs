@@ -375,6 +375,8 @@ pub fn benchmark(runner: &Runner, plan: &Plan, corner: &Corner, run_root: &Path)
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::gmid::plan::Bias;
+    use crate::limits::parse_corners;
     use std::env;
 
     fn folder(test: &str) -> PathBuf {
@@ -447,6 +449,25 @@ mod tests {
         }
         let missing = Columns::read(&folder.join("absent.dat"), "v-sweep", &expected, 2, "tt");
         assert!(matches!(missing, Err(TableError::Sweep { .. })));
+    }
+
+    #[test]
+    fn rows_below_the_floor_are_left_out() {
+        let folder = folder("floor");
+        let mut plan = Plan::small();
+        plan.lengths_nm = vec![(Device::HvPmos, vec![400])];
+        plan.hv = Bias { vds_mv: vec![300], vgs_top_mv: 20, vgs_step_mv: 10 };
+        let corner = parse_corners("x", include_str!("../../signoff/ldo12.limits.toml")).expect("corners")[2].clone();
+        let vectors: Vec<String> = OPVARS.iter().map(|name| deck::opvar(Device::HvPmos, 400, name)).collect();
+        let mut text = format!("v-sweep {}\n", vectors.join(" "));
+        text.push_str("0.00 1e-17 -1e-12 1e-12 1e-15 1e-17 1e-16 1e-16\n");
+        text.push_str("0.01 1e-10  3e-9  1e-11 1e-15 1e-17 1e-16 1e-16\n");
+        text.push_str("0.02 2e-10  6e-9  2e-11 1e-15 1e-17 1e-16 1e-16\n");
+        fs::write(folder.join(deck::mos_file(Family::Hv, 300)), text).expect("wrdata file");
+        let points = collect(&plan, &corner, &[(Device::HvPmos, 400)], false, &folder).expect("points");
+        let rows = &points.mos[&(Device::HvPmos, 400)];
+        let kept: Vec<f64> = rows.iter().map(|row| row.vgs).collect();
+        assert_eq!(kept, [0.01, 0.02]);
     }
 
     #[test]
