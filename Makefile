@@ -63,9 +63,8 @@ clean:
 cases-gmid: $(KALDO)
 	$(KALDO) tables --grid small --corner tt --limits $(LIMITS) --out build/cases/gmid
 	for table in build/cases/gmid/*/tt.csv; do \
-	    case $$table in */run/*) continue ;; esac; \
-	    mkdir -p $(CASES)/$$(basename $$(dirname $$table)); \
-	    cp $$table $(CASES)/$$(basename $$(dirname $$table))/; \
+	    device=$$(basename $$(dirname $$table)); \
+	    mkdir -p $(CASES)/$$device && cp $$table $(CASES)/$$device/; \
 	done
 
 bench-tables: $(KALDO)

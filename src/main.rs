@@ -90,12 +90,16 @@ fn chosen_corners(limits: &Path, names: &[String]) -> Result<Vec<Corner>, String
     Ok(corners.into_iter().filter(|corner| names.is_empty() || names.contains(&corner.name)).collect())
 }
 
-fn tables(limits: &Path, out: &Path, grid: Grid, names: &[String]) -> Result<(), String> {
-    let corners = chosen_corners(limits, names)?;
-    let plan = match grid {
+fn plan(grid: Grid) -> Plan {
+    match grid {
         Grid::Full  => Plan::full(),
         Grid::Small => Plan::small(),
-    };
+    }
+}
+
+fn tables(limits: &Path, out: &Path, grid: Grid, names: &[String]) -> Result<(), String> {
+    let corners = chosen_corners(limits, names)?;
+    let plan = plan(grid);
     let written = sweep::build(&Runner::new(), &plan, &corners, out).map_err(|error| error.to_string())?;
     for path in &written {
         println!("kaldo: wrote {}", path.display());
@@ -103,9 +107,9 @@ fn tables(limits: &Path, out: &Path, grid: Grid, names: &[String]) -> Result<(),
     Ok(())
 }
 
-fn bench_tables(limits: &Path, out: &Path, names: &[String]) -> Result<(), String> {
+fn bench_tables(limits: &Path, out: &Path, grid: Grid, names: &[String]) -> Result<(), String> {
     let corners = chosen_corners(limits, names)?;
-    let plan = Plan::full();
+    let plan = plan(grid);
     let runner = Runner::new();
     println!("{:<8} {:>16} {:>16} {:>10} {:>8} {:>18}", "corner", "per corner [s]", "per length [s]", "processes", "ratio", "largest deviation");
     let (mut whole, mut split) = (0.0, 0.0);
@@ -131,7 +135,7 @@ fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let outcome = match arguments.command {
         Command::Generate { record, build, pcells } => generate(&record, &build, &pcells),
-        Command::Tables { limits, out, bench: true, corners, .. } => bench_tables(&limits, &out, &corners),
+        Command::Tables { limits, out, grid, corners, bench: true } => bench_tables(&limits, &out, grid, &corners),
         Command::Tables { limits, out, grid, corners, bench: false } => tables(&limits, &out, grid, &corners),
     };
     match outcome {

@@ -290,6 +290,14 @@ fn npn_grid_with_a_missing_current_is_refused() {
     let cut: String = text.lines().filter(|line| !line.starts_with("70,1.000000e-7")).map(|line| format!("{line}\n")).collect();
     let path = edited("npn_missing", "npn13G2", |_| cut.clone());
     assert!(matches!(NpnTable::read(&path, "tt"), Err(TableError::Grid { .. })));
+
+    // Same count, one current moved
+    let moved = text.replace("70,1.000000e-7", "70,1.100000e-7");
+    let path = edited("npn_moved", "npn13G2", |_| moved.clone());
+    match NpnTable::read(&path, "tt") {
+        Err(error @ TableError::Grid { .. }) => assert!(error.to_string().contains(&format!("line {}", line_of(&text, "70,1.000000e-7")))),
+        other => panic!("expected a grid refusal, got {other:?}"),
+    }
 }
 
 #[test]

@@ -22,8 +22,7 @@ use crate::limits::Corner;
 
 use super::error::TableError;
 use super::plan::Device;
-use super::sweep::{mos_path, npn_path};
-use super::table::{MosRow, MosTable, NpnRow, NpnTable};
+use super::table::{mos_path, npn_path, MosRow, MosTable, NpnRow, NpnTable};
 
 // ============================================================================
 // Quantities

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use super::error::TableError;
 use super::plan::{Device, KIT};
@@ -95,6 +95,18 @@ impl NpnTable {
     pub fn row(&self, temperature_index: usize, current_index: usize) -> &NpnRow {
         &self.rows[temperature_index * self.currents.len() + current_index]
     }
+}
+
+// ============================================================================
+// Paths
+// ============================================================================
+
+pub fn mos_path(root: &Path, device: Device, corner: &str) -> PathBuf {
+    root.join(device.name()).join(format!("{corner}.csv"))
+}
+
+pub fn npn_path(root: &Path, corner: &str) -> PathBuf {
+    root.join(NPN_DEVICE).join(format!("{corner}.csv"))
 }
 
 // ============================================================================
@@ -334,13 +346,17 @@ impl NpnTable {
         // Rectangular grid
         let temperatures = distinct(rows.iter().map(|row| row.celsius));
         let currents: Vec<f64> = rows.iter().filter(|row| row.celsius == temperatures[0]).map(|row| row.current).collect();
-        for (index, row) in rows.iter().enumerate() {
-            if row.current != currents[index % currents.len()] || rows.len() != temperatures.len() * currents.len() {
-                return Err(TableError::Grid {
-                    path:    shown,
-                    message: format!("line {}: every temperature needs the same currents as the first", row.line),
-                });
-            }
+        if rows.len() != temperatures.len() * currents.len() {
+            return Err(TableError::Grid {
+                path:    shown,
+                message: format!("{} rows where {} temperatures of {} currents need {}", rows.len(), temperatures.len(), currents.len(), temperatures.len() * currents.len()),
+            });
+        }
+        if let Some((_, row)) = rows.iter().enumerate().find(|(index, row)| row.current != currents[index % currents.len()]) {
+            return Err(TableError::Grid {
+                path:    shown,
+                message: format!("line {}: every temperature needs the same currents as the first", row.line),
+            });
         }
         if temperatures.len() < 2 || currents.len() < 2 {
             return Err(TableError::Grid { path: shown, message: "needs two temperatures and two currents or more".to_string() });
