@@ -1,14 +1,15 @@
+# bgr_core.lef    Abstract of bgr_core, written by kaldo generate
 VERSION 5.8 ; 
 MACRO bgr_core ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 46.7 BY 124.83 ;
+    SIZE 97.36 BY 199.38 ;
     PIN A 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 23.2 37.33 23.5 40.93 ; 
+                RECT 12.665 143.98 12.965 146.88 ; 
         END 
     END A 
     PIN B 
@@ -16,7 +17,7 @@ MACRO bgr_core ;
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 4.87 40.08 13.2 40.38 ; 
+                RECT 15.68 146.73 31.93 147.03 ; 
         END 
     END B 
     PIN VSS 
@@ -24,18 +25,18 @@ MACRO bgr_core ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 22.75 0.18 23.95 0.78 ; 
+                RECT 48.08 0.18 49.28 0.78 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 46.7 124.83 ; 
+            RECT 0 0 97.36 199.38 ; 
         LAYER Metal2 ;
-            RECT 0 0 46.7 124.83 ; 
+            RECT 0 0 97.36 199.38 ; 
         LAYER Metal3 ;
-            RECT 0 0 46.7 124.83 ; 
+            RECT 0 0 97.36 199.38 ; 
         LAYER Metal4 ;
-            RECT 0 0 46.7 124.83 ; 
+            RECT 0 0 97.36 199.38 ; 
     END 
 END bgr_core 
 END LIBRARY 

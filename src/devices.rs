@@ -87,9 +87,10 @@ impl Kind {
     }
 }
 
+/// Where the layout places a device. An array unit names the strap that joins its row.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Slot {
-    Array { row: u32, column: u32 },
+    Array { row: u32, column: u32, strap: Option<u32> },
     Resistor { row: u32, column: u32 },
 }
 
@@ -116,10 +117,66 @@ pub struct DeviceList {
 }
 
 // ============================================================================
-// Bandgap core
+// npn13G2 array
 // ============================================================================
 
-pub const ARRAY_SIDE: u32 = 5;
+pub const MOST_UNITS: u32 = 32;
+pub const Q2_GROUPS:  u32 = 8;
+const BAND:           u32 = Q2_GROUPS + 1;
+
+/// What one row of the active block holds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum RowKind {
+    Q1,
+    Q2 { group: u32 },
+}
+
+/// The active block of N Q1 and 8N Q2 units inside a ring of dummies.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ArrayPlan {
+    pub units:   u32,
+    pub columns: u32,
+    pub rows:    u32,
+}
+
+impl ArrayPlan {
+    /// Takes the divisor of N as the column count that makes the block closest to square.
+    pub fn new(units: u32) -> Result<ArrayPlan, String> {
+        if !(1..=MOST_UNITS).contains(&units) {
+            return Err(format!("the array takes 1 to {MOST_UNITS} Q1 units"));
+        }
+        let columns = (1..=units)
+            .filter(|columns| units % columns == 0)
+            .min_by_key(|columns| (BAND * units / columns).abs_diff(*columns))
+            .unwrap_or(units);
+        Ok(ArrayPlan { units, columns, rows: BAND * units / columns })
+    }
+
+    /// Units along a side, dummy ring included.
+    pub fn side(&self) -> (u32, u32) {
+        (self.rows + 2, self.columns + 2)
+    }
+
+    pub fn dummies(&self) -> u32 {
+        let (rows, columns) = self.side();
+        rows * columns - BAND * self.units
+    }
+
+    /// Bands of nine rows, each with Q1 in its middle row and one row of each Q2 group.
+    pub fn row_kind(&self, row: u32) -> RowKind {
+        let offset = row % BAND;
+        let middle = BAND / 2;
+        match offset.cmp(&middle) {
+            std::cmp::Ordering::Equal   => RowKind::Q1,
+            std::cmp::Ordering::Less    => RowKind::Q2 { group: offset + 1 },
+            std::cmp::Ordering::Greater => RowKind::Q2 { group: offset },
+        }
+    }
+}
+
+// ============================================================================
+// Bandgap core
+// ============================================================================
 
 struct ResistorString {
     prefix: &'static str,
@@ -154,15 +211,16 @@ pub fn bgr_core(core: &BgrCore) -> DeviceList {
     let mut devices = Vec::new();
 
     // Common-centroid npn13G2 array
-    let centre = ARRAY_SIDE / 2;
-    let (mut q2, mut dummy) = (0, 0);
-    for row in 0..ARRAY_SIDE {
-        for column in 0..ARRAY_SIDE {
-            let ring = row.abs_diff(centre).max(column.abs_diff(centre));
-            let (name, node) = match ring {
-                0 => ("xq1".to_string(), "A"),
-                1 => { q2 += 1; (format!("xq2_{q2}"), "q2_base") }
-                _ => { dummy += 1; (format!("xq_dummy{dummy}"), "VSS") }
+    let plan = ArrayPlan::new(core.q1_units).expect("the record checks the unit count");
+    let (side_rows, side_columns) = plan.side();
+    let (mut q1, mut q2, mut dummy) = (0, 0, 0);
+    for row in 0..side_rows {
+        for column in 0..side_columns {
+            let active = row > 0 && row <= plan.rows && column > 0 && column <= plan.columns;
+            let (name, node, strap) = match active.then(|| plan.row_kind(row - 1)) {
+                Some(RowKind::Q1)           => { q1 += 1; (format!("xq1_{q1}"), "A", Some(0)) }
+                Some(RowKind::Q2 { group }) => { q2 += 1; (format!("xq2_{q2}"), "q2_base", Some(group)) }
+                None                        => { dummy += 1; (format!("xq_dummy{dummy}"), "VSS", None) }
             };
             devices.push(Device {
                 name,
@@ -173,7 +231,7 @@ pub fn bgr_core(core: &BgrCore) -> DeviceList {
                     ("E".to_string(),  "VSS".to_string()),
                     ("BN".to_string(), "VSS".to_string()),
                 ],
-                slot:      Slot::Array { row, column },
+                slot:      Slot::Array { row, column, strap },
             });
         }
     }
@@ -246,7 +304,7 @@ pub fn bgr_core(core: &BgrCore) -> DeviceList {
 
     DeviceList {
         cell:    "bgr_core".to_string(),
-        about:   "Bandgap core with npn13G2 1:8 pair and rppd branches".to_string(),
+        about:   format!("Bandgap core with {} and {} npn13G2 units and rppd branches", core.q1_units, core.q2_units),
         ports:   vec!["A".to_string(), "B".to_string(), "VSS".to_string()],
         devices,
     }
@@ -266,21 +324,65 @@ mod tests {
         bgr_core(&record.bgr_core)
     }
 
-    #[test]
-    fn array_is_common_centroid() {
-        let devices = list().devices;
-        let mut sums: BTreeMap<String, (i64, i64, i64)> = BTreeMap::new();
-        for device in &devices {
-            if let Slot::Array { row, column } = device.slot {
+    fn core_with_units(units: u32) -> DeviceList {
+        let mut core = Record::parse("designs/ldo12.toml", include_str!("../designs/ldo12.toml")).expect("record").bgr_core;
+        let plan = ArrayPlan::new(units).expect("plan");
+        core.q1_units    = units;
+        core.q2_units    = Q2_GROUPS * units;
+        core.npn_dummies = plan.dummies();
+        bgr_core(&core)
+    }
+
+    /// Sums of row, column and count for each collector net and each strap.
+    fn array_sums(list: &DeviceList) -> (BTreeMap<String, (u32, u32, u32)>, BTreeMap<Option<u32>, u32>) {
+        let mut sums: BTreeMap<String, (u32, u32, u32)> = BTreeMap::new();
+        let mut straps: BTreeMap<Option<u32>, u32> = BTreeMap::new();
+        for device in &list.devices {
+            if let Slot::Array { row, column, strap } = device.slot {
                 let entry = sums.entry(device.net("C").unwrap_or("").to_string()).or_insert((0, 0, 0));
-                entry.0 += row as i64;
-                entry.1 += column as i64;
+                entry.0 += row;
+                entry.1 += column;
                 entry.2 += 1;
+                *straps.entry(strap).or_insert(0) += 1;
             }
         }
-        assert_eq!(sums["A"], (2, 2, 1));
-        assert_eq!(sums["q2_base"], (16, 16, 8));
-        assert_eq!(sums["VSS"].2, 16);
+        (sums, straps)
+    }
+
+    #[test]
+    fn both_groups_share_the_array_centre() {
+        for units in [1, 4, 16, 24, 32] {
+            let list = core_with_units(units);
+            let plan = ArrayPlan::new(units).expect("plan");
+            let (rows, columns) = plan.side();
+            let (sums, straps) = array_sums(&list);
+            assert_eq!(sums["A"].2, units, "N = {units}");
+            assert_eq!(sums["q2_base"].2, Q2_GROUPS * units, "N = {units}");
+            assert_eq!(sums["VSS"].2, plan.dummies(), "N = {units}");
+            for net in ["A", "q2_base"] {
+                let (row_sum, column_sum, count) = sums[net];
+                assert_eq!(2 * row_sum, (rows - 1) * count, "N = {units}, {net} rows");
+                assert_eq!(2 * column_sum, (columns - 1) * count, "N = {units}, {net} columns");
+            }
+            for group in 0..=Q2_GROUPS {
+                assert_eq!(straps[&Some(group)], units, "N = {units}, strap {group}");
+            }
+        }
+    }
+
+    #[test]
+    fn active_block_at_24_units_is_12_by_18() {
+        let plan = ArrayPlan::new(24).expect("plan");
+        assert_eq!((plan.columns, plan.rows), (12, 18));
+        assert_eq!(plan.side(), (20, 14));
+        assert_eq!(plan.dummies(), 64);
+    }
+
+    #[test]
+    fn unit_counts_outside_1_to_32_fail() {
+        assert!(ArrayPlan::new(0).is_err());
+        assert!(ArrayPlan::new(33).is_err());
+        assert!(ArrayPlan::new(1).is_ok() && ArrayPlan::new(32).is_ok());
     }
 
     #[test]
@@ -317,11 +419,11 @@ mod tests {
                 }
             }
         }
-        assert_eq!(count[&("xr1a_".to_string(), 0)] + count[&("xr1a_".to_string(), 1)], 29);
+        assert_eq!(count[&("xr1a_".to_string(), 0)] + count[&("xr1a_".to_string(), 1)], 50);
         assert_eq!(count[&("xr1a_".to_string(), 0)], count[&("xr1b_".to_string(), 1)]);
         assert_eq!(count[&("xr1a_".to_string(), 1)], count[&("xr1b_".to_string(), 0)]);
         assert_eq!(count[&("xr0_".to_string(), 0)], count[&("xr0_".to_string(), 1)]);
-        let middle = 31 / 2 + 1;
+        let middle = 53 / 2 + 1;
         assert!(r0_columns.iter().all(|column| column.abs_diff(middle) <= 1), "{r0_columns:?}");
     }
 

@@ -100,7 +100,7 @@ mod tests {
     fn repeated_devices_are_repeated_instances() {
         let text = subcircuit(&list()).expect("netlist");
         assert!(!text.lines().any(|line| line.split_whitespace().any(|word| word.starts_with("m="))));
-        assert_eq!(text.lines().filter(|line| line.starts_with('x') && line.contains(" npn13G2 ")).count(), 25);
+        assert_eq!(text.lines().filter(|line| line.starts_with('x') && line.contains(" npn13G2 ")).count(), 280);
     }
 
     #[test]

@@ -10,6 +10,8 @@ use serde::Deserialize;
 use uom::si::f64::Length;
 use uom::si::length::{micrometer, nanometer};
 
+use crate::devices::{ArrayPlan, Q2_GROUPS};
+
 // ============================================================================
 // Errors
 // ============================================================================
@@ -181,11 +183,17 @@ impl Record {
         let fail = |field: &str, value: String, message: &str| {
             Err(RecordError::Size { field: field.to_string(), value, message: message.to_string() })
         };
-        if core.q1_units != 1 {
-            return fail("bgr_core.q1_units", core.q1_units.to_string(), "the array places one unit in its centre");
+        let plan = ArrayPlan::new(core.q1_units).map_err(|message| RecordError::Size {
+            field:   "bgr_core.q1_units".to_string(),
+            value:   core.q1_units.to_string(),
+            message,
+        })?;
+        if core.q2_units != Q2_GROUPS * core.q1_units {
+            return fail("bgr_core.q2_units", core.q2_units.to_string(), &format!("Q2 holds {} units, eight for each Q1 unit", Q2_GROUPS * core.q1_units));
         }
-        if core.q2_units != 8 || core.npn_dummies != 16 {
-            return fail("bgr_core.q2_units", core.q2_units.to_string(), "the 5 x 5 array holds 8 units and 16 dummies");
+        if core.npn_dummies != plan.dummies() {
+            let (rows, columns) = plan.side();
+            return fail("bgr_core.npn_dummies", core.npn_dummies.to_string(), &format!("the {rows} x {columns} array holds {} dummies", plan.dummies()));
         }
         let rppd_minimum = Length::new::<micrometer>(0.5);
         if core.resistor_w.length() < rppd_minimum {
@@ -220,7 +228,7 @@ mod tests {
     #[test]
     fn committed_record_reads() {
         let record = Record::parse("designs/ldo12.toml", RECORD).expect("record");
-        assert_eq!(record.bgr_core.resistor_l.nanometres, 35_000);
+        assert_eq!(record.bgr_core.resistor_l.nanometres, 20_000);
         assert_eq!(record.bgr_core.npn_we.nanometres, 70);
     }
 
@@ -246,11 +254,25 @@ mod tests {
     fn garbled_and_out_of_range_records_fail() {
         assert!(Record::parse("x", "this is not toml = = ").is_err());
         assert!(Record::parse("x", "[bgr_core]\nq1_units = 1\n").is_err());
-        let odd_r0 = RECORD.replace("r0_units         = 4", "r0_units         = 3");
+        let odd_r0 = RECORD.replace("r0_units         = 6", "r0_units         = 3");
         assert!(Record::parse("x", &odd_r0).is_err());
         let narrow = RECORD.replace("resistor_w       = \"0.5u\"", "resistor_w       = \"0.495u\"");
         assert!(Record::parse("x", &narrow).is_err());
-        let even = RECORD.replace("r0_units         = 4", "r0_units         = 2");
+        let even = RECORD.replace("r0_units         = 6", "r0_units         = 2");
         assert!(Record::parse("x", &even).is_ok());
+    }
+
+    #[test]
+    fn unit_counts_name_their_field() {
+        let message = |text: &str| Record::parse("x", text).expect_err("must fail").to_string();
+        let none = RECORD.replace("q1_units         = 24", "q1_units         = 0");
+        assert!(message(&none).starts_with("bgr_core.q1_units"), "{}", message(&none));
+        let many = RECORD.replace("q1_units         = 24", "q1_units         = 33")
+                         .replace("q2_units         = 192", "q2_units         = 264");
+        assert!(message(&many).starts_with("bgr_core.q1_units"), "{}", message(&many));
+        let short = RECORD.replace("q2_units         = 192", "q2_units         = 184");
+        assert!(message(&short).starts_with("bgr_core.q2_units"), "{}", message(&short));
+        let ring = RECORD.replace("npn_dummies      = 64", "npn_dummies      = 63");
+        assert!(message(&ring).starts_with("bgr_core.npn_dummies"), "{}", message(&ring));
     }
 }

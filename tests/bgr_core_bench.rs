@@ -62,7 +62,7 @@ fn seven_units_read_ln7_over_ln8() {
     let value = ratio(&core, 27.0, "seven").expect("bench runs");
     let expected = 7f64.ln() / 8f64.ln();
     assert!((value - expected).abs() < 0.002, "{value} against {expected}");
-    assert!(value < 0.98, "one unit lost must fall below the row's lower limit");
+    assert!(value < 0.995, "one eighth of Q2 lost must fall below the row's lower limit");
 }
 
 #[test]

@@ -2,9 +2,9 @@
 // layout/bgr_core.rs    Placement and routing of the bandgap core
 // ----------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
-use crate::devices::{Device, DeviceList, Kind, Slot, ARRAY_SIDE};
+use crate::devices::{Device, DeviceList, Kind, Slot};
 use crate::layout::geometry::{Cell, Rect};
 use crate::layout::guard_ring;
 use crate::layout::pcell::DeviceCell;
@@ -78,31 +78,37 @@ struct Exit {
 struct Array {
     extent: Rect,
     exits:  Vec<Exit>,
-    bars:   Vec<(i64, i64, Vec<(i64, i64)>)>,
+    bars:   Vec<(i64, i64)>,
 }
 
-fn draw_array(cell: &mut Cell, devices: &[&Device], npn: &DeviceCell) -> Result<Array, String> {
+/// A Metal4 line over the array: the strap of one group of rows, or the exit of a bus.
+struct Line {
+    strap: Option<u32>,
+    net:   String,
+    x:     i64,
+}
+
+fn draw_array(cell: &mut Cell, devices: &[&Device], npn: &DeviceCell, leaving: &BTreeSet<String>) -> Result<Array, String> {
     let collector = npn.terminal("C")?.rect;
     let base      = npn.terminal("B")?.rect;
     let emitter   = npn.terminal("E")?.rect;
     let pad_y     = (collector.y0 + collector.y1) / 2;
-    let last      = ARRAY_SIDE - 1;
-    let centre    = ARRAY_SIDE / 2;
 
     let mut net_at: BTreeMap<(u32, u32), String> = BTreeMap::new();
-    let mut open_emitters: Vec<(u32, i64, i64)> = Vec::new();
+    let mut straps: BTreeMap<u32, (String, BTreeSet<u32>)> = BTreeMap::new();
+    let mut strapped_x: Vec<i64> = Vec::new();
     for device in devices {
-        let Slot::Array { row, column } = device.slot else { continue };
+        let Slot::Array { row, column, strap } = device.slot else { continue };
         let (x, y) = array_origin(row, column);
         cell.place(&device.kind.variant(), x, y);
         let node = device.net("C").ok_or_else(|| format!("{} has no collector net", device.name))?;
         if device.net("B") != Some(node) {
             return Err(format!("{} is not diode connected", device.name));
         }
-        net_at.insert((row, column), node.to_string());
         if device.net("E") != Some("VSS") {
-            open_emitters.push((row, x + npn.bbox.x0, x + npn.bbox.x1));
+            return Err(format!("{} has its emitter off VSS", device.name));
         }
+        net_at.insert((row, column), node.to_string());
 
         // Collector to base straps
         for (x0, x1) in [(collector.x0, collector.x0 + STRAP_WIDTH), (collector.x1 - STRAP_WIDTH, collector.x1)] {
@@ -114,67 +120,114 @@ fn draw_array(cell: &mut Cell, devices: &[&Device], npn: &DeviceCell) -> Result<
             }
         }
 
-        // Collector up to Metal3
-        if node != "VSS" {
-            cell.via_stack(x, y + pad_y, Metal::Metal1, Metal::Metal3, PAD_HEIGHT);
-            cell.wire(Metal::Metal3, Rect::centred(x, y + pad_y, PAD_LENGTH, PAD_HEIGHT));
+        // Collector up to Metal3, and the unit's row into its strap
+        match (node, strap) {
+            ("VSS", None) => {}
+            (_, Some(strap)) => {
+                cell.via_stack(x, y + pad_y, Metal::Metal1, Metal::Metal3, PAD_HEIGHT);
+                strapped_x.push(x);
+                let entry = straps.entry(strap).or_insert_with(|| (node.to_string(), BTreeSet::new()));
+                if entry.0 != node {
+                    return Err(format!("strap {strap} joins {} and {node}", entry.0));
+                }
+                entry.1.insert(row);
+            }
+            (_, None) => return Err(format!("{} on {node} has no strap", device.name)),
         }
     }
-    if net_at.len() != (ARRAY_SIDE * ARRAY_SIDE) as usize {
-        return Err(format!("the array holds {} of {} units", net_at.len(), ARRAY_SIDE * ARRAY_SIDE));
+    let rows    = net_at.keys().map(|(row, _)| row + 1).max().ok_or("the array is empty")?;
+    let columns = net_at.keys().map(|(_, column)| column + 1).max().unwrap_or(0);
+    if net_at.len() != (rows * columns) as usize {
+        return Err(format!("the array holds {} of {} units", net_at.len(), rows * columns));
     }
+    let left  = strapped_x.iter().copied().min().ok_or("the array has no strapped unit")? + npn.bbox.x0;
+    let right = strapped_x.iter().copied().max().unwrap_or(0) + npn.bbox.x1;
 
-    // Metal3 runs along rows
-    for row in 0..ARRAY_SIDE {
-        let mut column = 0;
-        while column < ARRAY_SIDE {
-            let net = &net_at[&(row, column)];
-            let mut end = column;
-            while end < last && &net_at[&(row, end + 1)] == net {
-                end += 1;
+    // Metal3 bar along each strapped row
+    let mut row_net: BTreeMap<u32, String> = BTreeMap::new();
+    for (net, strap_rows) in straps.values() {
+        for row in strap_rows {
+            if let Some(other) = row_net.insert(*row, net.clone()) {
+                return Err(format!("array row {row} holds {other} and {net}"));
             }
-            if net != "VSS" && end > column {
-                let (xa, y) = array_origin(row, column);
-                let (xb, _) = array_origin(row, end);
-                cell.wire(Metal::Metal3, Rect::new(xa - PAD_LENGTH / 2, y + pad_y - PAD_HEIGHT / 2, xb + PAD_LENGTH / 2, y + pad_y + PAD_HEIGHT / 2));
-            }
-            column = end + 1;
+            let (_, y) = array_origin(*row, 0);
+            cell.wire(Metal::Metal3, Rect::new(left + MN_B, y + pad_y - PAD_HEIGHT / 2, right - MN_B, y + pad_y + PAD_HEIGHT / 2));
+        }
+    }
+    for ((row, _), net) in &net_at {
+        if net != "VSS" && row_net.get(row) != Some(net) {
+            return Err(format!("array row {row} mixes {net} with another net"));
         }
     }
 
-    // Metal4 columns: outer ones join the eight units, the centre one leaves with Q1
+    // Strap lines spread over the active width, bus exits in the middle
+    let mut strap_count: BTreeMap<&str, u32> = BTreeMap::new();
+    for (net, _) in straps.values() {
+        *strap_count.entry(net.as_str()).or_insert(0) += 1;
+    }
+    let buses: Vec<String> = strap_count.iter().filter(|(_, count)| **count > 1).map(|(net, _)| net.to_string()).collect();
+    if buses.len() > 1 {
+        return Err(format!("the array has one bus row, and {buses:?} each need one"));
+    }
+    let mut lines: Vec<Line> = straps.iter().map(|(strap, (net, _))| Line { strap: Some(*strap), net: net.clone(), x: 0 }).collect();
+    for net in buses.iter().filter(|net| leaving.contains(*net)) {
+        lines.insert(lines.len() / 2, Line { strap: None, net: net.clone(), x: 0 });
+    }
+    let margin = MN_B + VN_C1 + VN_A / 2;
+    let pitch = (right - left - 2 * margin) / lines.len() as i64 / GRID * GRID;
+    if pitch < WIRE + MN_B {
+        return Err(format!("{} strap lines do not fit across the array", lines.len()));
+    }
+    for (index, line) in lines.iter_mut().enumerate() {
+        line.x = left + margin + index as i64 * pitch + pitch / 2 / GRID * GRID;
+    }
+
+    // Straps, bus and exits
+    if row_net.contains_key(&0) {
+        return Err("the top array row carries the bus and must hold dummies only".to_string());
+    }
+    let (_, bus_y) = array_origin(0, 0);
+    let bus_y = bus_y + pad_y;
     let mut exits = Vec::new();
-    for column in [centre - 1, centre, centre + 1] {
-        let rows: Vec<u32> = if column == centre { vec![centre] } else { (centre - 1..=centre + 1).collect() };
-        let net = net_at[&(rows[0], column)].clone();
-        for row in &rows {
-            if net_at[&(*row, column)] != net {
-                return Err(format!("array column {column} mixes nets"));
-            }
-            let (x, y) = array_origin(*row, column);
-            cell.add(VIA3, Rect::centred(x, y + pad_y, VN_A, VN_A));
+    for line in &lines {
+        let on_bus = buses.contains(&line.net);
+        let Some(strap) = line.strap else {
+            cell.add(VIA3, Rect::centred(line.x, bus_y, VN_A, VN_A));
+            exits.push(Exit { net: line.net.clone(), x: line.x, y: bus_y });
+            continue;
+        };
+        let strap_rows = &straps[&strap].1;
+        let highest = *strap_rows.first().ok_or("a strap holds no row")?;
+        let lowest  = *strap_rows.last().unwrap_or(&highest);
+        for row in strap_rows {
+            let (_, y) = array_origin(*row, 0);
+            cell.add(VIA3, Rect::centred(line.x, y + pad_y, VN_A, VN_A));
         }
-        let (x, low) = array_origin(rows[rows.len() - 1], column);
-        if column == centre + 1 {
-            let (_, high) = array_origin(rows[0], column);
-            cell.vertical(Metal::Metal4, x, low + pad_y, high + pad_y);
-        } else {
-            exits.push(Exit { net, x, y: low + pad_y });
+        let (_, low) = array_origin(lowest, 0);
+        let (_, high) = array_origin(highest, 0);
+        let top = if on_bus { bus_y } else { high + pad_y };
+        cell.vertical(Metal::Metal4, line.x, low + pad_y - PAD_LENGTH / 2, top);
+        if on_bus {
+            cell.add(VIA3, Rect::centred(line.x, bus_y, VN_A, VN_A));
+        } else if leaving.contains(&line.net) {
+            exits.push(Exit { net: line.net.clone(), x: line.x, y: top });
         }
     }
+    for net in &buses {
+        let on_net: Vec<i64> = lines.iter().filter(|line| &line.net == net).map(|line| line.x).collect();
+        let (low, high) = (on_net.iter().copied().min().unwrap_or(0), on_net.iter().copied().max().unwrap_or(0));
+        cell.horizontal(Metal::Metal3, low, high, bus_y);
+    }
 
-    // Emitter bars, one per row, with a gap at any unit whose emitter is not on VSS
-    let mut bars = Vec::new();
-    for row in 0..ARRAY_SIDE {
+    // Emitter bars, one per row
+    let bars = (0..rows).map(|row| {
         let (_, y) = array_origin(row, 0);
-        let mut gaps: Vec<(i64, i64)> = open_emitters.iter().filter(|open| open.0 == row).map(|open| (open.1, open.2)).collect();
-        gaps.sort();
-        bars.push((y + emitter.y0, y + emitter.y1, gaps));
-    }
+        (y + emitter.y0, y + emitter.y1)
+    }).collect();
 
-    let (left, top) = array_origin(0, 0);
-    let (right, bottom) = array_origin(last, last);
-    let extent = Rect::new(left + npn.bbox.x0, bottom + npn.bbox.y0, right + npn.bbox.x1, top + npn.bbox.y1);
+    let (x_first, top) = array_origin(0, 0);
+    let (x_last, bottom) = array_origin(rows - 1, columns - 1);
+    let extent = Rect::new(x_first + npn.bbox.x0, bottom + npn.bbox.y0, x_last + npn.bbox.x1, top + npn.bbox.y1);
     Ok(Array { extent, exits, bars })
 }
 
@@ -358,7 +411,11 @@ pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<
     let npn = single_variant(list, cells, |kind| matches!(kind, Kind::Npn { .. }))?;
     let unit = single_variant(list, cells, |kind| matches!(kind, Kind::Rppd { .. }))?;
     let devices: Vec<&Device> = list.devices.iter().collect();
-    let array = draw_array(&mut cell, &devices, npn)?;
+    let leaving: BTreeSet<String> = list.devices.iter()
+        .filter(|device| !matches!(device.slot, Slot::Array { .. }))
+        .flat_map(|device| device.terminals.iter().map(|(_, net)| net.clone()))
+        .collect();
+    let array = draw_array(&mut cell, &devices, npn, &leaving)?;
     let ports = draw_resistors(&mut cell, &devices, unit, &array)?;
 
     // Guard ring around both blocks
@@ -367,13 +424,8 @@ pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<
     let right = ring.inner.x1 + RING_WIDTH / 2;
 
     // Emitter bars and supply tracks onto the ring
-    for (y0, y1, gaps) in &array.bars {
-        let mut start = ring.inner.x0 - RING_WIDTH;
-        for (gap_x0, gap_x1) in gaps {
-            cell.wire(Metal::Metal2, Rect::new(start, *y0, *gap_x0, *y1));
-            start = *gap_x1;
-        }
-        cell.wire(Metal::Metal2, Rect::new(start, *y0, ring.inner.x1 + RING_WIDTH, *y1));
+    for (y0, y1) in &array.bars {
+        cell.wire(Metal::Metal2, Rect::new(ring.inner.x0 - RING_WIDTH, *y0, ring.inner.x1 + RING_WIDTH, *y1));
         for x in [left, right] {
             let mut y = y0 + VN_C1 + VN_A / 2;
             while y + VN_A / 2 + VN_C1 <= *y1 {
@@ -408,7 +460,7 @@ pub fn build(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>) -> Result<
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::devices::bgr_core;
+    use crate::devices::{bgr_core, ArrayPlan, Q2_GROUPS};
     use crate::layout::pcell::read_terminals;
     use crate::record::{Record, GRID_NM};
     use std::path::Path;
@@ -469,10 +521,41 @@ mod tests {
         }
         let boundary = cell.boundary.expect("boundary");
         assert_eq!((boundary.x0, boundary.y0), (0, 0));
-        assert_eq!(cell.instances.len(), 25 + 66);
+        assert_eq!(cell.instances.len(), 280 + 110);
         for instance in &cell.instances {
             assert!(instance.x > boundary.x0 && instance.x < boundary.x1 && instance.y > boundary.y0 && instance.y < boundary.y1);
         }
+    }
+
+    #[test]
+    fn any_unit_count_from_1_to_32_draws() {
+        let cells = read_terminals(Path::new("tests/cases/pcells/bgr_core.terminals.json")).expect("terminals");
+        let mut core = Record::parse("designs/ldo12.toml", include_str!("../../designs/ldo12.toml")).expect("record").bgr_core;
+        for units in [1, 2, 3, 4, 7, 16, 24, 29, 32] {
+            let plan = ArrayPlan::new(units).expect("plan");
+            core.q1_units    = units;
+            core.q2_units    = Q2_GROUPS * units;
+            core.npn_dummies = plan.dummies();
+            let list = bgr_core(&core);
+            let cell = build(&list, &cells).unwrap_or_else(|error| panic!("N = {units}: {error}"));
+            assert_eq!(cell.instances.len(), list.devices.len(), "N = {units}");
+        }
+    }
+
+    #[test]
+    fn a_row_of_two_nets_fails() {
+        let record = Record::parse("designs/ldo12.toml", include_str!("../../designs/ldo12.toml")).expect("record");
+        let mut list = bgr_core(&record.bgr_core);
+        let cells = read_terminals(Path::new("tests/cases/pcells/bgr_core.terminals.json")).expect("terminals");
+        let unit = list.devices.iter_mut().find(|device| device.name == "xq2_1").expect("xq2_1");
+        unit.terminals = vec![
+            ("C".to_string(),  "A".to_string()),
+            ("B".to_string(),  "A".to_string()),
+            ("E".to_string(),  "VSS".to_string()),
+            ("BN".to_string(), "VSS".to_string()),
+        ];
+        let error = build(&list, &cells).expect_err("a strap of two nets must fail");
+        assert!(error.contains("joins"), "{error}");
     }
 
     #[test]

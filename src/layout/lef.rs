@@ -2,6 +2,7 @@
 // layout/lef.rs    LEF abstract of a generated cell
 // ----------------------------------------------------------------------------
 
+use std::fs;
 use std::path::Path;
 
 use lef21::{
@@ -66,6 +67,9 @@ pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<L
     Ok(library)
 }
 
+/// Writes the abstract with a first line that names its generator.
 pub fn write(cell: &Cell, ports: &[String], ground: &[&str], path: &Path) -> Result<(), String> {
-    abstract_view(cell, ports, ground)?.save(path).map_err(|error| format!("cannot write {}: {error:?}", path.display()))
+    let text = abstract_view(cell, ports, ground)?.to_string().map_err(|error| format!("cannot write the {} abstract: {error:?}", cell.name))?;
+    let header = format!("# {}.lef    Abstract of {}, written by kaldo generate\n", cell.name, cell.name);
+    fs::write(path, header + &text).map_err(|error| format!("cannot write {}: {error}", path.display()))
 }
