@@ -15,7 +15,7 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables views test guard-ring signoff clean study-low-current cases-gmid bench-tables
+.PHONY: all tables views test guard-ring signoff clean study-low-current study-ratio mc cases-gmid bench-tables
 
 # ============================================================================
 # Tables and views
@@ -56,6 +56,13 @@ signoff: views
 clean:
 	rm -rf build
 
+# The Monte Carlo rows again with 100 samples, outside CI. The report
+# replaces that of the last full run in build/signoff/ldo12.
+mc: views
+	mkdir -p build/mc
+	sed -e 's/^samples   = 30$$/samples   = 100/' -e 's/over 30 mismatch samples/over 100 mismatch samples/' signoff/ldo12.toml > build/mc/ldo12.toml
+	signoff run build/mc/ldo12.toml --only spec
+
 # ============================================================================
 # Cases, benchmarks and studies
 # ============================================================================
@@ -70,8 +77,15 @@ cases-gmid: $(KALDO)
 bench-tables: $(KALDO)
 	$(KALDO) tables --bench --limits $(LIMITS) --out build/bench-tables
 
-study-low-current: views
+build/studies/.spiceinit:
 	mkdir -p build/studies
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
+	echo 'set num_threads=1' >> $@
+
+study-low-current: views build/studies/.spiceinit
 	cp studies/bgr_core_low_current.sp build/studies/
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_low_current.sp | grep -E '^(temp_c|below_1mv_ua|peak_mv|operating_ua) ='
+
+study-ratio: views build/studies/.spiceinit
+	cp studies/bgr_core_ratio.sp build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_ratio.sp | grep -E '^(temp_c|branch_ua|vbe_v|dvbe_v|r1_over_r0) ='

@@ -11,11 +11,12 @@ bgr_core
 ==========
 
 ``bgr_core`` is the core of the current-mode bandgap of ``ldo12`` without
-its mirrors, amplifier and start-up branch. Q1 is one npn13G2 unit, diode
-connected, at node A. Q2 is eight units in parallel, diode connected, below
-R0 from node B. R1 runs from A to VSS and again from B to VSS. When the
-mirrors force equal currents into A and B and the amplifier holds A equal
-to B, each branch carries I = VBE/R1 + Vt·ln 8/R0.
+its mirrors, amplifier and start-up branch. Q1 is N npn13G2 units in
+parallel, diode connected, at node A. Q2 is 8N units in parallel, diode
+connected, below R0 from node B. R1 runs from A to VSS and again from B to
+VSS. When the mirrors force equal currents into A and B and the amplifier
+holds A equal to B, each branch carries I = VBE/R1 + Vt·ln 8/R0. The
+sizing record sets N = 24, so Q1 is 24 units and Q2 192.
 
 2 Ports
 =======
@@ -27,7 +28,7 @@ probe it under a layout fault. It is not a port and is not in the LEF.
 ====  ======  ============================================
 Port  Metal   Description
 ====  ======  ============================================
-A     Metal4  Q1 collector and base, top of R1a
+A     Metal4  Q1 collectors and bases, top of R1a
 B     Metal2  top of R0 and of R1b
 VSS   Metal1  emitters, substrate ring, bottom of R1a and R1b
 ====  ======  ============================================
@@ -37,46 +38,92 @@ VSS   Metal1  emitters, substrate ring, bottom of R1a and R1b
 
 The sizes below are the first values of the sizing record, written before
 the sizer exists. All resistors are equal rppd units, so the ratio R1/R0 is
-the ratio of unit counts, 29/4 = 7.25.
+the ratio of unit counts, 50/6 = 8.33.
 
 =============  =====  ================================  ==================
 Device         Count  Size                              Nets
 =============  =====  ================================  ==================
-Q1             1      npn13G2, Nx 1, 0.07 × 0.9 µm      A, A, VSS
-Q2             8      npn13G2, Nx 1, 0.07 × 0.9 µm      q2_base, VSS
-npn dummies    16     npn13G2, Nx 1                     all on VSS
-R0             4      rppd, w 0.5 µm, l 35 µm           q2_base to B
-R1a            29     rppd, w 0.5 µm, l 35 µm           A to VSS
-R1b            29     rppd, w 0.5 µm, l 35 µm           B to VSS
-rppd dummies   4      rppd, w 0.5 µm, l 35 µm           both ends on VSS
+Q1             24     npn13G2, Nx 1, 0.07 × 0.9 µm      A, A, VSS
+Q2             192    npn13G2, Nx 1, 0.07 × 0.9 µm      q2_base, VSS
+npn dummies    64     npn13G2, Nx 1                     all on VSS
+R0             6      rppd, w 0.5 µm, l 20 µm           q2_base to B
+R1a            50     rppd, w 0.5 µm, l 20 µm           A to VSS
+R1b            50     rppd, w 0.5 µm, l 20 µm           B to VSS
+rppd dummies   4      rppd, w 0.5 µm, l 20 µm           both ends on VSS
 =============  =====  ================================  ==================
+
+The ratio makes VBE + (R1/R0)·ΔVBE, to which VREF is proportional, equal
+at −40 °C and 125 °C. ``make study-ratio`` runs
+``studies/bgr_core_ratio.sp`` on the schematic with hbt_typ and res_typ,
+holds A equal to B under equal branch currents, and reads VBE and ΔVBE at
+the operating point.
+
+=======  ===========  ==========  ==========
+Temp     Branch       VBE         ΔVBE
+=======  ===========  ==========  ==========
+−40 °C   2.032 µA     0.6847 V    42.28 mV
+27 °C    2.014 µA     0.5782 V    55.05 mV
+125 °C   1.976 µA     0.4147 V    74.65 mV
+=======  ===========  ==========  ==========
+
+The end points give R1/R0 = (0.6847 − 0.4147)/(0.07465 − 0.04228) = 8.344,
+and 50/6 is 0.13 % below it. Q1 and Q2 carry ΔVBE/R0 = 0.88 µA at 27 °C,
+37 nA a Q1 unit and 4.6 nA a Q2 unit, so VBE lies 82 mV below that of one
+unit against eight at the same current, and R1/R0 is larger than the 7.25
+of that pair. R0 alone sets the current of the pair, so R1 does not move
+the end points. The sizer is to take the same ratio from the npn13G2
+tables.
 
 4 Layout
 ========
 
-The npn13G2 array is 5 × 5 with the unit cells abutted at a pitch of 6.7 µm
-by 7.11 µm: Q1 in the centre, the eight Q2 units around it and 16 dummies
-in the outer ring, so the pair is common centroid. Each unit's collector
-and base are strapped on Metal1. The emitters of a row share one Metal2
-bar that ends on the guard ring, and each dummy's strap drops onto that
-bar. Q2 units join on Metal3 along rows 1 and 3 and on Metal4 in columns 1
-and 3. Q1 leaves on Metal4 in column 2.
+4.1 npn13G2 array
+-----------------
 
-The 66 rppd units stand in two rows of 33 above the array at a pitch of
+The array places N Q1 units and 8N Q2 units in an active block inside a
+ring of dummies, with the unit cells abutted at a pitch of 6.7 µm by
+7.11 µm. The generator draws any N from 1 to 32. The active block has as
+many columns as the divisor of N that brings it closest to square and
+9N/columns rows, so at N = 24 it is 12 columns by 18 rows in an array of
+14 by 20 units.
+
+Every active row holds one kind of unit. The rows form bands of nine, and
+the middle row of each band is Q1, so at N = 24 Q1 fills rows 5 and 14 of
+the 18. The other eight rows of a band go to the eight Q2 groups in turn,
+so each group holds N units, one row from each band. The bands are mirror
+images of each other about the array's centre, so Q1 and Q2 share that
+centre in both directions, and the unit test
+``both_groups_share_the_array_centre`` checks it for N = 1, 4, 16, 24 and
+32.
+
+Each unit's collector and base are strapped on Metal1, and the collector
+rises to a Metal3 bar that runs along its row. The emitters of a row share
+one Metal2 bar that ends on the guard ring, and each dummy's strap drops
+onto that bar. Above the array, ten Metal4 lines run down the columns: the
+Q1 strap, the eight Q2 group straps and the exit of the Q2 bus. Each strap
+meets the bars of its own rows through Via3. The Q2 group straps end on a
+Metal3 bus in the top dummy row, and the Q2 exit rises from that bus to
+the resistors. An open strap therefore loses one group of N units, and Q2
+falls to 7N.
+
+4.2 Resistor rows
+-----------------
+
+The 110 rppd units stand in two rows of 55 above the array at a pitch of
 1.32 µm, the least that keeps neighbouring SalBlock 0.42 µm apart, with a
-dummy at each end of each row. R1a and R1b alternate unit by unit, and the
-lower row holds 15 of R1a and 14 of R1b where the upper row holds the
-reverse, so the two strings share a centroid in both directions. Each row
-holds two of the four R0 units in its middle. A string runs along the lower
-row and back along the upper, and units are joined end to end on Metal2
-tracks above and below each row. Four Metal3 links join the nets that reach
-both rows. A closed ring of contacted p+ diffusion with Metal1, 0.6 µm wide
-and tied to VSS, surrounds the array and the resistors.
+dummy at each end of each row. R1a and R1b alternate unit by unit, 25 of
+each in each row, so the two strings share a centroid in both directions.
+Each row holds three of the six R0 units in its middle. A string runs along
+the lower row and back along the upper, and units are joined end to end on
+Metal2 tracks above and below each row. Metal3 links join the nets that
+reach both rows. A closed ring of contacted p+ diffusion with Metal1,
+0.6 µm wide and tied to VSS, surrounds the array and the resistors.
 
-The cell measures 46.7 µm by 124.83 µm, 5,829.6 µm², as the lef and lvs
-checks of ``signoff run signoff/ldo12.toml`` report it. That is most of
-the 8,000 µm² that the plan's budget gives the bandgap with its amplifier,
-and the resistor rows take about three fifths of it.
+The cell measures 97.36 µm by 199.38 µm, 19,411.6 µm², as the lef and lvs
+checks of ``signoff run signoff/ldo12.toml`` report it. The array alone is
+93.8 µm by 142.2 µm, 13,336 µm², the figure of the plan's area budget. The
+resistor rows are 72.6 µm long and leave about a quarter of their band
+empty.
 
 5 Own rows
 ==========
@@ -87,33 +134,36 @@ and the resistor rows take about three fifths of it.
 The bench ``benches/bgr_core_dvbe.sp`` feeds equal currents into A and B,
 sweeps them from 0.5 µA to 6 µA, takes the last point where A equals B,
 and prints ``dvbe_ratio``, the voltage from A to ``q2_base`` divided by
-kT/q·ln 8 at the corner's temperature. The limits of row
-``bgr_core_dvbe_ratio`` are derived as follows.
+kT/q·ln 8 at the corner's temperature. The row guards the 8 to 1 ratio of
+the pair, and its limits are derived from two sets of figures, both from
+the spec check of ``signoff run signoff/ldo12.toml`` on the extracted
+layout.
 
-- The ideal ratio is 1. The npn13G2 model has an emission coefficient of
-  1.018 and a base current, and ngspice on the schematic gives 1.012 at
-  −40 °C, 1.024 at 27 °C and 1.041 at 125 °C.
-- With one of the eight Q2 units lost, ΔVBE falls to Vt·ln 7, a factor of
-  ln 7/ln 8 = 0.936. From the values above this gives 0.947, 0.958 and
-  0.974.
-- The row therefore holds 0.98 to 1.06. The intact array clears the lower
-  limit by at least 0.032 and the upper by 0.019, and an array missing one
-  unit fails at every corner.
+- The intact array reads 1.0235 at tt, 1.0471 at ss and 1.0120 at ff.
+  The npn13G2 model has an emission coefficient of 1.018 and a base
+  current. The ss figure is 0.006 above that of one unit against eight,
+  1.0409, as the leakage of npn13G2 at 125 °C lifts ΔVBE at the lower
+  current of each unit ("gm/ID and npn13G2 tables", section 7).
+- The fault ``q2_strap_open`` leaves one strap group unjoined, so Q2 keeps
+  7N units and ΔVBE falls to Vt·ln 7, a factor of ln 7/ln 8 = 0.936. It
+  reads 0.9578, 0.9797 and 0.9470, each 0.936 times the intact figure.
+- The least intact figure, 1.0120, and the greatest under the fault,
+  0.9797, are 0.032 apart. The lower limit is 0.995, near the middle, so
+  the intact array clears it by 0.017 and the fault misses it by at least
+  0.015 at every corner. The upper limit stays at 1.06, 0.013 above the
+  greatest intact figure.
 
-The figures below were measured on the extracted layout by the spec check
-of ``signoff run signoff/ldo12.toml``.
+======  ========  ===========  ===========  ============
+Corner  Temp      Branch       dvbe_ratio   Strap open
+======  ========  ===========  ===========  ============
+tt      27 °C     2.014 µA     1.0235       0.9578
+ss      125 °C    1.812 µA     1.0471       0.9797
+ff      −40 °C    2.248 µA     1.0120       0.9470
+======  ========  ===========  ===========  ============
 
-======  ========  ===========  ===========
-Corner  Temp      Branch       dvbe_ratio
-======  ========  ===========  ===========
-tt      27 °C     2.036 µA     1.0236
-ss      125 °C    1.835 µA     1.0409
-ff      −40 °C    2.265 µA     1.0121
-======  ========  ===========  ===========
-
-The fault ``q2_emitter_open`` opens the emitter of one Q2 unit in the
-device list, so both views lose it and LVS still matches. The row reads
-0.958, 0.974 and 0.947 under it and fails at all three corners.
+One open unit out of 8N, which the earlier fault planted, moves ΔVBE by
+only Vt·ln(192/191), 0.13 mV at 27 °C or 0.0025 in the ratio, which is
+inside the spread of the next row, so no limit can tell it from mismatch.
 
 5.2 Spread of the ratio over mismatch
 -------------------------------------
@@ -122,18 +172,26 @@ Row ``bgr_core_dvbe_spread`` runs the same bench over 30 mismatch samples
 at tt and takes the standard deviation. Its limit comes from the stretch
 row for the VOUT spread. A 3σ spread of 2 % of 1.2 V allows σ of 8 mV at
 VOUT. VOUT is 2·VREF, and a change in ΔVBE reaches VOUT multiplied by
-2·R2/R0, about 8.5, so even if the core took the whole budget, σ of ΔVBE
-would have to stay below 0.94 mV, a ratio σ of 0.0175.
+2·R2/R0. R2 is 0.6 V/2.014 µA = 297.9 kΩ and R0 62.5 kΩ, so the
+multiplier is 9.53, and even if the core took the whole budget, σ of ΔVBE
+would have to stay below 0.84 mV, a ratio σ of 0.0155.
 
 The kit's mismatch model gives each npn13G2 instance an emitter area with
-a σ of 10 %, whatever its Nx. Q1 is one instance and Q2 eight, so the
-hand estimate is σ(ΔVBE) = Vt · 0.1 · √(1 + 1/8) = 2.74 mV, a ratio σ of
-0.051. The signoff run measured 0.045 over 30 samples with the rppd
-mismatch added. An earlier run with the single resistor row, whose
-instances drew other random values, measured 0.064, which shows how far a
-30-sample σ moves. The row is a stretch row and is missed by a factor of
-2.6. It stands on signoff/pending, and a fix needs more instances on both
-sides of the pair, which the sizer is to decide.
+a σ of 10 %, whatever its Nx. With N = 24 the hand estimate is
+σ(ΔVBE) = Vt·0.1·√(1/24 + 1/192) = 0.560 mV, a ratio σ of 0.0104.
+
+=============================  =======  ===========  ==================
+Run                            Samples  Ratio σ      Against estimate
+=============================  =======  ===========  ==================
+``signoff run``, spec check    30       0.0135       1.30
+``make mc``                    100      0.0109       1.05
+=============================  =======  ===========  ==================
+
+Both runs include the rppd mismatch. The row is met in the signoff run by
+a margin of 13 %. A σ taken from 30 samples has a standard error of about
+13 %, and the 100-sample run lies within 5 % of the estimate, so the
+estimate holds. The 30-sample figure lies about 2.3 standard errors above
+it.
 
 6 Low-current states
 ====================
@@ -146,30 +204,38 @@ differ by less than 1 mV.
 =======  ==================  ===========  ==============
 Temp     Below 1 mV up to    Peak A − B   Operating point
 =======  ==================  ===========  ==============
-−40 °C   1.149 µA            24.1 mV      2.045 µA
-27 °C    0.866 µA            31.3 mV      2.036 µA
-125 °C   0.409 µA            42.3 mV      2.003 µA
+−40 °C   1.027 µA            25.1 mV      2.032 µA
+27 °C    0.705 µA            32.6 mV      2.014 µA
+125 °C   0.012 µA            45.3 mV      1.976 µA
 =======  ==================  ===========  ==============
 
+With one unit against eight the same study gave 1.149 µA, 0.866 µA and
+0.409 µA. The 24 Q1 units conduct at a VBE about Vt·ln 24 lower, so the
+resistor-only range shrinks, most of all at 125 °C.
+
 As a hand check of the operating point at 27 °C, the rppd PCell labels a
-unit of 40 squares 10,416.7 Ω, 260 Ω a square and 16.7 Ω of heads, so a
-unit of 70 squares is 18.22 kΩ, R1 is 528.3 kΩ and R0 72.9 kΩ. With VBE = 0.658 V and ΔVBE = 55.1 mV from the bench, I =
-0.658/528.3k + 0.0551/72.9k = 2.00 µA, against 2.036 µA simulated. The
-study and the signoff bench agree on the operating point to four digits.
+unit of 40 squares 10,416.7 Ω, 260 Ω a square and 16.7 Ω of heads, so R1
+is 520.8 kΩ and R0 62.5 kΩ. With VBE = 0.5782 V and ΔVBE = 55.05 mV from
+``make study-ratio``, I = 0.5782/520.8k + 0.05505/62.5k = 1.991 µA, 1.1 %
+below the 2.014 µA simulated. The study and the signoff bench on the
+extracted layout agree on the operating point to four digits.
 
 Below those currents the branches behave as equal resistors, so an
 amplifier with 1 mV of offset cannot tell them from the operating point.
-With mismatch, the same bench found a second point where A equals B at low
-current in 22 of 30 samples before it was set to take the last crossing.
-The start-up branch of the full bandgap must therefore release only on a
-branch voltage that shows the npn13G2 pair conducting.
+With mismatch, the bench of one unit against eight found a second point
+where A equals B at low current in 22 of 30 samples before it was set to
+take the last crossing. The start-up branch of the full bandgap must
+therefore release only on a branch voltage that shows the npn13G2 pair
+conducting.
 
 7 Checks
 ========
 
-``signoff run signoff/ldo12.toml`` passes drc, lvs (91 devices, 3 ports),
+``signoff run signoff/ldo12.toml`` passes drc, lvs (390 devices, 3 ports),
 pex and lef for this cell, and compares the committed lef/bgr_core.lef with
 the one rebuilt. The project's guard-ring rule, ``make guard-ring``, passes
-with 25 npn13G2 inside the ring, and the fault ``guard_ring_deleted``, which
+with 280 npn13G2 inside the ring, and the fault ``guard_ring_deleted``, which
 removes the ring's diffusion and contacts in the layout writer, makes it
-fail.
+fail. Arrays of N = 1, 7 and 32 were drawn from copies of the record and
+passed drc, lvs and pex in ``signoff run --only drc,lvs,pex``; the
+committed record holds N = 24 only.

@@ -29,8 +29,9 @@ the part is not built yet.
      - VBE slope of npn13G2 is about −1.4 mV/K, so R1/R0 near 12 puts VOUT
        outside 1.164 V to 1.236 V at ss and ff
      - high
-     - R1/R0 from the npn13G2 sweep, near 7.3; bgr_core holds 29 and 4 equal
-       rppd units, a ratio of 7.25
+     - R1/R0 from the npn13G2 sweep; at N = 24 the end points of
+       ``make study-ratio`` give 8.344, and bgr_core holds 50 and 6 equal
+       rppd units, a ratio of 8.33
      - bgr_core_dvbe_ratio at tt, ss and ff checks the 1:8 pair; the
        npn13G2 tables hold VBE and ΔVBE at each corner, and
        delta_vbe_is_kt_over_q_ln8 in tests/gmid_checks.rs compares ΔVBE with
@@ -104,8 +105,8 @@ stated with it, and each case is a row on signoff/pending.
        npn13G2 pair conducts, not by current flow; transient start-up runs
        with ±3σ amplifier offset, including slow and cold at 2.2 V
      - kaldo:case:bandgap_resistor_state; ``make study-low-current`` on
-       bgr_core shows A and B within 1 mV up to 1.15 µA a branch at −40 °C
-       and 0.87 µA at 27 °C
+       bgr_core at N = 24 shows A and B within 1 mV up to 1.03 µA a branch
+       at −40 °C and 0.71 µA at 27 °C
    * - 3
      - with EN tied to VIN and a 1 µs VIN ramp, nothing holds G at VIN, and
        capacitive division puts VOUT near 2 V
@@ -146,15 +147,15 @@ in either review.
        part in fifteen to one in five would miss the binding ±3 % of VOUT,
        where the plan review found a 3σ spread of 1.7 % to 1.8 % without it
      - high
-     - more instances on both sides of the pair; the sizer is to choose the
-       count against the VOUT spread
-     - stretch row bgr_core_dvbe_spread, missed and on signoff/pending
+     - N = 24 Q1 units and 192 Q2 units (table row 11)
+     - stretch row bgr_core_dvbe_spread, met at 0.0135 against 0.0155 in
+       ``signoff run signoff/ldo12.toml``
 
 4 Findings of the table build
 =============================
 
 The findings below came from building the gm/ID and npn13G2 tables
-(doc/gmid_tables.rst). Neither is in a review.
+("gm/ID and npn13G2 tables"). Neither is in a review.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +183,50 @@ The findings below came from building the gm/ID and npn13G2 tables
      - rows below 10 pA/µm are left out of every table
      - ``make tables`` reads each table back and refuses a non-positive
        value; rows_below_the_floor_are_left_out in src/gmid/sweep.rs
+
+5 Findings of the changed plan on the bandgap core
+==================================================
+
+The rows below take the findings of "Design review of the ldo12 plan"
+that concern the bandgap core, findings 11, 15 and 16, and give the state
+of the drawn cell. The review's other findings of its second and third
+parts concern parts not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - finding 11: one npn13G2 against eight gives σ(ΔVBE) of 2.7 mV, about
+       22 mV at VOUT
+     - high
+     - Q1 is N units and Q2 8N in a common-centroid array inside a ring of
+       dummies, N = 24 in the sizing record, 14 × 20 units
+     - both_groups_share_the_array_centre for N = 1, 4, 16, 24 and 32;
+       bgr_core_dvbe_spread measures a ratio σ of 0.0135 over 30 samples
+       and ``make mc`` 0.0109 over 100, against the hand estimate of
+       0.0104 ("bgr_core", section 5.2)
+   * - 11
+     - finding 15: at higher N, R1/R0 and the multiplier of ΔVBE at VOUT
+       rise, so the spread budget that used the 1:8 multiplier is short
+     - medium
+     - R1/R0 = 50/6 from the end points of ``make study-ratio`` at N = 24;
+       the spread row's limit is derived again from 2·R2/R0 = 9.53 and
+       tightened from 0.0175 to 0.0155
+     - bgr_core_dvbe_spread; the bandgap amplifier's offset term and the
+       choice of N by the sizer wait for the sizer and the bandgap cell
+   * - 12
+     - finding 16: with 8N Q2 units one open emitter moves the ratio by
+       about 0.0025, inside its limits, so the fault q2_emitter_open no
+       longer fails the row
+     - medium
+     - Q2 units are strapped in eight groups of N; the fault
+       q2_strap_open leaves one group unjoined, and the row's lower limit
+       is derived again at the new density, 0.995
+     - faults check of ``signoff run signoff/ldo12.toml``: q2_strap_open
+       reads 0.9578, 0.9797 and 0.9470 and fails the row at tt, ss and ff

@@ -20,12 +20,14 @@ The other targets are listed below.
 
 | Target                   | What it does |
 |--------------------------|--------------|
-| `make tables`            | sweeps the kit's devices at tt, ss and ff into build/gmid (doc/gmid_tables.rst) |
+| `make tables`            | sweeps the kit's devices at tt, ss and ff into build/gmid ("gm/ID and npn13G2 tables") |
 | `make signoff`           | runs `signoff run signoff/ldo12.toml` on what `make` built |
 | `make guard-ring`        | runs the project's guard-ring rule on the bandgap core |
 | `make cases-gmid`        | writes the small tables of tests/cases/gmid again |
 | `make bench-tables`      | times the table build against one ngspice process for each device length |
-| `make study-low-current` | repeats the low-current study of doc/bgr_core.rst |
+| `make study-low-current` | repeats the low-current study of the "bgr_core" notes |
+| `make study-ratio`       | repeats the R1/R0 study of the "bgr_core" notes |
+| `make mc`                | runs the Monte Carlo rows with 100 samples, outside CI |
 
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
 builds, tests, signs off and prints signoff/pending.
@@ -41,7 +43,7 @@ The gm/ID and npn13G2 tables, the sizer's first input, are built at every
 corner, one ngspice process a corner with one circuit for each model
 library. One process for each device length took 2.43 times as long over
 the same points, in one run of `make bench-tables` on the 8-core
-development machine (doc/gmid_tables.rst, section 6).
+development machine ("gm/ID and npn13G2 tables", section 6).
 
 ## 3 Requirements
 
