@@ -142,8 +142,9 @@ layout.
 - The intact array reads 1.0235 at tt, 1.0471 at ss and 1.0120 at ff.
   The npn13G2 model has an emission coefficient of 1.018 and a base
   current. The ss figure is 0.006 above that of one unit against eight,
-  1.0409, as the leakage of npn13G2 at 125 °C lifts ΔVBE at the lower
-  current of each unit ("gm/ID and npn13G2 tables", section 7).
+  1.0409. Each unit now runs at a lower current, and the table notes show
+  npn13G2 leakage lifting ΔVBE at such currents at 125 °C ("gm/ID and
+  npn13G2 tables", section 7). The two were not separated by a run.
 - The fault ``q2_strap_open`` leaves one strap group unjoined, so Q2 keeps
   7N units and ΔVBE falls to Vt·ln 7, a factor of ln 7/ln 8 = 0.936. It
   reads 0.9578, 0.9797 and 0.9470, each 0.936 times the intact figure.
