@@ -61,6 +61,8 @@ clean:
 mc: views
 	mkdir -p build/mc
 	sed -e 's/^samples   = 30$$/samples   = 100/' -e 's/over 30 mismatch samples/over 100 mismatch samples/' signoff/ldo12.toml > build/mc/ldo12.toml
+	grep -q '^samples   = 100$$' build/mc/ldo12.toml
+	! grep -q '^samples   = 30$$' build/mc/ldo12.toml
 	signoff run build/mc/ldo12.toml --only spec
 
 # ============================================================================
@@ -84,8 +86,12 @@ build/studies/.spiceinit:
 
 study-low-current: views build/studies/.spiceinit
 	cp studies/bgr_core_low_current.sp build/studies/
-	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_low_current.sp | grep -E '^(temp_c|below_1mv_ua|peak_mv|operating_ua) ='
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_low_current.sp > low_current.out
+	grep -E '^(temp_c|below_1mv_ua|peak_mv|operating_ua) =' build/studies/low_current.out
+	test $$(grep -cE '^operating_ua = [0-9]' build/studies/low_current.out) -eq 3
 
 study-ratio: views build/studies/.spiceinit
 	cp studies/bgr_core_ratio.sp build/studies/
-	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_ratio.sp | grep -E '^(temp_c|branch_ua|vbe_v|dvbe_v|r1_over_r0) ='
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_ratio.sp > ratio.out
+	grep -E '^(temp_c|branch_ua|vbe_v|dvbe_v|r1_over_r0) =' build/studies/ratio.out
+	grep -qE '^r1_over_r0 = [0-9]' build/studies/ratio.out
