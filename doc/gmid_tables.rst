@@ -57,11 +57,14 @@ Device         Lengths (µm)                                 VDS (V)            
 sg13_lv_nmos   0.13, 0.18, 0.26, 0.5, 1, 2, 5, 10           0.1, 0.3, 0.6, 0.9, 1.2          1.2 V
 sg13_lv_pmos   0.13, 0.18, 0.26, 0.5, 1, 2, 5, 10           0.1, 0.3, 0.6, 0.9, 1.2          1.2 V
 sg13_hv_nmos   0.45, 0.6, 1, 2, 5, 10                       0.1, 0.3, 0.6, 1.0, 1.5, 2.2     2.7 V
-sg13_hv_pmos   0.4, 0.6, 1, 2, 5, 10                        0.1, 0.3, 0.6, 1.0, 1.5, 2.2     2.7 V
+sg13_hv_pmos   0.4, 0.6, 1, 2, 5, 10, 20                    0.1, 0.3, 0.6, 1.0, 1.5, 2.2     2.7 V
 =============  ===========================================  ==============================  ==========
 
 The shortest length is the PCell's minimum. The top of the hv range is
-the highest VIN.
+the highest VIN. sg13_hv_pmos reaches 20 µm for the sizer's trials of a
+longer bandgap mirror. sg13_hv_nmos stops at 10 µm: at 20 µm its model
+gives a negative gds at ff, −40 °C, VDS = 1 V and VGS from 1.59 V to
+1.74 V, which the table refuses.
 
 Rows below 10 pA/µm are left out. At ff and −40 °C the PSP gm of a long
 pmos changes sign below a few fA/µm, where gm/ID reads in the thousands,
@@ -196,7 +199,7 @@ test holds gm/ID between 1/(1.5·Vt) and 1/(1.1·Vt), 25.8 /V to 35.2 /V.
 
 ``make bench-tables`` builds each corner twice, one process at a time:
 once as the table build does, and once with one process for each device
-length and one for the npn13G2 pair, 29 processes over the same points. It
+length and one for the npn13G2 pair, 30 processes over the same points. It
 prints both times and their ratio, and the largest relative difference
 between the two sets of points. One run on the 8-core development machine
 printed the figures below.
@@ -204,13 +207,13 @@ printed the figures below.
 ======  ==============  ==============  =====  ==================
 Corner  One a corner    One a length    Ratio  Largest difference
 ======  ==============  ==============  =====  ==================
-tt      1.78 s          4.57 s          2.57   2.0e-8
-ss      1.84 s          4.44 s          2.41   1.1e-8
-ff      1.84 s          4.27 s          2.32   2.9e-8
-all                                     2.43
+tt      1.85 s          4.51 s          2.43   2.0e-8
+ss      1.83 s          4.58 s          2.51   1.1e-8
+ff      1.81 s          4.44 s          2.45   2.9e-8
+all                                     2.46
 ======  ==============  ==============  =====  ==================
 
-``make tables`` took 2.3 s of wall time on the same machine with the three
+``make tables`` took 2.5 s of wall time on the same machine with the three
 corners at once.
 
 7 Observations for the sizer

@@ -69,6 +69,8 @@ pub struct Corner {
     pub vdd:     f64,
     pub celsius: f64,
     pub hbt:     String,
+    pub res:     String,
+    pub cap:     String,
 }
 
 impl Corner {
@@ -133,9 +135,88 @@ pub fn parse_corners(path: &str, text: &str) -> Result<Vec<Corner>, LimitsError>
             vdd:     entry.vdd,
             celsius: entry.temp,
             hbt:     entry.hbt.clone().unwrap_or_else(|| "typ".to_string()),
+            res:     entry.res.clone().unwrap_or_else(|| "typ".to_string()),
+            cap:     entry.cap.clone().unwrap_or_else(|| "typ".to_string()),
         });
     }
     Ok(corners)
+}
+
+// ============================================================================
+// Rows
+// ============================================================================
+
+#[derive(Debug, Deserialize)]
+struct RowsText {
+    #[serde(default)]
+    spec: Vec<RowText>,
+}
+
+#[derive(Debug, Deserialize)]
+struct RowText {
+    name:    String,
+    min:     Option<f64>,
+    max:     Option<f64>,
+    #[serde(default)]
+    stretch: bool,
+    samples: Option<u32>,
+    at:      Option<AtText>,
+}
+
+#[derive(Debug, Deserialize)]
+struct AtText {
+    vdd:   Option<Vec<f64>>,
+    iload: Option<Vec<f64>>,
+}
+
+/// One row of the specification, with the supplies and loads it names
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub name:     String,
+    pub min:      Option<f64>,
+    pub max:      Option<f64>,
+    pub stretch:  bool,
+    pub samples:  Option<u32>,
+    pub supplies: Vec<f64>,
+    pub loads:    Vec<f64>,
+}
+
+/// Reads the [[spec]] rows of a limits file, in the file's order.
+pub fn rows(path: &Path) -> Result<Vec<Row>, LimitsError> {
+    let shown = path.display().to_string();
+    let text = fs::read_to_string(path).map_err(|error| LimitsError::Read {
+        path:    shown.clone(),
+        message: error.to_string(),
+    })?;
+    parse_rows(&shown, &text)
+}
+
+pub fn parse_rows(path: &str, text: &str) -> Result<Vec<Row>, LimitsError> {
+    let raw: RowsText = toml::from_str(text).map_err(|error| LimitsError::Parse {
+        path:    path.to_string(),
+        message: error.to_string(),
+    })?;
+    let mut rows: Vec<Row> = Vec::new();
+    for entry in raw.spec {
+        let bounds = [entry.min, entry.max];
+        if bounds.iter().all(Option::is_none) || bounds.iter().flatten().any(|value| !value.is_finite()) {
+            return Err(LimitsError::Parse { path: path.to_string(), message: format!("row {} needs a finite min or max", entry.name) });
+        }
+        if rows.iter().any(|row| row.name == entry.name) {
+            return Err(LimitsError::Parse { path: path.to_string(), message: format!("row {} is given twice", entry.name) });
+        }
+        let at = entry.at.unwrap_or(AtText { vdd: None, iload: None });
+        rows.push(Row {
+            name:     entry.name,
+            min:      entry.min,
+            max:      entry.max,
+            stretch:  entry.stretch,
+            samples:  entry.samples,
+            supplies: at.vdd.unwrap_or_default(),
+            loads:    at.iload.unwrap_or_default(),
+        });
+    }
+    Ok(rows)
 }
 
 // ============================================================================
@@ -159,6 +240,24 @@ mod tests {
         assert_eq!(corners[1].celsius, 125.0);
         assert_eq!(corners[2].hbt_section(), "hbt_bcs");
         assert_eq!(corners[2].celsius, -40.0);
+    }
+
+    #[test]
+    fn locked_rows_read() {
+        let rows = parse_rows("ldo12.limits.toml", LIMITS).expect("rows");
+        let vout = rows.iter().find(|row| row.name == "vout").expect("vout row");
+        assert_eq!((vout.min, vout.max), (Some(1.164), Some(1.236)));
+        assert_eq!(vout.loads, [0.0, 1e-4, 1e-2]);
+        assert_eq!(vout.supplies, [2.2, 2.7]);
+        assert!(rows.iter().find(|row| row.name == "psrr_1mhz").expect("psrr row").stretch);
+    }
+
+    #[test]
+    fn bad_rows_fail() {
+        assert!(parse_rows("x", "[[spec]]\nname = \"a\"\n").is_err());
+        assert!(parse_rows("x", "[[spec]]\nname = \"a\"\nmax = nan\n").is_err());
+        assert!(parse_rows("x", "[[spec]]\nname = \"a\"\nmax = 1\n[[spec]]\nname = \"a\"\nmin = 0\n").is_err());
+        assert!(parse_rows("x", "[[spec]]\nname = \"a\"\nmax = \"one\"\n").is_err());
     }
 
     #[test]

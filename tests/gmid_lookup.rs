@@ -111,6 +111,20 @@ fn length_interpolates_in_its_logarithm_and_vds_linearly() {
     assert!((in_microamperes_per_micrometre(point.id_per_width) / expected - 1.0).abs() < 1e-9);
 }
 
+#[test]
+fn current_density_inverts_the_vgs_lookup() {
+    let table = tables().mos("sg13_hv_pmos", "tt").expect("table");
+    let forward = table.at_vgs(microns(1.0), volts(0.85), volts(0.9)).expect("forward");
+    let back = table.at_current_density(microns(1.0), forward.id_per_width, volts(0.9)).expect("inverse");
+    assert!((back.vgs.get::<volt>() - 0.85).abs() < 1e-6, "{:?}", back.vgs);
+
+    // Past the densities the bracketing curves hold
+    let dense = forward.id_per_width * 1e6;
+    assert!(matches!(table.at_current_density(microns(1.0), dense, volts(0.9)), Err(TableError::OutOfRange { .. })));
+    let sparse = forward.id_per_width * 1e-9;
+    assert!(matches!(table.at_current_density(microns(1.0), sparse, volts(0.9)), Err(TableError::OutOfRange { .. })));
+}
+
 // ============================================================================
 // Refusals
 // ============================================================================

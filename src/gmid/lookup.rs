@@ -276,6 +276,50 @@ impl MosTable {
         self.interpolate(length, vds, |curve| solve_vgs(curve, vgs, &self.path))
     }
 
+    /// The bias point that carries a current density at a length and VDS,
+    /// found by bisection on VGS over the span that every bracketing curve
+    /// holds. ID/W rises with VGS on every curve of the tables.
+    pub fn at_current_density(&self, length: Length, id_per_width: CurrentPerWidth, vds: ElectricPotential) -> Result<MosPoint, TableError> {
+        let target = in_microamperes_per_micrometre(id_per_width);
+        let microns = length.get::<micrometer>();
+        let volts = vds.get::<volt>();
+        let length_bracket = bracket(&self.lengths, microns, true)
+            .ok_or_else(|| out_of_range(&self.path, "length".to_string(), microns, &self.lengths, "um"))?;
+        let vds_bracket = bracket(&self.vds, volts, false)
+            .ok_or_else(|| out_of_range(&self.path, "VDS".to_string(), volts, &self.vds, "V"))?;
+        let (mut low, mut high) = (f64::NEG_INFINITY, f64::INFINITY);
+        for (length_index, _) in length_bracket.terms() {
+            for (vds_index, _) in vds_bracket.terms() {
+                let curve = self.curve(length_index, vds_index);
+                low = low.max(curve[0].vgs);
+                high = high.min(curve[curve.len() - 1].vgs);
+            }
+        }
+        let density = |vgs: f64| -> Result<f64, TableError> {
+            Ok(in_microamperes_per_micrometre(self.at_vgs(length, ElectricPotential::new::<volt>(vgs), vds)?.id_per_width))
+        };
+        let (least, greatest) = (density(low)?, density(high)?);
+        if !(target >= least && target <= greatest) {
+            return Err(TableError::OutOfRange {
+                path:     self.path.clone(),
+                quantity: format!("ID/W at l {microns} um, vds {volts} V"),
+                value:    target,
+                low:      least,
+                high:     greatest,
+                unit:     "uA/um",
+            });
+        }
+        for _ in 0..60 {
+            let middle = 0.5 * (low + high);
+            if density(middle)? < target {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        self.at_vgs(length, ElectricPotential::new::<volt>(0.5 * (low + high)), vds)
+    }
+
     /// Interpolates in the logarithm of length and linearly in VDS: VGS as
     /// it is, the positive columns in their logarithm.
     fn interpolate(

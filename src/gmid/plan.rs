@@ -145,7 +145,7 @@ impl Plan {
                 (Device::LvNmos, lv_lengths.clone()),
                 (Device::LvPmos, lv_lengths),
                 (Device::HvNmos, vec![450, 600, 1000, 2000, 5000, 10000]),
-                (Device::HvPmos, vec![400, 600, 1000, 2000, 5000, 10000]),
+                (Device::HvPmos, vec![400, 600, 1000, 2000, 5000, 10000, 20000]),
             ],
             lv:              Bias { vds_mv: vec![100, 300, 600, 900, 1200], vgs_top_mv: 1200, vgs_step_mv: 10 },
             hv:              Bias { vds_mv: vec![100, 300, 600, 1000, 1500, 2200], vgs_top_mv: 2700, vgs_step_mv: 10 },
@@ -213,7 +213,7 @@ mod tests {
     use super::*;
 
     #[test]
-    fn grids_start_at_the_kit_minimum_and_reach_ten_microns() {
+    fn grids_start_at_the_kit_minimum_and_reach_their_longest() {
         for plan in [Plan::full(), Plan::small()] {
             for (device, lengths) in &plan.lengths_nm {
                 assert_eq!(lengths[0], device.minimum_length_nm(), "{}", device.name());
@@ -221,7 +221,10 @@ mod tests {
             }
         }
         let full = Plan::full();
-        assert!(full.lengths_nm.iter().all(|(_, lengths)| *lengths.last().unwrap() == 10_000));
+        for (device, lengths) in &full.lengths_nm {
+            let longest = if matches!(device, Device::HvPmos) { 20_000 } else { 10_000 };
+            assert_eq!(*lengths.last().unwrap(), longest, "{}", device.name());
+        }
     }
 
     #[test]
