@@ -7,6 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CARGO      ?= cargo
 KALDO      := target/debug/kaldo
 RECORD     := designs/ldo12.toml
+SPEC       := designs/ldo12.spec.toml
 LIMITS     := signoff/ldo12.limits.toml
 TABLES     := build/gmid/tables.done
 CASES      := tests/cases/gmid
@@ -15,13 +16,16 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables views test guard-ring signoff clean study-low-current study-ratio mc cases-gmid bench-tables
+.PHONY: all tables size views test guard-ring signoff clean study-low-current study-ratio study-kit mc cases-gmid bench-tables
 
 # ============================================================================
-# Tables and views
+# Tables, sizing and views
 # ============================================================================
 
-all: tables views
+# The views follow the record that the sizer has just written. Faults build
+# with `make views` alone, so a patched record is never sized again.
+all: size
+	$(MAKE) views
 
 $(KALDO): $(SOURCES)
 	$(CARGO) build --locked
@@ -32,6 +36,11 @@ $(TABLES): $(KALDO) $(LIMITS)
 
 tables: $(TABLES)
 
+size: $(TABLES) $(SPEC)
+	mkdir -p build/sizing
+	$(KALDO) size $(SPEC) --limits $(LIMITS) --tables build/gmid --out $(RECORD) > build/sizing/predictions.txt; \
+	    status=$$?; cat build/sizing/predictions.txt; exit $$status
+
 views: $(KALDO) $(RECORD) klayout/pcells.py
 	$(KALDO) generate $(RECORD)
 
@@ -39,9 +48,10 @@ views: $(KALDO) $(RECORD) klayout/pcells.py
 # Checks
 # ============================================================================
 
-# The committed terminal case and the small tables must match what the
-# PCell bridge and the table build write now.
+# The committed record, terminal case and small tables must match what the
+# sizer, the PCell bridge and the table build write now.
 test: views tables
+	git diff --exit-code -- $(RECORD) || { echo "$(RECORD) differs from what kaldo size writes"; exit 1; }
 	$(CARGO) test --locked
 	cmp build/pcells/bgr_core.terminals.json tests/cases/pcells/bgr_core.terminals.json
 	$(KALDO) tables --grid small --corner tt --limits $(LIMITS) --out build/cases/gmid
@@ -95,3 +105,12 @@ study-ratio: views build/studies/.spiceinit
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_ratio.sp > ratio.out
 	grep -E '^(temp_c|branch_ua|vbe_v|dvbe_v|r1_over_r0) =' build/studies/ratio.out
 	grep -qE '^r1_over_r0 = [0-9]' build/studies/ratio.out
+
+study-kit: build/studies/.spiceinit
+	cp studies/kit_mismatch.sp studies/rppd_unit.sp build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b kit_mismatch.sp > kit_mismatch.out
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b rppd_unit.sp > rppd_unit.out
+	grep -E '^(samples|(pmos|nmos)_(1u|20u)_sigma_mv|rppd_(unit|string)_sigma_percent) =' build/studies/kit_mismatch.out
+	grep -E '^rppd_(typ|wcs|bcs)_ohm =' build/studies/rppd_unit.out
+	test $$(grep -cE '^((pmos|nmos)_(1u|20u)_sigma_mv|rppd_(unit|string)_sigma_percent) = [0-9]' build/studies/kit_mismatch.out) -eq 6
+	test $$(grep -cE '^rppd_(typ|wcs|bcs)_ohm = [0-9]' build/studies/rppd_unit.out) -eq 3

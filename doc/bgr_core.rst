@@ -36,9 +36,9 @@ VSS   Metal1  emitters, substrate ring, bottom of R1a and R1b
 3 Devices
 =========
 
-The sizes below are the first values of the sizing record, written before
-the sizer exists. All resistors are equal rppd units, so the ratio R1/R0 is
-the ratio of unit counts, 50/6 = 8.33.
+The sizes below are those of the sizing record that ``kaldo size`` writes
+("ldo12 equation sizer"). All resistors are equal rppd units, so the ratio
+R1/R0 is the ratio of unit counts, 50/6 = 8.33.
 
 =============  =====  ================================  ==================
 Device         Count  Size                              Nets
@@ -71,8 +71,8 @@ and 50/6 is 0.13 % below it. Q1 and Q2 carry ΔVBE/R0 = 0.88 µA at 27 °C,
 37 nA a Q1 unit and 4.6 nA a Q2 unit, so VBE lies 82 mV below that of one
 unit against eight at the same current, and R1/R0 is larger than the 7.25
 of that pair. R0 alone sets the current of the pair, so R1 does not move
-the end points. The sizer is to take the same ratio from the npn13G2
-tables.
+the end points. The sizer takes the same ratio from the end points of the
+npn13G2 table and reads 8.343.
 
 4 Layout
 ========
@@ -173,9 +173,12 @@ Row ``bgr_core_dvbe_spread`` runs the same bench over 30 mismatch samples
 at tt and takes the standard deviation. Its limit comes from the stretch
 row for the VOUT spread. A 3σ spread of 2 % of 1.2 V allows σ of 8 mV at
 VOUT. VOUT is 2·VREF, and a change in ΔVBE reaches VOUT multiplied by
-2·R2/R0. R2 is 0.6 V/2.014 µA = 297.9 kΩ and R0 62.5 kΩ, so the
-multiplier is 9.53, and even if the core took the whole budget, σ of ΔVBE
-would have to stay below 0.84 mV, a ratio σ of 0.0155.
+2·R2/R0. The sizer makes R2 29 units against the 6 of R0
+("ldo12 equation sizer", section 5), so the multiplier is 9.67, and even
+if the core took the whole budget, σ of ΔVBE would have to stay below
+0.83 mV, a ratio σ of 0.0154. The limit was 0.0155 while R2 was the
+estimate 0.6 V/2.014 µA against the PCell's label of R0, a multiplier of
+9.53, and is tightened to 0.0154.
 
 The kit's mismatch model gives each npn13G2 instance an emitter area with
 a σ of 10 %, whatever its Nx. With N = 24 the hand estimate is
@@ -189,7 +192,7 @@ Run                            Samples  Ratio σ      Against estimate
 =============================  =======  ===========  ==================
 
 Both runs include the rppd mismatch. The row is met in the signoff run by
-a margin of 13 %. A σ taken from 30 samples has a standard error of about
+a margin of 12 %. A σ taken from 30 samples has a standard error of about
 13 %, and the 100-sample run lies within 5 % of the estimate, so the
 estimate holds. The 30-sample figure lies about 2.3 standard errors above
 it.
@@ -214,12 +217,14 @@ With one unit against eight the same study gave 1.149 µA, 0.866 µA and
 0.409 µA. The 24 Q1 units conduct at a VBE about Vt·ln 24 lower, so the
 resistor-only range shrinks, most of all at 125 °C.
 
-As a hand check of the operating point at 27 °C, the rppd PCell labels a
-unit of 40 squares 10,416.7 Ω, 260 Ω a square and 16.7 Ω of heads, so R1
-is 520.8 kΩ and R0 62.5 kΩ. With VBE = 0.5782 V and ΔVBE = 55.05 mV from
-``make study-ratio``, I = 0.5782/520.8k + 0.05505/62.5k = 1.991 µA, 1.1 %
-below the 2.014 µA simulated. The study and the signoff bench on the
-extracted layout agree on the operating point to four digits.
+As a hand check of the operating point at 27 °C, the rppd model makes a
+unit 10,296.3 Ω, 260 Ω a square over a width grown by 12 nm and 70 Ω for
+each head (``make study-kit``), so R1 is 514.8 kΩ and R0 61.78 kΩ. The
+PCell labels the same unit 10,416.7 Ω. With VBE = 0.5782 V and
+ΔVBE = 55.05 mV from ``make study-ratio``,
+I = 0.5782/514.8k + 0.05505/61.78k = 2.014 µA, the current simulated. The
+study and the signoff bench on the extracted layout agree on the
+operating point to four digits.
 
 Below those currents the branches behave as equal resistors, so an
 amplifier with 1 mV of offset cannot tell them from the operating point.

@@ -32,10 +32,12 @@ the part is not built yet.
      - R1/R0 from the npn13G2 sweep; at N = 24 the end points of
        ``make study-ratio`` give 8.344, and bgr_core holds 50 and 6 equal
        rppd units, a ratio of 8.33
-     - bgr_core_dvbe_ratio at tt, ss and ff checks the 1:8 pair; the
-       npn13G2 tables hold VBE and ΔVBE at each corner, and
+     - bgr_core_dvbe_ratio at tt, ss and ff checks the 1:8 pair;
        delta_vbe_is_kt_over_q_ln8 in tests/gmid_checks.rs compares ΔVBE with
-       kT/q·ln 8; the sizer and spec:vout are not built yet
+       kT/q·ln 8; the sizer reads R1/R0 = 8.343 from the tables
+       (core_ratio_and_branch_against_the_bandgap_core_runs) and predicts
+       VOUT of 1.203 V, 1.212 V and 1.200 V at tt, ss and ff; spec:vout and
+       the comparison with ngspice wait for the ldo12 netlist
    * - 2
      - the start-up fault patched the netlist only, and a bench from all
        nodes at zero starts the core without the branch
@@ -49,25 +51,31 @@ the part is not built yet.
      - high
      - start from the EN-low operating point, resistive load, stage 2 boost,
        6 µs target
-     - not built yet; ldo12:spec:startup_time on signoff/pending
+     - not built yet; ldo12:spec:startup_time on signoff/pending; the sizer
+       predicts 8.37 µs at ss, 2.2 V, 10 mA with 100 pF added, above the
+       6 µs target and within the 10 µs limit
    * - 4
      - finger widths snapped on the layout path only, a 1.1 % LVS size error
      - medium
      - sizes are on the grid in the record, and the netlist writer and the
-       PCell bridge use the same strings
+       PCell bridge use the same strings; the sizer writes MOS devices as
+       w over ng fingers, each finger on the 10 nm grid
      - unit test netlist_sizes_equal_device_list_sizes; Size::parse refuses
-       an off-grid size; signoff lvs of bgr_core
+       an off-grid size and devices_on_and_off_the_grid an off-grid finger;
+       signoff lvs of bgr_core
    * - 5
      - undershoot of 0.4 V to 1 V against 120 mV
      - medium
      - capacitively coupled transient path on G, present in every bench
-     - not built yet; kaldo:cell:transient_path and kaldo:spec:undershoot
+     - not built yet; kaldo:cell:transient_path and kaldo:spec:undershoot;
+       the sizer sizes the path for 119 µA into G at ss
    * - 6
      - PSRR at 1 MHz near 0 dB against −20 dB
      - medium
      - feed-forward capacitor into the stage 2 cascode source as the first
        recorded attempt
-     - not built yet; kaldo:spec:psrr_1mhz
+     - not built yet; kaldo:spec:psrr_1mhz; the sizer's estimate without
+       the capacitor is −2.6 dB
 
 2 Cases of the second plan review
 =================================
@@ -148,7 +156,7 @@ in either review.
        where the plan review found a 3σ spread of 1.7 % to 1.8 % without it
      - high
      - N = 24 Q1 units and 192 Q2 units (table row 11)
-     - stretch row bgr_core_dvbe_spread, met at 0.0135 against 0.0155 in
+     - stretch row bgr_core_dvbe_spread, met at 0.0135 against 0.0154 in
        ``signoff run signoff/ldo12.toml``
 
 4 Findings of the table build
@@ -172,7 +180,8 @@ The findings below came from building the gm/ID and npn13G2 tables
        0.95 µA/µm, so a sizer that draws narrow fingers from the table
        misjudges their current by about half
      - medium
-     - the sizer keeps fingers near 5 µm, or the tables gain a finger width
+     - the sizer keeps fingers of 5 µm from 5 µm up and lists the devices
+       below it, six in the record
      - narrow_finger_matches_the_table in tests/gmid_checks.rs, a listed
        miss; kaldo:case:narrow_fingers on signoff/pending
    * - 9
@@ -215,11 +224,13 @@ parts concern parts not built yet.
      - finding 15: at higher N, R1/R0 and the multiplier of ΔVBE at VOUT
        rise, so the spread budget that used the 1:8 multiplier is short
      - medium
-     - R1/R0 = 50/6 from the end points of ``make study-ratio`` at N = 24;
-       the spread row's limit is derived again from 2·R2/R0 = 9.53 and
-       tightened from 0.0175 to 0.0155
-     - bgr_core_dvbe_spread; the bandgap amplifier's offset term and the
-       choice of N by the sizer wait for the sizer and the bandgap cell
+     - R1/R0 = 50/6 from the end points of ``make study-ratio`` at N = 24,
+       and 8.343 from the sizer; the spread row's limit is derived again
+       from the sizer's 2·R2/R0 = 9.67 and tightened from 0.0175 to 0.0154
+     - bgr_core_dvbe_spread; the sizer prints each term of the VOUT σ, the
+       amplifier's at 2.70 mV with 2·R2·(1/R0 + 1/R1) = 10.83, and the
+       least N within the pair's share, 23 ("ldo12 equation sizer",
+       section 5); N stays 24 in the design targets
    * - 12
      - finding 16: with 8N Q2 units one open emitter moves the ratio by
        about 0.0025, inside its limits, so the fault q2_emitter_open no

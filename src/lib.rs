@@ -8,4 +8,5 @@ pub mod layout;
 pub mod limits;
 pub mod netlist;
 pub mod record;
+pub mod sizing;
 pub mod spice;

@@ -14,6 +14,7 @@ use kaldo::layout::{bgr_core, gds, lef, pcell};
 use kaldo::limits::{self, Corner};
 use kaldo::netlist;
 use kaldo::record::Record;
+use kaldo::sizing;
 use kaldo::spice::Runner;
 
 #[derive(Parser)]
@@ -32,6 +33,16 @@ enum Command {
         build: PathBuf,
         #[arg(long, default_value = "klayout/pcells.py")]
         pcells: PathBuf,
+    },
+    /// Sizes ldo12 by equations from the design targets, the limits and the tables
+    Size {
+        spec: PathBuf,
+        #[arg(long, default_value = "signoff/ldo12.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
+        #[arg(long, default_value = "designs/ldo12.toml")]
+        out: PathBuf,
     },
     /// Sweeps the kit's devices at the corners of the limits and writes the gm/ID and npn13G2 tables
     Tables {
@@ -79,6 +90,20 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
     lef::write(&cell, &list.ports, &["VSS"], &lef_path)?;
 
     println!("kaldo: wrote {}, {} and {}", spice.display(), gds_path.display(), lef_path.display());
+    Ok(())
+}
+
+fn size(spec: &Path, limits: &Path, tables: &Path, out: &Path) -> Result<(), String> {
+    let outcome = sizing::run(spec, limits, tables).map_err(|error| error.to_string())?;
+    print!("{}", outcome.report);
+    if let Some(missed) = outcome.missed {
+        return Err(missed.to_string());
+    }
+    if !outcome.unmet.is_empty() {
+        println!("\nUnmet, from stretch or own rows: {}", outcome.unmet.join(", "));
+    }
+    fs::write(out, &outcome.record).map_err(|error| format!("cannot write {}: {error}", out.display()))?;
+    println!("kaldo: wrote {}", out.display());
     Ok(())
 }
 
@@ -135,6 +160,7 @@ fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let outcome = match arguments.command {
         Command::Generate { record, build, pcells } => generate(&record, &build, &pcells),
+        Command::Size { spec, limits, tables, out } => size(&spec, &limits, &tables, &out),
         Command::Tables { limits, out, grid, corners, bench: true } => bench_tables(&limits, &out, grid, &corners),
         Command::Tables { limits, out, grid, corners, bench: false } => tables(&limits, &out, grid, &corners),
     };

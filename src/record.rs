@@ -2,6 +2,7 @@
 // record.rs    Sizing record types and grid-checked sizes
 // ----------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::fmt;
 use std::fs;
 use std::path::Path;
@@ -101,7 +102,14 @@ pub fn format_nanometres(nanometres: i64) -> String {
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RecordText {
-    bgr_core: BgrCoreText,
+    bgr_core:         BgrCoreText,
+    bandgap:          toml::Table,
+    error_amplifier:  toml::Table,
+    pass_device:      toml::Table,
+    divider:          toml::Table,
+    compensation:     toml::Table,
+    output_capacitor: toml::Table,
+    transient_path:   toml::Table,
 }
 
 #[derive(Debug, Deserialize)]
@@ -137,9 +145,84 @@ pub struct BgrCore {
     pub resistor_dummies: u32,
 }
 
+/// One MOS device of the record: total width over ng fingers, and length
+#[derive(Clone, Debug, PartialEq)]
+pub struct MosSize {
+    pub device:  String,
+    pub w:       Size,
+    pub l:       Size,
+    pub ng:      u32,
+}
+
+/// One stage of the record: counts, lengths and devices by name
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Section {
+    pub counts:  BTreeMap<String, u32>,
+    pub lengths: BTreeMap<String, Size>,
+    pub devices: BTreeMap<String, MosSize>,
+}
+
+// Kit devices, their least length in nanometres, and the finger grid
+const MOS_DEVICES:   [(&str, i64); 2] = [("sg13_hv_pmos", 400), ("sg13_hv_nmos", 450)];
+const FINGER_GRID:   i64 = 10;
+const FINGER_LEAST:  i64 = 300;
+
+fn section(name: &str, table: &toml::Table) -> Result<Section, RecordError> {
+    let mut section = Section::default();
+    for (key, value) in table {
+        let field = format!("{name}.{key}");
+        let fail = |message: &str| RecordError::Size { field: field.clone(), value: value.to_string(), message: message.to_string() };
+        match value {
+            toml::Value::Integer(count) => {
+                let count = u32::try_from(*count).map_err(|_| fail("must be a count of 0 or more"))?;
+                section.counts.insert(key.clone(), count);
+            }
+            toml::Value::String(text) => {
+                section.lengths.insert(key.clone(), Size::parse(&field, text)?);
+            }
+            toml::Value::Table(device) => {
+                section.devices.insert(key.clone(), mos(&field, device)?);
+            }
+            _ => return Err(fail("is no count, length or device")),
+        }
+    }
+    Ok(section)
+}
+
+fn mos(field: &str, table: &toml::Table) -> Result<MosSize, RecordError> {
+    let fail = |message: String| RecordError::Size { field: field.to_string(), value: toml::Value::Table(table.clone()).to_string(), message };
+    if let Some(key) = table.keys().find(|key| !["device", "w", "l", "ng"].contains(&key.as_str())) {
+        return Err(fail(format!("has an unknown key {key}")));
+    }
+    let text = |key: &str| table.get(key).and_then(toml::Value::as_str).ok_or_else(|| fail(format!("needs {key} as a string")));
+    let device = text("device")?;
+    let least = MOS_DEVICES
+        .iter()
+        .find(|(name, _)| *name == device)
+        .map(|(_, least)| *least)
+        .ok_or_else(|| fail(format!("device {device} is none of sg13_hv_pmos, sg13_hv_nmos")))?;
+    let w = Size::parse(&format!("{field}.w"), text("w")?)?;
+    let l = Size::parse(&format!("{field}.l"), text("l")?)?;
+    let ng = table
+        .get("ng")
+        .and_then(toml::Value::as_integer)
+        .and_then(|count| u32::try_from(count).ok())
+        .filter(|count| *count >= 1)
+        .ok_or_else(|| fail("needs ng as a count of 1 or more".to_string()))?;
+    let finger = w.nanometres / ng as i64;
+    if finger * ng as i64 != w.nanometres || finger % FINGER_GRID != 0 || finger < FINGER_LEAST {
+        return Err(fail(format!("a finger of w/ng must be on the {FINGER_GRID} nm grid and at least {FINGER_LEAST} nm")));
+    }
+    if l.nanometres < least || l.nanometres % FINGER_GRID != 0 {
+        return Err(fail(format!("l must be at least {least} nm and on the {FINGER_GRID} nm grid")));
+    }
+    Ok(MosSize { device: device.to_string(), w, l, ng })
+}
+
 #[derive(Clone, Debug)]
 pub struct Record {
     pub bgr_core: BgrCore,
+    pub sections: BTreeMap<String, Section>,
 }
 
 impl Record {
@@ -157,8 +240,21 @@ impl Record {
             path:    path.to_string(),
             message: error.to_string(),
         })?;
+        let mut sections = BTreeMap::new();
+        for (name, table) in [
+            ("bandgap", &raw.bandgap),
+            ("error_amplifier", &raw.error_amplifier),
+            ("pass_device", &raw.pass_device),
+            ("divider", &raw.divider),
+            ("compensation", &raw.compensation),
+            ("output_capacitor", &raw.output_capacitor),
+            ("transient_path", &raw.transient_path),
+        ] {
+            sections.insert(name.to_string(), section(name, table)?);
+        }
         let core = raw.bgr_core;
         let record = Record {
+            sections,
             bgr_core: BgrCore {
                 branch_current:   core.branch_current,
                 npn_le:           Size::parse("bgr_core.npn_le", &core.npn_le)?,
@@ -260,6 +356,33 @@ mod tests {
         assert!(Record::parse("x", &narrow).is_err());
         let even = RECORD.replace("r0_units         = 6", "r0_units         = 2");
         assert!(Record::parse("x", &even).is_ok());
+    }
+
+    #[test]
+    fn devices_on_and_off_the_grid() {
+        let pass = "pass             = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.4u\", ng = 57 }";
+        assert!(RECORD.contains(pass));
+        let record = Record::parse("x", RECORD).expect("record");
+        let device = &record.sections["pass_device"].devices["pass"];
+        assert_eq!((device.w.nanometres, device.l.nanometres, device.ng), (285_000, 400, 57));
+        let message = |line: &str| Record::parse("x", &RECORD.replace(pass, line)).expect_err("must fail").to_string();
+
+        // 285 um over 50 fingers is 5.7 um; refused are 0.35 um long, 0.25 um fingers,
+        // no fingers, no ng, another kit, m and a bare number
+        assert!(Record::parse("x", &RECORD.replace(pass, "pass = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.4u\", ng = 50 }")).is_ok());
+        assert!(message("pass = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.35u\", ng = 57 }").starts_with("pass_device.pass"));
+        assert!(message("pass = { device = \"sg13_hv_pmos\", w = \"143.25u\", l = \"0.4u\", ng = 573 }").starts_with("pass_device.pass"));
+        assert!(message("pass = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.4u\", ng = 0 }").starts_with("pass_device.pass"));
+        assert!(message("pass = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.4u\" }").starts_with("pass_device.pass"));
+        assert!(message("pass = { device = \"nokit_pmos\", w = \"285u\", l = \"0.4u\", ng = 57 }").starts_with("pass_device.pass"));
+        assert!(message("pass = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.4u\", ng = 57, m = 2 }").starts_with("pass_device.pass"));
+        assert!(message("pass = 1.5").starts_with("pass_device.pass"));
+    }
+
+    #[test]
+    fn missing_stage_fails() {
+        let start = RECORD.find("[transient_path]").expect("section");
+        assert!(Record::parse("x", &RECORD[..start]).is_err());
     }
 
     #[test]

@@ -1,0 +1,329 @@
+..
+   ---------------------------------------------------------------------------
+   sizing.rst    Equation sizer of ldo12 and its predictions
+   ---------------------------------------------------------------------------
+
+======================
+ldo12 equation sizer
+======================
+
+1 Function
+==========
+
+``kaldo size`` sizes every stage of ``ldo12`` by equations from the gm/ID
+and npn13G2 tables and writes the sizing record, designs/ldo12.toml, from
+which the generator draws. It reads three inputs.
+
+=========================  ====================================================
+Input                      Contents
+=========================  ====================================================
+designs/ldo12.spec.toml    the design targets: the designer's choices of
+                           currents, lengths, gm/ID levels and budgets
+signoff/ldo12.limits.toml  the corners, supplies, loads and limits of the
+                           locked specification
+build/gmid                 the tables of "gm/ID and npn13G2 tables"
+=========================  ====================================================
+
+``make`` runs the sizer after the tables and before the views, prints its
+tables and keeps them in build/sizing/predictions.txt. The record is
+committed and names its generator in its header. ``make test`` fails when
+the record that the sizer has just written differs from the committed
+one. Faults build with ``make views`` alone, so a patched record is drawn
+as it is and never sized again.
+
+The sizer stops, names the figure and prints the value it reached when a
+figure held by a binding row of the specification, or a requirement derived
+from one, is missed. Figures held by stretch rows or by the project's own
+rows are printed as unmet and do not stop it.
+
+2 Sizing record
+===============
+
+Every size in the record is on the kit's grid. A MOS device is written as
+``{ device, w, l, ng }`` with the kit's parameter names: w is the total
+width over ng fingers, and w/ng is on the 10 nm grid and at least 0.3 µm.
+Devices of 5 µm or more take fingers of 5 µm, the width the tables were
+swept at. Narrower devices take one finger and are listed by the sizer,
+because the tables may not hold their current (table row 8 of the design
+review). Resistors are counts of rppd units of a written size, and
+capacitors are counts of square cap_cmim of a written side. The record
+reader refuses a device of another kit, an off-grid finger, a length below
+the device's least, a key it does not know, and a missing stage.
+
+The record holds the sections below.
+
+================  ==========================================================
+Section           Contents
+================  ==========================================================
+bgr_core          N and 8N npn13G2 units, dummies, rppd unit, R0 and R1
+bandgap           R2, the start-up replica, the mirror and its cascode, the
+                  amplifier, the start-up devices and the transient path bias
+error_amplifier   the input pair, tail, load unit, stage 2 ratio, cascodes
+                  and the start-up boost
+pass_device       the pass device
+divider           units in each of the two strings and their size
+compensation      Cc as cap_cmim units and side
+output_capacitor  Cout as cap_cmim units and side
+transient_path    the coupling capacitors and the devices of both paths
+================  ==========================================================
+
+3 Method
+========
+
+3.1 Kit values
+--------------
+
+Quantities inside the sizer are in SI units, and the table lookups take
+and return uom quantities. The kit values below come from the model
+libraries. ``make study-kit`` (studies/kit_mismatch.sp and
+studies/rppd_unit.sp) runs the rppd and MOS figures in ngspice, with 200
+mismatch samples where a σ is given, and the cap_cmim figure is that of
+the kit notes, section 2.
+
+==========================  =====================================  ==============================
+Value                       Model                                  ngspice
+==========================  =====================================  ==============================
+rppd unit, 0.5 × 20 µm      260 Ω/□ over w + 12 nm, 70 Ω a head    10,296.3 Ω at typ, 27 °C
+rppd at res_wcs, 125 °C     286 Ω/□, tc1 170 ppm/K                 11,527.9 Ω
+rppd at res_bcs, −40 °C     234 Ω/□                                9,201.8 Ω
+rppd strings of 29 units    σ(ΔR/R) 0.1675 %                       0.1706 %
+hv pmos pair 10 × 2 µm      σ(ΔVGS) 1.436 mV at gm/ID 13           1.420 mV
+hv nmos pair 10 × 2 µm      σ(ΔVGS) 2.218 mV at gm/ID 18.6         2.119 mV
+cap_cmim 100 × 100 µm       1.5 fF/µm², 40 aF/µm edge: 15.02 pF    15.0 pF
+==========================  =====================================  ==============================
+
+The MOS pair σ is √2 times the root sum of the VT term, 4.5 mV·µm for
+sg13_hv_pmos and 7 mV·µm for sg13_hv_nmos over √(WL), and the current
+factor term over gm/ID, which holds the kit's 0.4 % and 0.5 %·µm and its
+fixed 3 nm spreads of width and length. At 20 µA the pairs read 1.707 mV
+and 2.384 mV in the study against 1.577 mV and 2.251 mV from the
+equation, within the 10 % of the test. Every npn13G2 instance has an
+emitter area σ of 10 %.
+
+3.2 Bandgap core
+----------------
+
+The core's operating point at a corner and temperature solves
+ΔVBE(I/N) = I·R0 for the pair current I on the corner's npn13G2 table,
+with R0 from the corner's rppd sheet and temperature. VBE of Q1 follows,
+each branch carries I + VBE/R1, and VREF = R2 times the branch.
+
+R1/R0 makes VBE + (R1/R0)·ΔVBE equal at −40 °C and 125 °C, the ends of
+the typical table. For each even R0 from 2 to 80 units whose branch lies
+within 15 % of its target, R1 takes the ratio rounded down and up, and R2
+the count on either side of VREF/(unit·branch). Of those sets, the one
+whose VREF lies nearest 0.6 V at its worst corner is kept. N is the
+designer's choice in the targets, because the array's layout, the limits
+of the core's own rows and the fault q2_strap_open are derived at it; the
+sizer prints the least N whose npn13G2 term stays within its share of the
+σ budget.
+
+3.3 Bandgap mirror, amplifier and start-up
+------------------------------------------
+
+The mirror is sg13_hv_pmos at the branch current, sized from its gm/ID and
+length, and its cascode likewise. Every bias current is a copy of the
+mirror at the same length, scaled in width. The bandgap amplifier is a
+pmos pair on an nmos mirror load, at 0.5 µA a side. The sizer tries every
+pair of finger counts from 1 to 60 and keeps the least area whose offset
+σ meets its budget. The load's term is referred to the input by
+gm_load/gm_input. The start-up comparison carries a quarter of the
+replica's share of the pair current, as a scaled mirror copy.
+
+3.4 Error amplifier
+-------------------
+
+Stage 1 is sized the same way as the bandgap amplifier, against its own
+offset budget. Stage 2 repeats the load unit: output_units over load_units
+is the ratio B. Its cascodes and the pmos mirror at the top are sized from
+gm/ID. The gain at G is B·gm1 times the parallel output resistance of the
+two cascoded sides and the two cascoded path outputs, each gm·ro·ro from
+the tables. The boost is an sg13_hv_nmos at the cascode length that
+carries the boost ratio times the stage 2 current at the load's VGS.
+
+3.5 Pass device, divider and capacitors
+---------------------------------------
+
+The pass device carries the full load and the divider current with G at
+0.4 V and VOUT at 1.2 V. Its width is taken at every corner and both ends
+of VIN, and the greatest, with its 20 % margin, is kept; in this record it
+comes from ss at 2.2 V. The divider strings are rppd units, 2 µm wide so
+that their mismatch stays small, counted to the divider current. Cout is
+the count of 70 µm squares that reaches 100 pF.
+
+3.6 Loop and compensation
+-------------------------
+
+Each loop case is a corner, an end of VIN, a load of the specification
+and either no added capacitance or the datasheet's largest, 100 pF. The
+model is the two-stage Miller loop with G and VOUT as nodes, Cc, the
+right-half-plane zero gm_p/(2π·Cc), and two further poles: the stage 1
+load node and the stage 2 pmos mirror. C_G is the pass device's
+gate-to-source capacitance with the drain overlaps of the devices on G,
+and the pass device's gate-to-drain capacitance and the two coupling
+capacitors, whose paths mirror at a gain near one, add to Cc. The
+crossing is found by bisection on the magnitude, and the margin is 180°
+less the sum of the lags there.
+
+Cc is solved for each zero-load case with 100 pF added, so that
+Gm·β/(2π·Cc) is 0.4 of the output pole gm_p/(2π(C_L + C_G + C_G·C_L/Cc)).
+The greatest Cc of those cases is kept, and it came from ff at 2.2 V.
+
+3.7 Start-up, edges and supply rejection
+----------------------------------------
+
+The start-up time is the sum of three parts. The bandgap part charges the
+mirror gates through VSG at the start-up current and settles VREF through
+R2 and the error amplifier's input capacitance to 2 %. The slew part moves
+G by the pass device's VSG while VOUT rises to 90 %, charging Cc and C_G at
+the stage 2 current with the boost. The settling part closes the last
+10 % to 2 % at the crossing of that case, ln 5/(2π·UGF).
+
+The undershoot and the release peak take the gate swing between zero and
+full load, VSG(10 mA) − VSG(0). The path supplies its current for the
+whole edge, Cc couples the rest from VOUT, and the output never moves less
+than the path's 20 mV threshold. The supply rejection at 1 MHz takes G as
+following VOUT through Cc and VIN through C_GS, so the pass device acts as
+a diode from VIN into the load's admittance.
+
+4 Predictions
+=============
+
+The predictions below were printed by ``make`` on the development machine
+at this record, build/sizing/predictions.txt. Each is the worst over the
+cases named, and none is compared with ngspice yet: that comes with the
+netlist of ``ldo12``, and each stands on signoff/pending as a
+kaldo:prediction row until then.
+
+========================  ==========  ======  ==================================  ===============
+Figure                    Value       Unit    Worst case                          Limit
+========================  ==========  ======  ==================================  ===============
+Loop gain at 0            97.85       dB      ss, 2.2 V
+Loop gain at 100 µA       95.15       dB      ss, 2.2 V
+Loop gain at 10 mA        76.42       dB      ss, 2.2 V
+UGF at 0                  90.82       kHz     ss, 2.2 V, 100 pF added
+UGF at 100 µA             93.07       kHz     ss, 2.2 V, 100 pF added
+UGF at 10 mA              58.79       kHz     ss, 2.2 V, 100 pF added
+Phase margin at 0         58.89       deg     ff, 2.2 V, 100 pF added             ≥ 45
+Phase margin at 100 µA    71.14       deg     ff, 2.2 V, 100 pF added             ≥ 45
+Phase margin at 10 mA     80.43       deg     ff, 2.7 V, 100 pF added             ≥ 45
+Quiescent current         38.40       µA      tt, 27 °C                           ≤ 60
+Quiescent current         42.75       µA      ff, −40 °C                          ≤ 60
+VOUT                      1.203       V       tt, 27 °C                           1.164 to 1.236
+VOUT                      1.212       V       ss, 125 °C                          1.164 to 1.236
+VOUT                      1.200       V       ff, −40 °C                          1.164 to 1.236
+Start-up time             8.371       µs      ss, 2.2 V, 10 mA, 100 pF added      ≤ 10
+Undershoot                20          mV      the path's threshold at every case  ≤ 120
+PSRR at 1 MHz             −2.608      dB      ff, 2.7 V, 0                        ≤ −20
+3σ VOUT spread            1.894       %       tt, mismatch                        ≤ 2
+Load regulation           0.02642     mV/mA   ss, 2.2 V                           ≤ 1
+Line regulation           0.01199     mV/V    ss, 125 °C                          ≤ 5
+========================  ==========  ======  ==================================  ===============
+
+The start-up time at its worst case is 2.92 µs for the bandgap, 1.09 µs of
+slew and 4.36 µs of settling. The undershoot figure is a floor: the closed
+form gives the path its full current from the start of the edge, and the
+path's 119 µA at ss covers the whole gate swing. The PSRR figure is that
+of the plan's estimate without the feed-forward capacitor, which is not
+sized yet, and the stretch row stays unmet.
+
+5 Derived requirements
+======================
+
+The sizer holds the derived requirements of the plan and prints each with
+the value it reached, in the same run.
+
+=============================  ============  ======  =====================================
+Requirement                    Reached       Unit    Target
+=============================  ============  ======  =====================================
+R1/R0 from the tables          8.343         1       drawn as 50/6 = 8.333, N = 24
+Branch current at 27 °C        2.014         µA      2 µA; R2 is 29 units
+EA DC gain at G                78.88         dB      ≥ 66, least at ff
+VREF line sensitivity          0.006         mV/V    ≤ 0.5
+Minimum load                   25.17         µA      the divider current
+UGF at the binding case        195.3         kHz     0.4 of the output pole, 544 kHz at ff
+Cc                             5.458         pF      one cap_cmim of 60.27 µm
+Pass W                         285           µm      57 fingers of 5 µm, l 0.4 µm
+VOUT σ from mismatch           7.592         mV      ≤ 7, unmet
+Bandgap amplifier offset σ     0.2494        mV      ≤ 0.25
+Error amplifier offset σ       0.9458        mV      ≤ 0.95
+Transient path into G          119.4         µA      ≥ 100 at ss
+VOUT peak on load release      1.232         V       ≤ 1.32
+Bandgap mirror headroom        0.482         V       ≥ 0 at 2.2 V, least at ff
+=============================  ============  ======  =====================================
+
+The VOUT σ is the root sum of the terms below. The bandgap mirror's term is
+the R2 branch against branch A, at VOUT directly, with the A against B
+mismatch, which moves the pair's currents.
+
+===========================  ==========  =====================================
+Term                         σ at VOUT   Multiplier or note
+===========================  ==========  =====================================
+npn13G2 pair                 5.413 mV    2·R2/R0 = 9.67 on 0.560 mV
+Bandgap amplifier offset     2.700 mV    2·R2·(1/R0 + 1/R1) = 10.83
+Bandgap mirror               3.556 mV    L 10 µm at gm/ID 12
+rppd strings                 2.070 mV    R0, R1 and R2
+Error amplifier offset       1.892 mV    1/β = 2
+Divider                      0.734 mV    18 units a string
+===========================  ==========  =====================================
+
+The σ budget of 7 mV is missed by the mirror. A mirror at L 20 µm, which
+the sg13_hv_pmos table now reaches, was tried with copies of the targets:
+at gm/ID 8 it gives 7.001 mV and a start-up time of 9.78 µs, and at gm/ID
+10 it gives 6.969 mV but 11.37 µs, because the gates of the longer mirror
+take 4.33 µs and 5.92 µs to pull down. The binding start-up row is kept,
+and the figure stands on signoff/pending. The 3σ spread of 1.894 % is
+still within the stretch row's 2 %.
+
+6 Checks
+========
+
+The tests below run in ``make test``.
+
+=============================================================  ====================================================
+Test                                                           What it holds
+=============================================================  ====================================================
+pole_zero_and_margin_against_the_hand_figures                  the output pole, zero, gain, crossing and margin of
+                                                               the plan's example against a hand calculation
+the_zero_lags_and_a_stage_pole_adds_its_own_lag                the sense of the zero and a pole's lag
+slew_and_start_up_against_the_hand_figures                     the plan's 26.6 pC at 3.6 µA and the ln 5 settling
+undershoot_against_the_hand_figures                            the dip with half and full path current
+offset_and_sigma_against_the_hand_figures                      the npn13G2 pair against Vt·0.1·√(1/N + 1/8N), and
+                                                               the MOS pairs against ``make study-kit``
+dropout_width_against_the_hand_figure                          10 mA at 41.8 µA/µm with 20 % margin
+psrr_near_zero_db_at_full_load_and_a_few_db_below_at_zero      the supply rejection against the plan's estimate
+rppd_unit_against_ngspice, rppd_sigma_against_monte_carlo      the rppd equations against ``make study-kit``
+picks_in_both_orders                                           greatest and least with unequal values in both
+                                                               orders, and a refusal of NaN
+corner_order_does_not_change_the_record                        every worst-case pick, with the corners and
+                                                               supplies reversed
+each_binding_limit_just_past_its_prediction_stops_the_sizer    each binding limit and derived requirement, just
+                                                               past and just short of its predicted figure
+quiescent_limit_below_the_bandgap_names_target_and_best_value  the message names the target and the best value
+stretch_and_own_figures_are_printed_unmet_without_stopping     stretch figures do not stop the sizer
+core_ratio_and_branch_against_the_bandgap_core_runs            R1/R0 against ``make study-ratio`` and the branch
+                                                               against the core's signoff bench
+missing_and_garbled_design_targets_fail                        missing, garbled, off-grid and short design targets
+missing_and_garbled_tables_fail                                a missing table folder and a table with a short row
+a_limits_file_without_a_row_fails                              a limits file without the phase margin row
+devices_on_and_off_the_grid                                    the record reader's refusals of devices
+missing_stage_fails                                            a record without a stage
+current_density_inverts_the_vgs_lookup                         the lookup by current density
+=============================================================  ====================================================
+
+7 Limits of the equations
+=========================
+
+The equations leave out the following, and the comparison with ngspice on
+the schematic will show what they cost.
+
+- The start-up time leaves out the npn13G2 junction capacitance and the
+  slew of the bandgap amplifier into the mirror gates.
+- The undershoot and the release peak are closed forms with no turn-on
+  time of the path, and the release peak leaves out the 10 mA sink on
+  VOUT.
+- The supply rejection holds above the crossing only.
+- Six devices take fingers narrower than 5 µm; their bias points come
+  from tables swept at 5 µm fingers.
+- The transient paths and the start-up branch are sized for their
+  currents only; their topology is drawn with the netlist of ``ldo12``.

@@ -1,0 +1,563 @@
+// ----------------------------------------------------------------------------
+// sizing/predict.rs    Predicted figures over corners, supplies and loads
+// ----------------------------------------------------------------------------
+
+use std::f64::consts::PI;
+
+use super::equations::{
+    charge_time, edge_excursion, greatest, least, miller_ugf, psrr_db, settle_time, slew_time, LoopModel,
+};
+use crate::record::format_nanometres;
+
+use super::kit;
+use super::spec::{metres, DesignSpec, Limits};
+use super::stages::{core_point, mim_side, unit_resistance, Bias, CornerTables, CorePoint, Mos, Sizes, CASCODE_VDS, MIRROR_VDS, STAGE_VDS};
+use super::SizingError;
+
+const FEEDBACK: f64 = 0.5;
+const ROOM:     f64 = 27.0;
+const PSRR_AT:  f64 = 1e6;
+
+// Each cap_cmim of Cc stays below the 8 pF that the PCell lists as its largest.
+const MILLER_UNIT: f64 = 7.5e-12;
+
+// Cc of the trial loop that measures the capacitance added to Cc
+const TRIAL_MILLER: f64 = 8e-12;
+
+// ============================================================================
+// Figures
+// ============================================================================
+
+/// One predicted figure with the condition that gave it and its limit
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figure {
+    pub name:      String,
+    pub value:     f64,
+    pub unit:      &'static str,
+    pub condition: String,
+    pub limit:     Option<Limit>,
+}
+
+/// A bound, its source and whether a miss stops the sizer
+#[derive(Clone, Debug, PartialEq)]
+pub struct Limit {
+    pub least:    Option<f64>,
+    pub greatest: Option<f64>,
+    pub binding:  bool,
+}
+
+impl Limit {
+    pub fn at_most(value: f64, binding: bool) -> Option<Limit> {
+        Some(Limit { least: None, greatest: Some(value), binding })
+    }
+
+    pub fn at_least(value: f64, binding: bool) -> Option<Limit> {
+        Some(Limit { least: Some(value), greatest: None, binding })
+    }
+
+    pub fn within(low: f64, high: f64, binding: bool) -> Option<Limit> {
+        Some(Limit { least: Some(low), greatest: Some(high), binding })
+    }
+
+    pub fn holds(&self, value: f64) -> bool {
+        value.is_finite() && self.least.map_or(true, |low| value >= low) && self.greatest.map_or(true, |high| value <= high)
+    }
+}
+
+impl Figure {
+    fn new(name: &str, value: f64, unit: &'static str, condition: String, limit: Option<Limit>) -> Figure {
+        Figure { name: name.to_string(), value, unit, condition, limit }
+    }
+
+    pub fn met(&self) -> Option<bool> {
+        self.limit.as_ref().map(|limit| limit.holds(self.value))
+    }
+}
+
+/// Predictions, derived requirements and the compensation they chose
+#[derive(Clone, Debug)]
+pub struct Predictions {
+    pub figures:  Vec<Figure>,
+    pub derived:  Vec<Figure>,
+    pub miller:   f64,
+}
+
+// ============================================================================
+// Corner points
+// ============================================================================
+
+/// Operating point of the reference and the bias currents at one corner
+#[derive(Clone, Copy, Debug)]
+pub struct CornerPoint {
+    pub index:   usize,
+    pub core:    CorePoint,
+    pub scale:   f64,
+    pub vout:    f64,
+    pub divider: f64,
+    pub cap:     f64,
+}
+
+pub fn corner_point(spec: &DesignSpec, sizes: &Sizes, tables: &CornerTables, index: usize, room: &CorePoint) -> Result<CornerPoint, SizingError> {
+    let corner = &tables.corners[index];
+    let unit = unit_resistance(spec, &corner.res, corner.celsius)?;
+    let core = core_point(&tables.npn[index], sizes.core, unit, corner.celsius)?;
+    let vout = 2.0 * core.vref;
+    let spread = |name: &str, value: &str| SizingError::Input {
+        path:    "limits".to_string(),
+        message: format!("corner {}: {name} spread {value} is none of typ, bcs, wcs", corner.name),
+    };
+    let sheet = kit::rppd_sheet(&corner.res).ok_or_else(|| spread("res", &corner.res))?;
+    let cap = kit::cmim_factor(&corner.cap).ok_or_else(|| spread("cap", &corner.cap))?;
+    let string = sizes.divider_units as f64 * kit::rppd_unit(sheet, metres(&spec.output.divider_w), sizes.divider_length as f64 * 1e-9, corner.celsius);
+    Ok(CornerPoint {
+        index,
+        core,
+        scale: core.branch / room.branch,
+        vout,
+        divider: vout / (2.0 * string),
+        cap,
+    })
+}
+
+// ============================================================================
+// Loop cases
+// ============================================================================
+
+/// The error amplifier at one corner
+#[derive(Clone, Copy, Debug)]
+struct Amplifier {
+    transconductance: f64,
+    gate_resistance:  f64,
+    gain:             f64,
+    stage_current:    f64,
+    boost_current:    f64,
+    stage_pole:       f64,
+    mirror_pole:      f64,
+    parasitic:        f64,
+}
+
+fn amplifier(spec: &DesignSpec, sizes: &Sizes, tables: &CornerTables, point: &CornerPoint) -> Result<Amplifier, SizingError> {
+    let (pmos, nmos) = (&tables.pmos[point.index], &tables.nmos[point.index]);
+    let amplifier = &spec.error_amplifier;
+    let half = amplifier.tail_current * point.scale / 2.0;
+    let stage_current = half * sizes.output_units as f64 / sizes.load_units as f64;
+    let input = sizes.input.at(pmos, half, STAGE_VDS)?;
+    let load = Mos { fingers: sizes.load_unit.fingers * sizes.load_units, ..sizes.load_unit };
+    let load_bias = load.at(nmos, half, STAGE_VDS)?;
+    let output = Mos { fingers: sizes.load_unit.fingers * sizes.output_units, ..sizes.load_unit };
+    let output_bias = output.at(nmos, stage_current, MIRROR_VDS)?;
+    let cascode = sizes.output_cascode.at(nmos, stage_current, STAGE_VDS)?;
+    let top = sizes.top_mirror.at(pmos, stage_current, MIRROR_VDS)?;
+    let top_cascode = sizes.top_cascode.at(pmos, stage_current, STAGE_VDS)?;
+    let bias = spec.transient.bias_current * point.scale;
+    let path_sink = sizes.path_input.at(nmos, bias, STAGE_VDS)?;
+    let path_source = sizes.release_input.at(pmos, bias, STAGE_VDS)?;
+
+    // The class AB output devices rest near zero current, so their drains
+    // load G with little more than overlap capacitance.
+    let gate_sink = sizes.path_gate_sink.at(nmos, bias, CASCODE_VDS)?;
+    let gate_source = sizes.path_gate_source.at(pmos, bias, CASCODE_VDS)?;
+
+    // Cascoded outputs: gm ro ro on each side of G
+    let down = cascode.gm / (cascode.gds * output_bias.gds);
+    let up = top_cascode.gm / (top_cascode.gds * top.gds);
+    let path = |bias: &Bias| bias.gm / (bias.gds * bias.gds);
+    let gate_resistance = 1.0 / (1.0 / down + 1.0 / up + 1.0 / path(&path_sink) + 1.0 / path(&path_source));
+    let transconductance = input.gm * sizes.output_units as f64 / sizes.load_units as f64;
+    let (boost, boost_current) = sizes.boost.at_vgs(nmos, load_bias.vgs, STAGE_VDS)?;
+    let node = load_bias.cgg + output_bias.cgg + boost.cgg + input.cgd;
+    Ok(Amplifier {
+        transconductance,
+        gate_resistance,
+        gain: transconductance * gate_resistance,
+        stage_current,
+        boost_current,
+        stage_pole: load_bias.gm / (2.0 * PI * node),
+        mirror_pole: top.gm / (2.0 * PI * 2.0 * top.cgg),
+        parasitic: cascode.cgd + top_cascode.cgd + gate_sink.cgd + gate_source.cgd,
+    })
+}
+
+/// One loop case: a corner, a supply, a load and an added capacitance
+#[derive(Clone, Copy, Debug)]
+struct Case {
+    point:   CornerPoint,
+    supply:  f64,
+    load:    f64,
+    added:   f64,
+}
+
+/// The pass device and loop model of a case, for a Cc
+struct Loop {
+    model: LoopModel,
+    pass:  Bias,
+}
+
+fn loop_of(sizes: &Sizes, tables: &CornerTables, case: &Case, amplifier: &Amplifier, miller: f64) -> Result<Loop, SizingError> {
+    let point = &case.point;
+    let current = case.load + point.divider;
+    let pass = sizes.pass.at(&tables.pmos[point.index], current, case.supply - point.vout)?;
+    let load_conductance = case.load / point.vout + point.divider / point.vout;
+    let output_capacitance = sizes.output_units_cap as f64 * kit::cmim(sizes.output_side as f64 * 1e-9, sizes.output_side as f64 * 1e-9, point.cap) + case.added;
+    let coupling = kit::cmim(sizes.coupling_side as f64 * 1e-9, sizes.coupling_side as f64 * 1e-9, point.cap);
+    Ok(Loop {
+        model: LoopModel {
+            transconductance:   amplifier.transconductance,
+            gate_resistance:    amplifier.gate_resistance,
+            gate_capacitance:   pass.cgg - pass.cgd + amplifier.parasitic,
+            miller:             miller * point.cap + pass.cgd + 2.0 * coupling,
+            pass_gm:            pass.gm,
+            output_resistance:  1.0 / (pass.gds + load_conductance),
+            output_capacitance,
+            feedback:           FEEDBACK,
+            stage_pole:         amplifier.stage_pole,
+            mirror_pole:        amplifier.mirror_pole,
+        },
+        pass,
+    })
+}
+
+/// Cc that puts the crossing at its share of the output pole
+fn miller_for(model: &LoopModel, share: f64, fixed: f64) -> f64 {
+    let gap = |miller: f64| {
+        let mut trial = *model;
+        trial.miller = miller + fixed;
+        miller_ugf(trial.transconductance, trial.feedback, trial.miller) - share * trial.output_pole()
+    };
+    let (mut low, mut high) = (0.1e-12_f64, 500e-12_f64);
+    if gap(high) > 0.0 {
+        return f64::INFINITY;
+    }
+    for _ in 0..100 {
+        let middle = (low * high).sqrt();
+        if gap(middle) > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    (low * high).sqrt()
+}
+
+fn describe(tables: &CornerTables, case: &Case) -> String {
+    format!(
+        "{}, {} V, {}, {} pF added",
+        tables.corners[case.point.index].name,
+        case.supply,
+        load_text(case.load),
+        (case.added * 1e12).round()
+    )
+}
+
+fn load_text(load: f64) -> String {
+    if load == 0.0 {
+        "0 A".to_string()
+    } else if load < 1e-3 {
+        format!("{} uA", (load * 1e6).round())
+    } else {
+        format!("{} mA", (load * 1e3).round())
+    }
+}
+
+// ============================================================================
+// Predictions
+// ============================================================================
+
+pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &CornerTables) -> Result<Predictions, SizingError> {
+    let typical = tables.index("tt")?;
+    let room = core_point(&tables.npn[typical], sizes.core, unit_resistance(spec, "typ", ROOM)?, ROOM)?;
+    let mut points = Vec::new();
+    let mut amplifiers = Vec::new();
+    for index in 0..tables.corners.len() {
+        let point = corner_point(spec, sizes, tables, index, &room)?;
+        amplifiers.push(amplifier(spec, sizes, tables, &point)?);
+        points.push(point);
+    }
+    let added = [0.0, spec.output.load_capacitance];
+    let full = limits.full_load();
+    let mut cases = Vec::new();
+    for point in &points {
+        for supply in &limits.supplies {
+            for load in &limits.loads {
+                for capacitance in added {
+                    cases.push(Case { point: *point, supply: *supply, load: *load, added: capacitance });
+                }
+            }
+        }
+    }
+
+    // Cc from the zero-load cases with the largest load capacitance
+    let mut needed = Vec::new();
+    let binding: Vec<&Case> = cases.iter().filter(|case| case.load == 0.0 && case.added > 0.0).collect();
+    for case in &binding {
+        let amplifier = &amplifiers[case.point.index];
+        let trial = loop_of(sizes, tables, case, amplifier, TRIAL_MILLER)?;
+        let fixed = trial.model.miller - TRIAL_MILLER * case.point.cap;
+        needed.push(miller_for(&trial.model, spec.output.pole_share, fixed) / case.point.cap);
+    }
+    let hardest = greatest(&needed).ok_or_else(|| SizingError::Target {
+        target:  "phase_margin".to_string(),
+        best:    "none".to_string(),
+        message: "no zero-load case to set Cc".to_string(),
+    })?;
+    if !needed[hardest].is_finite() {
+        return Err(SizingError::Target {
+            target:  "phase_margin".to_string(),
+            best:    "no Cc up to 500 pF".to_string(),
+            message: format!("the crossing cannot be brought to {} of the output pole at {}", spec.output.pole_share, describe(tables, binding[hardest])),
+        });
+    }
+    sizes.miller_units = (needed[hardest] / MILLER_UNIT - 1e-9).ceil().max(1.0) as u32;
+    sizes.miller_side = mim_side(needed[hardest], sizes.miller_units);
+    let miller = sizes.miller_units as f64 * kit::cmim(sizes.miller_side as f64 * 1e-9, sizes.miller_side as f64 * 1e-9, 1.0);
+
+    // Loop figures of every case
+    let mut loops = Vec::new();
+    for case in &cases {
+        let amplifier = &amplifiers[case.point.index];
+        let built = loop_of(sizes, tables, case, amplifier, miller)?;
+        let figures = built.model.figures().ok_or_else(|| SizingError::Target {
+            target:  "phase_margin".to_string(),
+            best:    "no crossing".to_string(),
+            message: format!("the loop gain never crosses 0 dB at {}", describe(tables, case)),
+        })?;
+        loops.push((case, built, figures));
+    }
+
+    let mut figures = Vec::new();
+    for load in &limits.loads {
+        let chosen: Vec<&(&Case, Loop, super::equations::LoopFigures)> = loops.iter().filter(|(case, _, _)| case.load == *load).collect();
+        let gains: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.dc_gain_db).collect();
+        let crossings: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.ugf).collect();
+        let margins: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.phase_margin).collect();
+        let text = load_text(*load);
+        let (gain, crossing, margin) = (pick(least(&gains), "loop cases")?, pick(least(&crossings), "loop cases")?, pick(least(&margins), "loop cases")?);
+        figures.push(Figure::new(&format!("loop gain at {text}"), gains[gain], "dB", describe(tables, chosen[gain].0), None));
+        figures.push(Figure::new(&format!("UGF at {text}"), crossings[crossing] * 1e-3, "kHz", describe(tables, chosen[crossing].0), None));
+        figures.push(Figure::new(
+            &format!("phase margin at {text}"),
+            margins[margin],
+            "deg",
+            describe(tables, chosen[margin].0),
+            Limit::at_least(limits.phase_margin, true),
+        ));
+    }
+
+    // Quiescent current at zero load
+    let mut currents = Vec::new();
+    for (point, amplifier) in points.iter().zip(&amplifiers) {
+        let bias = spec.transient.bias_current * point.scale;
+        let replica = point.core.pair_current * sizes.replica_units as f64 / sizes.core.units as f64;
+        let compare = spec.bandgap.release_share * replica;
+        let total = 3.0 * point.core.branch
+            + spec.bandgap.amplifier_current * point.scale
+            + spec.error_amplifier.tail_current * point.scale
+            + 2.0 * amplifier.stage_current
+            + 4.0 * bias
+            + replica
+            + compare
+            + point.divider;
+        currents.push(total);
+    }
+    let most = pick(greatest(&currents), "corners")?;
+    figures.push(Figure::new("quiescent current, tt", currents[typical] * 1e6, "uA", corner_text(tables, typical), Limit::at_most(limits.quiescent, true)));
+    figures.push(Figure::new("quiescent current, greatest", currents[most] * 1e6, "uA", corner_text(tables, most), Limit::at_most(limits.quiescent, true)));
+
+    // VOUT at each corner
+    for point in &points {
+        figures.push(Figure::new(
+            &format!("VOUT, {}", tables.corners[point.index].name),
+            point.vout,
+            "V",
+            corner_text(tables, point.index),
+            Limit::within(limits.vout_low, limits.vout_high, true),
+        ));
+    }
+
+    // Start-up from EN low, with the boost on stage 2
+    let mut startups = Vec::new();
+    let mirror_gates = mirror_gate_capacitance(sizes, tables, &points)?;
+    let mut reference_capacitance = Vec::new();
+    for point in &points {
+        let half = spec.error_amplifier.tail_current * point.scale / 2.0;
+        reference_capacitance.push(sizes.input.at(&tables.pmos[point.index], half, STAGE_VDS)?.cgg);
+    }
+    for (case, built, loop_figures) in &loops {
+        if case.load != 0.0 && case.load != full {
+            continue;
+        }
+        let point = &case.point;
+        let amplifier = &amplifiers[point.index];
+        let mirror = sizes.mirror.at(&tables.pmos[point.index], point.core.branch, MIRROR_VDS)?;
+        let reference = sizes.core.r2 as f64 * point.core.unit * reference_capacitance[point.index];
+        let bandgap = charge_time(mirror_gates[point.index], mirror.vgs, spec.bandgap.startup_current * point.scale)
+            + reference * (1.0 / 0.02f64).ln();
+        let slew = slew_time(built.model.miller, built.model.gate_capacitance, built.pass.vgs, 0.9 * point.vout, amplifier.stage_current + amplifier.boost_current);
+        let settle = settle_time(loop_figures.ugf, 0.1, 0.02);
+        startups.push((*case, bandgap + slew + settle, [bandgap, slew, settle]));
+    }
+    let times: Vec<f64> = startups.iter().map(|(_, time, _)| *time).collect();
+    let slowest = pick(greatest(&times), "start-up cases")?;
+    let [bandgap, slew, settle] = startups[slowest].2;
+    figures.push(Figure::new(
+        "start-up time, worst",
+        times[slowest] * 1e6,
+        "us",
+        format!("{}; bandgap {:.2}, slew {:.2}, settle {:.2} us", describe(tables, &startups[slowest].0), bandgap * 1e6, slew * 1e6, settle * 1e6),
+        Limit::at_most(limits.startup, true),
+    ));
+
+    // Load step edges: undershoot and the release peak
+    let miller_at = |case: &Case| -> f64 { miller * case.point.cap };
+    let mut dips = Vec::new();
+    let mut peaks = Vec::new();
+    let mut regulations = Vec::new();
+    for (case, built, _) in &loops {
+        if case.load != full || case.added != 0.0 {
+            continue;
+        }
+        let light = loops
+            .iter()
+            .find(|(other, _, _)| other.load == 0.0 && other.added == 0.0 && other.point.index == case.point.index && other.supply == case.supply)
+            .expect("zero-load case");
+        let swing = built.pass.vgs - light.1.pass.vgs;
+        let gate = built.model.gate_capacitance;
+        let dip = edge_excursion(swing, miller_at(case), gate, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
+        let rise = edge_excursion(swing, miller_at(case), gate, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
+        dips.push((*case, dip));
+        peaks.push((*case, case.point.vout + rise));
+        let amplifier = &amplifiers[case.point.index];
+        regulations.push((*case, swing / (amplifier.gain * FEEDBACK * full)));
+    }
+    let values: Vec<f64> = dips.iter().map(|(_, dip)| *dip).collect();
+    let deepest = pick(greatest(&values), "step cases")?;
+    figures.push(Figure::new("undershoot, 0 to full load", values[deepest] * 1e3, "mV", describe(tables, &dips[deepest].0), Limit::at_most(limits.undershoot, false)));
+
+    // PSRR at 1 MHz, no added capacitance
+    let mut rejections = Vec::new();
+    for (case, built, _) in &loops {
+        if case.added != 0.0 || (case.load != 0.0 && case.load != full) {
+            continue;
+        }
+        let load_conductance = 1.0 / built.model.output_resistance - built.pass.gds;
+        let gate_to_ground = built.model.gate_capacitance - (built.pass.cgg - built.pass.cgd);
+        rejections.push((
+            *case,
+            psrr_db(PSRR_AT, built.pass.gm, built.pass.gds, load_conductance, built.model.output_capacitance, built.model.miller, built.pass.cgg - built.pass.cgd, gate_to_ground),
+        ));
+    }
+    let values: Vec<f64> = rejections.iter().map(|(_, value)| *value).collect();
+    let poorest = pick(greatest(&values), "psrr cases")?;
+    figures.push(Figure::new("PSRR at 1 MHz, worst", values[poorest], "dB", describe(tables, &rejections[poorest].0), Limit::at_most(limits.psrr, false)));
+
+    // Mismatch spread
+    let sigma = sizes.sigma.total();
+    let spread = 3.0 * sigma / (2.0 * room.vref);
+    figures.push(Figure::new("3 sigma VOUT spread", spread * 100.0, "%", "tt, mismatch".to_string(), Limit::at_most(3.0 * limits.vout_spread * 100.0, false)));
+
+    // Regulation
+    let values: Vec<f64> = regulations.iter().map(|(_, value)| *value).collect();
+    let loosest = pick(greatest(&values), "regulation cases")?;
+    figures.push(Figure::new("load regulation", values[loosest], "mV/mA", describe(tables, &regulations[loosest].0), Limit::at_most(limits.load, true)));
+    let mut lines = Vec::new();
+    for point in &points {
+        let pmos = &tables.pmos[point.index];
+        let mirror = sizes.mirror.at(pmos, point.core.branch, MIRROR_VDS)?;
+        let cascode = sizes.cascode.at(pmos, point.core.branch, CASCODE_VDS)?;
+        let resistance = cascode.gm / (cascode.gds * mirror.gds);
+        lines.push(2.0 * sizes.core.r2 as f64 * point.core.unit / resistance);
+    }
+    let worst_line = pick(greatest(&lines), "corners")?;
+    figures.push(Figure::new("line regulation", lines[worst_line] * 1e3, "mV/V", corner_text(tables, worst_line), Limit::at_most(limits.line, true)));
+
+    // Derived requirements
+    let mut derived = Vec::new();
+    let core = sizes.core;
+    derived.push(Figure::new("R1/R0 from the tables", sizes.ratio, "1", format!("N = {}; drawn {}/{} = {:.3}", core.units, core.r1, core.r0, core.r1 as f64 / core.r0 as f64), None));
+    derived.push(Figure::new("branch current", room.branch * 1e6, "uA", format!("tt, 27 C; R2 of {} units", core.r2), None));
+    let gains: Vec<f64> = amplifiers.iter().map(|amplifier| 20.0 * amplifier.gain.log10()).collect();
+    let weakest = pick(least(&gains), "corners")?;
+    derived.push(Figure::new("EA DC gain at G", gains[weakest], "dB", corner_text(tables, weakest), Limit::at_least(spec.budget.gain_db, true)));
+    derived.push(Figure::new("VREF line sensitivity", lines[worst_line] * 1e3 / 2.0, "mV/V", corner_text(tables, worst_line), Limit::at_most(spec.budget.line * 1e3, true)));
+    derived.push(Figure::new("minimum load", points[typical].divider * 1e6, "uA", corner_text(tables, typical), None));
+    let binding_case = binding[hardest];
+    let binding_loop = loops
+        .iter()
+        .find(|(case, _, _)| case.point.index == binding_case.point.index && case.supply == binding_case.supply && case.load == 0.0 && case.added == binding_case.added)
+        .expect("binding case");
+    derived.push(Figure::new("UGF", binding_loop.2.ugf * 1e-3, "kHz", format!("{}, output pole {:.0} kHz", describe(tables, binding_case), binding_loop.2.output_pole * 1e-3), None));
+    derived.push(Figure::new("Cc", miller * 1e12, "pF", format!("{} x cap_cmim of {} sides", sizes.miller_units, format_nanometres(sizes.miller_side)), None));
+    derived.push(Figure::new("pass W", sizes.pass.width() * 1e6, "um", format!("{} fingers, l {} um", sizes.pass.fingers, sizes.pass.length as f64 * 1e-3), None));
+    derived.push(Figure::new("VOUT sigma from mismatch", sigma * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.budget.vout_sigma * 1e3, false)));
+    let least_units = sizes.least_units.map_or("none up to N".to_string(), |units| units.to_string());
+    let terms = [
+        ("  npn13G2 pair", sizes.sigma.npn, format!("N = {}; least N within the share {least_units}", sizes.core.units), Limit::at_most(spec.budget.npn_sigma * 1e3, false)),
+        ("  bandgap amplifier", sizes.sigma.bandgap, "offset times 2 R2 (1/R0 + 1/R1)".to_string(), None),
+        ("  bandgap mirror", sizes.sigma.mirror, "R2 branch and A against B".to_string(), None),
+        ("  rppd", sizes.sigma.resistors, "R0, R1 and R2 strings".to_string(), None),
+        ("  error amplifier", sizes.sigma.amplifier, "offset times 2".to_string(), None),
+        ("  divider", sizes.sigma.divider, "two strings".to_string(), None),
+    ];
+    for (name, value, condition, limit) in terms {
+        derived.push(Figure::new(name, value * 1e3, "mV", condition, limit));
+    }
+    derived.push(Figure::new("bandgap amplifier offset sigma", sizes.bandgap_offset * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.bandgap.offset_sigma * 1e3, false)));
+    derived.push(Figure::new("error amplifier offset sigma", sizes.amplifier_offset * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.error_amplifier.offset_sigma * 1e3, false)));
+    let ss = tables.index("ss")?;
+    let into_gate = transient_current(sizes, tables, ss, spec.transient.bias_current * points[ss].scale)?;
+    derived.push(Figure::new("transient path into G", into_gate * 1e6, "uA", corner_text(tables, ss), Limit::at_least(spec.transient.gate_current * 1e6, false)));
+    let values: Vec<f64> = peaks.iter().map(|(_, value)| *value).collect();
+    let highest = pick(greatest(&values), "step cases")?;
+    derived.push(Figure::new("VOUT peak on load release", values[highest], "V", describe(tables, &peaks[highest].0), Limit::at_most(spec.transient.peak, false)));
+    derived.push(Figure::new("maximum load capacitance", spec.output.load_capacitance * 1e12, "pF", "held in the loop and start-up figures".to_string(), None));
+
+    // Headroom of the bandgap mirror at the lowest supply
+    let lowest = limits.supplies.iter().cloned().fold(f64::INFINITY, f64::min);
+    let mut headrooms = Vec::new();
+    for point in &points {
+        let pmos = &tables.pmos[point.index];
+        let mirror = sizes.mirror.at(pmos, point.core.branch, MIRROR_VDS)?;
+        let cascode = sizes.cascode.at(pmos, point.core.branch, CASCODE_VDS)?;
+        headrooms.push(lowest - point.core.vbe - mirror.vgs - 2.0 / mirror.gm_id - 2.0 / cascode.gm_id);
+    }
+    let tightest = pick(least(&headrooms), "corners")?;
+    derived.push(Figure::new("bandgap mirror headroom", headrooms[tightest], "V", format!("{}, {} V", tables.corners[tightest].name, lowest), Limit::at_least(0.0, true)));
+
+    Ok(Predictions { figures, derived, miller })
+}
+
+/// A pick over cases, which fails when a figure is not a number or there
+/// are no cases
+fn pick(found: Option<usize>, cases: &str) -> Result<usize, SizingError> {
+    found.ok_or_else(|| SizingError::Target {
+        target:  cases.to_string(),
+        best:    "none".to_string(),
+        message: "a figure is not a number, or there are no cases".to_string(),
+    })
+}
+
+fn corner_text(tables: &CornerTables, index: usize) -> String {
+    let corner = &tables.corners[index];
+    format!("{}, {} C", corner.name, corner.celsius)
+}
+
+/// Gate capacitance on the bandgap mirror line: the three branches and
+/// every copy, all at the mirror's bias
+fn mirror_gate_capacitance(sizes: &Sizes, tables: &CornerTables, points: &[CornerPoint]) -> Result<Vec<f64>, SizingError> {
+    let copies: f64 = sizes.bias_copies.values().map(Mos::width).sum::<f64>();
+    let width = 3.0 * sizes.mirror.width() + copies;
+    let mut capacitances = Vec::new();
+    for point in points {
+        let bias = sizes.mirror.at(&tables.pmos[point.index], point.core.branch, MIRROR_VDS)?;
+        capacitances.push(bias.cgg / sizes.mirror.width() * width);
+    }
+    Ok(capacitances)
+}
+
+/// Current that the sink path's output device carries into G at a corner
+fn transient_current(sizes: &Sizes, tables: &CornerTables, index: usize, bias: f64) -> Result<f64, SizingError> {
+    let nmos = &tables.nmos[index];
+    let bias = sizes.path_input.at(nmos, bias, STAGE_VDS)?;
+    let (_, current) = sizes.path_gate_sink.at_vgs(nmos, bias.vgs + 0.3, CASCODE_VDS)?;
+    Ok(current)
+}

@@ -13,7 +13,7 @@ On a fresh machine, two commands do the work.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | builds `kaldo`, the gm/ID and npn13G2 tables, and every netlist, layout and abstract from source into build/ |
+| `make`      | builds `kaldo` and the gm/ID and npn13G2 tables, sizes `ldo12` into designs/ldo12.toml and prints the predictions, and writes every netlist, layout and abstract from source into build/ |
 | `make test` | runs the tests of the tool and of the project's own checks |
 
 The other targets are listed below.
@@ -21,18 +21,26 @@ The other targets are listed below.
 | Target                   | What it does |
 |--------------------------|--------------|
 | `make tables`            | sweeps the kit's devices at tt, ss and ff into build/gmid ("gm/ID and npn13G2 tables") |
+| `make size`              | sizes `ldo12` from the design targets into designs/ldo12.toml and prints the predictions ("ldo12 equation sizer") |
 | `make signoff`           | runs `signoff run signoff/ldo12.toml` on what `make` built |
 | `make guard-ring`        | runs the project's guard-ring rule on the bandgap core |
 | `make cases-gmid`        | writes the small tables of tests/cases/gmid again |
 | `make bench-tables`      | times the table build against one ngspice process for each device length |
 | `make study-low-current` | repeats the low-current study of the "bgr_core" notes |
 | `make study-ratio`       | repeats the R1/R0 study of the "bgr_core" notes |
+| `make study-kit`         | runs the rppd and MOS pair figures that the sizer's kit values are compared with |
 | `make mc`                | runs the Monte Carlo rows with 100 samples, outside CI |
 
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
 builds, tests, signs off and prints signoff/pending.
 
 ## 2 Status
+
+The equation sizer sizes every stage of `ldo12` from the tables and writes
+the sizing record, and `make test` fails when the committed record differs
+from the one just written. Its predictions are not yet compared with
+ngspice, and each stands on signoff/pending ("ldo12 equation sizer",
+section 4).
 
 Only the bandgap core, `bgr_core`, is drawn. It passes DRC, LVS, extraction
 and the LEF check in signoff, and its own row holds at tt, ss and ff on the
@@ -41,7 +49,7 @@ for each row, cell, fault and variant not built or not met.
 
 The gm/ID and npn13G2 tables, the sizer's first input, are built at every
 corner, one ngspice process a corner with one circuit for each model
-library. One process for each device length took 2.43 times as long over
+library. One process for each device length took 2.46 times as long over
 the same points, in one run of `make bench-tables` on the 8-core
 development machine ("gm/ID and npn13G2 tables", section 6).
 
@@ -68,6 +76,7 @@ their newest releases that are not pre-releases.
 | Path | Contents |
 |------|----------|
 | src/record.rs | sizing record and grid-checked sizes |
+| src/sizing | design targets, kit values, stage equations, predictions and the record writer |
 | src/devices.rs | device list shared by the netlist and the layout |
 | src/netlist.rs | SPICE writer |
 | src/layout | PCell bridge, rules, placement, routing, guard ring, GDS and LEF writers |
@@ -78,8 +87,8 @@ their newest releases that are not pre-releases.
 | rules/guard_ring.py | the project's guard-ring rule |
 | benches | ngspice decks in the signoff form |
 | studies | ngspice decks run outside sign-off, whose figures the notes quote |
-| designs | sizing record |
+| designs | design targets and the sizing record that `kaldo size` writes from them |
 | signoff | configuration, copy of the locked limits, pending list |
 | lef | committed abstracts, compared with the rebuilt ones by signoff |
-| doc | design review table, cell notes and table notes |
+| doc | design review table, cell notes, table notes and sizer notes |
 | tests/cases, tests/fixtures, tests/faults | own test inputs, outside inputs, planted faults |
