@@ -87,12 +87,18 @@ impl Corner {
 
 /// Reads the corners of a limits file, in the file's order.
 pub fn corners(path: &Path) -> Result<Vec<Corner>, LimitsError> {
+    let (shown, text) = read(path)?;
+    parse_corners(&shown, &text)
+}
+
+/// The path as shown in messages, and the file's text
+fn read(path: &Path) -> Result<(String, String), LimitsError> {
     let shown = path.display().to_string();
     let text = fs::read_to_string(path).map_err(|error| LimitsError::Read {
         path:    shown.clone(),
         message: error.to_string(),
     })?;
-    parse_corners(&shown, &text)
+    Ok((shown, text))
 }
 
 pub fn parse_corners(path: &str, text: &str) -> Result<Vec<Corner>, LimitsError> {
@@ -183,11 +189,7 @@ pub struct Row {
 
 /// Reads the [[spec]] rows of a limits file, in the file's order.
 pub fn rows(path: &Path) -> Result<Vec<Row>, LimitsError> {
-    let shown = path.display().to_string();
-    let text = fs::read_to_string(path).map_err(|error| LimitsError::Read {
-        path:    shown.clone(),
-        message: error.to_string(),
-    })?;
+    let (shown, text) = read(path)?;
     parse_rows(&shown, &text)
 }
 

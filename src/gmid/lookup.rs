@@ -281,12 +281,8 @@ impl MosTable {
     /// holds. ID/W rises with VGS on every curve of the tables.
     pub fn at_current_density(&self, length: Length, id_per_width: CurrentPerWidth, vds: ElectricPotential) -> Result<MosPoint, TableError> {
         let target = in_microamperes_per_micrometre(id_per_width);
-        let microns = length.get::<micrometer>();
-        let volts = vds.get::<volt>();
-        let length_bracket = bracket(&self.lengths, microns, true)
-            .ok_or_else(|| out_of_range(&self.path, "length".to_string(), microns, &self.lengths, "um"))?;
-        let vds_bracket = bracket(&self.vds, volts, false)
-            .ok_or_else(|| out_of_range(&self.path, "VDS".to_string(), volts, &self.vds, "V"))?;
+        let (microns, volts) = (length.get::<micrometer>(), vds.get::<volt>());
+        let (length_bracket, vds_bracket) = self.brackets(length, vds)?;
         let (mut low, mut high) = (f64::NEG_INFINITY, f64::INFINITY);
         for (length_index, _) in length_bracket.terms() {
             for (vds_index, _) in vds_bracket.terms() {
@@ -320,6 +316,17 @@ impl MosTable {
         self.at_vgs(length, ElectricPotential::new::<volt>(0.5 * (low + high)), vds)
     }
 
+    /// The grid brackets of a length, in its logarithm, and of a VDS
+    fn brackets(&self, length: Length, vds: ElectricPotential) -> Result<(Bracket, Bracket), TableError> {
+        let microns = length.get::<micrometer>();
+        let volts = vds.get::<volt>();
+        let length_bracket = bracket(&self.lengths, microns, true)
+            .ok_or_else(|| out_of_range(&self.path, "length".to_string(), microns, &self.lengths, "um"))?;
+        let vds_bracket = bracket(&self.vds, volts, false)
+            .ok_or_else(|| out_of_range(&self.path, "VDS".to_string(), volts, &self.vds, "V"))?;
+        Ok((length_bracket, vds_bracket))
+    }
+
     /// Interpolates in the logarithm of length and linearly in VDS: VGS as
     /// it is, the positive columns in their logarithm.
     fn interpolate(
@@ -328,12 +335,7 @@ impl MosTable {
         vds: ElectricPotential,
         solve: impl Fn(&[MosRow]) -> Result<CurvePoint, TableError>,
     ) -> Result<MosPoint, TableError> {
-        let microns = length.get::<micrometer>();
-        let volts = vds.get::<volt>();
-        let length_bracket = bracket(&self.lengths, microns, true)
-            .ok_or_else(|| out_of_range(&self.path, "length".to_string(), microns, &self.lengths, "um"))?;
-        let vds_bracket = bracket(&self.vds, volts, false)
-            .ok_or_else(|| out_of_range(&self.path, "VDS".to_string(), volts, &self.vds, "V"))?;
+        let (length_bracket, vds_bracket) = self.brackets(length, vds)?;
 
         let mut vgs = 0.0;
         let mut logs = [0.0; 6];
