@@ -300,6 +300,8 @@ corner_order_does_not_change_the_record                        every worst-case 
 each_binding_limit_just_past_its_prediction_stops_the_sizer    each binding limit and derived requirement, just
                                                                past and just short of its predicted figure
 quiescent_limit_below_the_bandgap_names_target_and_best_value  the message names the target and the best value
+targets_that_no_size_can_reach_stop_with_their_name            a branch current no R0 reaches, a Cc above 500 pF
+                                                               and an N the generator cannot draw
 stretch_and_own_figures_are_printed_unmet_without_stopping     stretch figures do not stop the sizer
 core_ratio_and_branch_against_the_bandgap_core_runs            R1/R0 against ``make study-ratio`` and the branch
                                                                against the core's signoff bench

@@ -112,6 +112,29 @@ fn quiescent_limit_below_the_bandgap_names_target_and_best_value() {
 }
 
 #[test]
+fn targets_that_no_size_can_reach_stop_with_their_name() {
+    let limits = limits();
+    let tables = tables(&limits);
+    let run = |edit: &dyn Fn(&mut DesignSpec)| {
+        let mut spec = spec();
+        edit(&mut spec);
+        sizing::size(&spec, &limits, &tables, "designs/ldo12.spec.toml").expect_err("must stop").to_string()
+    };
+
+    // No even R0 of 2 to 80 units carries 0.1 uA within 15 %.
+    let message = run(&|spec| spec.reference.branch_current = 0.1e-6);
+    assert!(message.contains("reference.branch_current") && message.contains("best value found"), "{message}");
+
+    // A crossing at a millionth of the output pole needs more than 500 pF.
+    let message = run(&|spec| spec.output.pole_share = 1e-6);
+    assert!(message.contains("phase_margin") && message.contains("500 pF"), "{message}");
+
+    // The generator draws N of 1 to 32.
+    let message = run(&|spec| spec.reference.q1_units = 33);
+    assert!(message.contains("32"), "{message}");
+}
+
+#[test]
 fn stretch_and_own_figures_are_printed_unmet_without_stopping() {
     let (limits, spec) = (limits(), spec());
     let mut strict = limits.clone();
