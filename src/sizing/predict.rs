@@ -353,6 +353,7 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
             + spec.bandgap.amplifier_current * point.scale
             + spec.error_amplifier.tail_current * point.scale
             + 2.0 * amplifier.stage_current
+            // path inputs and rest outputs
             + 4.0 * bias
             + replica
             + compare
@@ -421,11 +422,12 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
             .find(|(other, _, _)| other.load == 0.0 && other.added == 0.0 && other.point.index == case.point.index && other.supply == case.supply)
             .expect("zero-load case");
         let swing = built.pass.vgs - light.1.pass.vgs;
-        let gate = built.model.gate_capacitance;
-        let dip = edge_excursion(swing, miller_at(case), gate, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
-        let rise = edge_excursion(swing, miller_at(case), gate, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
-        dips.push((*case, dip));
-        peaks.push((*case, case.point.vout + rise));
+
+        // Both paths carry the same current into G, so the dip and the rise
+        // on release come out equal.
+        let excursion = edge_excursion(swing, miller_at(case), built.model.gate_capacitance, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
+        dips.push((*case, excursion));
+        peaks.push((*case, case.point.vout + excursion));
         let amplifier = &amplifiers[case.point.index];
         regulations.push((*case, swing / (amplifier.gain * FEEDBACK * full)));
     }
