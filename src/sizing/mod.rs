@@ -3,8 +3,9 @@
 // ----------------------------------------------------------------------------
 
 use std::fmt;
+use std::path::Path;
 
-use crate::gmid::TableError;
+use crate::gmid::{TableError, Tables};
 
 pub mod equations;
 pub mod kit;
@@ -16,6 +17,8 @@ pub mod write;
 pub use predict::{Figure, Predictions};
 pub use spec::{DesignSpec, Limits};
 pub use stages::{Mos, Sizes};
+
+use stages::CornerTables;
 
 // ============================================================================
 // Errors
@@ -52,12 +55,6 @@ impl From<TableError> for SizingError {
 // Sizer
 // ============================================================================
 
-use std::path::Path;
-
-use crate::gmid::Tables;
-
-use stages::{core_point, unit_resistance, CornerTables};
-
 /// What one run of the sizer gives: the record, the printed tables, and
 /// the first binding figure that it missed
 #[derive(Debug)]
@@ -82,8 +79,6 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables, spec_name
     let mut unmet = Vec::new();
     let predictions = predict::predict(spec, limits, &mut sizes, tables)?;
     sizes.narrow = narrow_devices(&sizes);
-    let typical = tables.index("tt")?;
-    let room = core_point(&tables.npn[typical], sizes.core, unit_resistance(spec, "typ", 27.0)?, 27.0)?;
     let mut missed = None;
     for figure in predictions.figures.iter().chain(&predictions.derived) {
         match (figure.met(), figure.limit.as_ref().map(|limit| limit.binding)) {
@@ -99,7 +94,7 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables, spec_name
         }
     }
     Ok(Outcome {
-        record:  write::record(spec, &sizes, &room, spec_name),
+        record:  write::record(spec, &sizes, &predictions.room, spec_name),
         report:  write::report(&predictions, &sizes),
         figures: predictions.figures.iter().chain(&predictions.derived).cloned().collect(),
         unmet,

@@ -74,12 +74,14 @@ impl Figure {
     }
 }
 
-/// Predictions, derived requirements and the compensation they chose
+/// Predictions, derived requirements, the compensation they chose and
+/// the core's point at 27 C
 #[derive(Clone, Debug)]
 pub struct Predictions {
     pub figures:  Vec<Figure>,
     pub derived:  Vec<Figure>,
     pub miller:   f64,
+    pub room:     CorePoint,
 }
 
 // ============================================================================
@@ -525,7 +527,7 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     let tightest = pick(least(&headrooms), "corners")?;
     derived.push(Figure::new("bandgap mirror headroom", headrooms[tightest], "V", format!("{}, {} V", tables.corners[tightest].name, lowest), Limit::at_least(0.0, true)));
 
-    Ok(Predictions { figures, derived, miller })
+    Ok(Predictions { figures, derived, miller, room })
 }
 
 /// A pick over cases, which fails when a figure is not a number or there
