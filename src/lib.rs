@@ -2,6 +2,7 @@
 // lib.rs    KALDO library root
 // ----------------------------------------------------------------------------
 
+pub mod cells;
 pub mod devices;
 pub mod gmid;
 pub mod layout;

@@ -8,9 +8,9 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 
-use kaldo::devices;
+use kaldo::cells::bgr_core;
 use kaldo::gmid::{sweep, Plan};
-use kaldo::layout::{bgr_core, gds, lef, pcell};
+use kaldo::layout::{gds, lef, pcell};
 use kaldo::limits::{self, Corner};
 use kaldo::netlist;
 use kaldo::record::Record;
@@ -75,7 +75,7 @@ fn folder(build: &Path, name: &str) -> Result<PathBuf, String> {
 
 fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
     let record = Record::load(record).map_err(|error| error.to_string())?;
-    let list = devices::bgr_core(&record.bgr_core);
+    let list = bgr_core::devices(&record.bgr_core).map_err(|error| error.to_string())?;
 
     // Netlist
     let spice = folder(build, "spice")?.join(format!("{}.spice", list.cell));
@@ -83,7 +83,7 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
 
     // Device cells, placement and routing
     let cells = pcell::draw(&list, pcells, &folder(build, "pcells")?)?;
-    let cell = bgr_core::build(&list, &cells.cells)?;
+    let cell = bgr_core::draw(&list, &cells.cells)?;
     let gds_path = folder(build, "gds")?.join(format!("{}.gds", list.cell));
     gds::write(&cell, &cells.library, &gds_path)?;
     let lef_path = folder(build, "lef")?.join(format!("{}.lef", list.cell));

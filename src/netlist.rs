@@ -47,12 +47,13 @@ pub fn file(list: &DeviceList) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::devices::{bgr_core, Device, Slot};
+    use crate::cells::bgr_core;
+    use crate::devices::{Device, Slot};
     use crate::record::{Record, Size};
 
     fn list() -> DeviceList {
         let record = Record::parse("designs/ldo12.toml", include_str!("../designs/ldo12.toml")).expect("record");
-        bgr_core(&record.bgr_core)
+        bgr_core::devices(&record.bgr_core).expect("devices")
     }
 
     fn instance_parameters(line: &str) -> Vec<(String, String)> {

@@ -11,8 +11,6 @@ use serde::Deserialize;
 use uom::si::f64::Length;
 use uom::si::length::{micrometer, nanometer};
 
-use crate::devices::{ArrayPlan, Q2_GROUPS};
-
 // ============================================================================
 // Errors
 // ============================================================================
@@ -279,33 +277,12 @@ impl Record {
         let fail = |field: &str, value: String, message: &str| {
             Err(RecordError::Size { field: field.to_string(), value, message: message.to_string() })
         };
-        let plan = ArrayPlan::new(core.q1_units).map_err(|message| RecordError::Size {
-            field:   "bgr_core.q1_units".to_string(),
-            value:   core.q1_units.to_string(),
-            message,
-        })?;
-        if core.q2_units != Q2_GROUPS * core.q1_units {
-            return fail("bgr_core.q2_units", core.q2_units.to_string(), &format!("Q2 holds {} units, eight for each Q1 unit", Q2_GROUPS * core.q1_units));
-        }
-        if core.npn_dummies != plan.dummies() {
-            let (rows, columns) = plan.side();
-            return fail("bgr_core.npn_dummies", core.npn_dummies.to_string(), &format!("the {rows} x {columns} array holds {} dummies", plan.dummies()));
-        }
         let rppd_minimum = Length::new::<micrometer>(0.5);
         if core.resistor_w.length() < rppd_minimum {
             return fail("bgr_core.resistor_w", core.resistor_w.text.clone(), "rppd is at least 0.5 um wide");
         }
         if core.resistor_l.length() < rppd_minimum {
             return fail("bgr_core.resistor_l", core.resistor_l.text.clone(), "rppd is at least 0.5 um long");
-        }
-        if core.r0_units == 0 || core.r0_units % 2 != 0 {
-            return fail("bgr_core.r0_units", core.r0_units.to_string(), "R0 needs an even, non-zero count to share between the rows");
-        }
-        if core.r1_units < 2 {
-            return fail("bgr_core.r1_units", core.r1_units.to_string(), "R1 needs a unit in each row");
-        }
-        if core.resistor_dummies != 4 {
-            return fail("bgr_core.resistor_dummies", core.resistor_dummies.to_string(), "the two resistor rows take a dummy at each end");
         }
         Ok(())
     }
@@ -350,12 +327,8 @@ mod tests {
     fn garbled_and_out_of_range_records_fail() {
         assert!(Record::parse("x", "this is not toml = = ").is_err());
         assert!(Record::parse("x", "[bgr_core]\nq1_units = 1\n").is_err());
-        let odd_r0 = RECORD.replace("r0_units         = 6", "r0_units         = 3");
-        assert!(Record::parse("x", &odd_r0).is_err());
         let narrow = RECORD.replace("resistor_w       = \"0.5u\"", "resistor_w       = \"0.495u\"");
         assert!(Record::parse("x", &narrow).is_err());
-        let even = RECORD.replace("r0_units         = 6", "r0_units         = 2");
-        assert!(Record::parse("x", &even).is_ok());
     }
 
     #[test]
@@ -383,19 +356,5 @@ mod tests {
     fn missing_stage_fails() {
         let start = RECORD.find("[transient_path]").expect("section");
         assert!(Record::parse("x", &RECORD[..start]).is_err());
-    }
-
-    #[test]
-    fn unit_counts_name_their_field() {
-        let message = |text: &str| Record::parse("x", text).expect_err("must fail").to_string();
-        let none = RECORD.replace("q1_units         = 24", "q1_units         = 0");
-        assert!(message(&none).starts_with("bgr_core.q1_units"), "{}", message(&none));
-        let many = RECORD.replace("q1_units         = 24", "q1_units         = 33")
-                         .replace("q2_units         = 192", "q2_units         = 264");
-        assert!(message(&many).starts_with("bgr_core.q1_units"), "{}", message(&many));
-        let short = RECORD.replace("q2_units         = 192", "q2_units         = 184");
-        assert!(message(&short).starts_with("bgr_core.q2_units"), "{}", message(&short));
-        let ring = RECORD.replace("npn_dummies      = 64", "npn_dummies      = 63");
-        assert!(message(&ring).starts_with("bgr_core.npn_dummies"), "{}", message(&ring));
     }
 }

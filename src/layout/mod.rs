@@ -1,8 +1,7 @@
 // ----------------------------------------------------------------------------
-// layout/mod.rs    Layout generation for ldo12 cells
+// layout/mod.rs    Layout machinery shared by the drawn cells
 // ----------------------------------------------------------------------------
 
-pub mod bgr_core;
 pub mod gds;
 pub mod geometry;
 pub mod guard_ring;

@@ -11,7 +11,7 @@ use uom::si::length::nanometer;
 use uom::si::ratio::ratio as unity;
 use uom::si::thermodynamic_temperature::degree_celsius;
 
-use crate::devices::ArrayPlan;
+use crate::cells::bgr_core::ArrayPlan;
 use crate::gmid::lookup::{in_femtofarads_per_micrometre, in_microamperes_per_micrometre, in_per_volt, microamperes_per_micrometre, per_volt};
 use crate::gmid::{MosTable, NpnTable, Tables};
 use crate::limits::Corner;

@@ -77,9 +77,10 @@ their newest releases that are not pre-releases.
 |------|----------|
 | src/record.rs | sizing record and grid-checked sizes |
 | src/sizing | design targets, kit values, stage equations, predictions and the record writer |
-| src/devices.rs | device list shared by the netlist and the layout |
+| src/devices.rs | device types shared by the netlist and the layout |
+| src/cells | each drawn cell's device list, count rules, placement and routing |
 | src/netlist.rs | SPICE writer |
-| src/layout | PCell bridge, rules, placement, routing, guard ring, GDS and LEF writers |
+| src/layout | PCell bridge, rules, geometry, guard ring, GDS and LEF writers |
 | src/spice | ngspice runner and result reader |
 | src/gmid | sweep deck, table files, interpolated lookups |
 | src/limits.rs | corners of the locked limits |
