@@ -142,5 +142,7 @@ options = pya.SaveLayoutOptions()
 options.write_context_info = False
 layout.write(gds_path, options)
 with open(json_path, "w") as handle:
-    json.dump({"generator": "klayout/pcells.py", "dbu_um": layout.dbu, "cells": records},
+    json.dump({"generator": "klayout/pcells.py, run by kaldo generate",
+               "dbu_um":    layout.dbu,
+               "cells":     records},
               handle, indent=1, sort_keys=True)

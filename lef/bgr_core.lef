@@ -1,4 +1,4 @@
-# bgr_core.lef    Abstract of bgr_core, written by kaldo generate
+# bgr_core.lef    Abstract of bgr_core, written by kaldo generate from designs/ldo12.toml; not to be edited
 VERSION 5.8 ; 
 MACRO bgr_core ; 
     CLASS BLOCK  ;

@@ -73,8 +73,8 @@ fn folder(build: &Path, name: &str) -> Result<PathBuf, String> {
     Ok(path)
 }
 
-fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
-    let record = Record::load(record).map_err(|error| error.to_string())?;
+fn generate(record_path: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
+    let record = Record::load(record_path).map_err(|error| error.to_string())?;
     let list = bgr_core::devices(&record.bgr_core).map_err(|error| error.to_string())?;
 
     // Netlist
@@ -87,7 +87,7 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
     let gds_path = folder(build, "gds")?.join(format!("{}.gds", list.cell));
     gds::write(&cell, &cells.library, &gds_path)?;
     let lef_path = folder(build, "lef")?.join(format!("{}.lef", list.cell));
-    lef::write(&cell, &list.ports, &["VSS"], &lef_path)?;
+    lef::write(&cell, &list.ports, &["VSS"], record_path, &lef_path)?;
 
     println!("kaldo: wrote {}, {} and {}", spice.display(), gds_path.display(), lef_path.display());
     Ok(())

@@ -67,9 +67,9 @@ pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<L
     Ok(library)
 }
 
-/// Writes the abstract with a first line that names its generator.
-pub fn write(cell: &Cell, ports: &[String], ground: &[&str], path: &Path) -> Result<(), String> {
+/// Writes the abstract with a first line that names its generator and its record.
+pub fn write(cell: &Cell, ports: &[String], ground: &[&str], record: &Path, path: &Path) -> Result<(), String> {
     let text = abstract_view(cell, ports, ground)?.to_string().map_err(|error| format!("cannot write the {} abstract: {error:?}", cell.name))?;
-    let header = format!("# {}.lef    Abstract of {}, written by kaldo generate\n", cell.name, cell.name);
+    let header = format!("# {}.lef    Abstract of {}, written by kaldo generate from {}; not to be edited\n", cell.name, cell.name, record.display());
     fs::write(path, header + &text).map_err(|error| format!("cannot write {}: {error}", path.display()))
 }
