@@ -1,0 +1,25 @@
+ldo12 output noise from 10 Hz to 100 kHz
+* ----------------------------------------------------------------------------
+* ldo12_noise.sp    Integrated output noise in microvolts rms
+* ----------------------------------------------------------------------------
+
+.param iload = 0
+.param cload = 0
+
+xdut    vin vss en vout sense ldo12
+vss     vss 0 0
+vin     vin vss dc {vdd} ac 1
+ven     en vin 0
+vsense  sense vout 0
+
+* Load
+iload   vout vss {iload}
+cload   vout vss {max(cload, 1e-18)}
+
+.control
+noise v(vout) vin dec 20 10 100k
+setplot noise2
+let noise_uv = onoise_total * 1e6
+echo noise_uv = $&noise_uv
+.endc
+.end
