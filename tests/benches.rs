@@ -235,10 +235,13 @@ fn step_picks_the_largest_excursion_in_either_order() {
 
 // RC of 1 us behind a 10 ns EN ramp:
 //   settle = tau ln(50 (tau/10 ns)(e^(10 ns/tau) - 1)) = 3.91202 + 0.00501 = 3.91703 us
-// tau = 2.6 us: 10.1763 us, past the 10 us limit.
+// tau = 2.6 us leaves VOUT short of 1.2 V by A = 1.001926 x e^(-25/2.6) = 6.68e-5
+// of it at 26 us, final 1.199920 V, so
+//   settle = -2.6 ln((0.02 x 1.199920 / 1.2 + 6.68e-5) / 1.001926) = 10.1678 us,
+// past the 10 us limit.
 #[test]
 fn startup_reads_tau_ln_50_after_the_edge() {
-    for (label, tau, expected) in [("startup", 1e-6, 3.91703), ("startup_past", 2.6e-6, 10.1763)] {
+    for (label, tau, expected) in [("startup", 1e-6, 3.91703), ("startup_past", 2.6e-6, 10.1678)] {
         let measures = measured(label, "startup", "enabled_rc", &[("time_constant", tau)], STARTUP);
         near(&measures, "settle_us", expected, 0.01);
     }
