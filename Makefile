@@ -9,6 +9,10 @@ KALDO      := target/debug/kaldo
 RECORD     := designs/ldo12.toml
 SPEC       := designs/ldo12.spec.toml
 LIMITS     := signoff/ldo12.limits.toml
+CONFIG     := signoff/ldo12.toml
+PENDING    := signoff/pending
+PREDICTED  := build/sizing/predictions.csv
+SIM_CORES  ?= 2
 TABLES     := build/gmid/tables.done
 CASES      := tests/cases/gmid
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
@@ -16,7 +20,7 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables size views test guard-ring signoff clean study-low-current study-ratio study-kit mc cases-gmid bench-tables
+.PHONY: all tables size views test guard-ring signoff predictions clean study-low-current study-ratio study-kit mc cases-gmid bench-tables
 
 # ============================================================================
 # Tables, sizing and views
@@ -38,7 +42,7 @@ tables: $(TABLES)
 
 size: $(TABLES) $(SPEC)
 	mkdir -p build/sizing
-	$(KALDO) size $(SPEC) --limits $(LIMITS) --tables build/gmid --out $(RECORD) > build/sizing/predictions.txt; \
+	$(KALDO) size $(SPEC) --limits $(LIMITS) --tables build/gmid --out $(RECORD) --predictions $(PREDICTED) > build/sizing/predictions.txt; \
 	    status=$$?; cat build/sizing/predictions.txt; exit $$status
 
 views: $(KALDO) $(RECORD) klayout/pcells.py
@@ -62,6 +66,25 @@ guard-ring: views
 
 signoff: views
 	signoff run signoff/ldo12.toml
+
+# Each prediction at its own corner, supply, load and added capacitance, on
+# the schematic; every bench takes {vdd}, {iload} and {cload}. Each line of
+# runs.txt is NAME BENCH CORNER SAMPLES and the --at options, and signoff's
+# output of a run is NAME.out. A run that signoff stops or that kaldo cannot
+# read stops the target; a prediction without a figure stays on pending and
+# fails it.
+predictions: size
+	$(MAKE) views
+	rm -rf build/predictions
+	mkdir -p build/predictions
+	$(KALDO) predictions runs $(PREDICTED) > build/predictions/runs.txt
+	while read -r run bench corner samples at; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --schematic --samples $$samples $$at -j $(SIM_CORES) \
+	        --out build/predictions/$$run > build/predictions/$$run.out 2> build/predictions/$$run.err; \
+	    echo "$$run: signoff sim $$bench --corner $$corner --samples $$samples $$at: exit $$?"; \
+	done < build/predictions/runs.txt
+	$(KALDO) predictions collect build/predictions/runs.txt --config $(CONFIG) --out build/predictions/simulated.csv
+	$(KALDO) predictions compare $(PREDICTED) build/predictions/simulated.csv --pending $(PENDING)
 
 clean:
 	rm -rf build

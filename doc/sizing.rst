@@ -191,9 +191,9 @@ a diode from VIN into the load's admittance.
 
 The predictions below were printed by ``make`` on the development machine
 at this record, build/sizing/predictions.txt. Each is the worst over the
-cases named, and none is compared with ngspice yet: that comes with the
-netlist of ``ldo12``, and each stands on signoff/pending as a
-kaldo:prediction row until then.
+cases named. None is compared with ngspice yet: ``make predictions``
+compares them once ``ldo12`` has a netlist and benches, and each stands on
+signoff/pending as a kaldo:prediction row until then.
 
 ========================  ==========  ======  ==================================  ===============
 Figure                    Value       Unit    Worst case                          Limit
@@ -226,6 +226,44 @@ form gives the path its full current from the start of the edge, and the
 path's 119 µA at ss covers the whole gate swing. The PSRR figure is that
 of the plan's estimate without the feed-forward capacitor, which is not
 sized yet, and the stretch row stays unmet.
+
+``kaldo size`` also writes build/sizing/predictions.csv, a line for each
+prediction that a bench repeats: its key on signoff/pending, the value in
+the unit of the bench figure, the figure, and the corner, supply, load and
+added load capacitance of its worst case. VOUT, the quiescent current and
+the line regulation hold at a corner alone, and are repeated at the
+corner's own supply without load. The UGF is written in Hz, and the spread
+as 3σ over the mean of ``dc.vout`` over the 30 samples of the vout_spread
+row, in %.
+
+``make predictions`` compares them with ngspice on the schematic in four
+steps.
+
+=========================  =====================================================
+Step                       What it does
+=========================  =====================================================
+kaldo predictions runs     lists one run for each bench and condition, with
+                           the most samples asked there, in
+                           build/predictions/runs.txt
+signoff sim                runs the bench with ``--corner``, ``--schematic``,
+                           ``--samples`` and ``--at vdd=``, ``--at iload=`` and
+                           ``--at cload=``, so each bench takes {vdd}, {iload}
+                           and {cload}; its output is kept as NAME.out
+kaldo predictions collect  reads each output line by line into
+                           build/predictions/simulated.csv; the spread is the
+                           sigma over the mean of the row that samples it
+kaldo predictions compare  prints each prediction against its figure and
+                           rewrites the section "Sizer predictions not within
+                           25 % of ngspice on the schematic" of signoff/pending
+=========================  =====================================================
+
+A prediction from which its figure differs by more than 25 % of the
+prediction's magnitude stays on pending with both values and its
+condition, and one within is removed. A prediction with no figure at its
+condition, or with several that differ in a parameter the bench sweeps,
+stays with that reason and fails the target. A run that signoff stops, a
+line that kaldo cannot read and a missing output stop the target before
+pending is written.
 
 5 Derived requirements
 ======================
@@ -308,6 +346,29 @@ core_ratio_and_branch_against_the_bandgap_core_runs            R1/R0 against ``m
 missing_and_garbled_design_targets_fail                        missing, garbled, off-grid and short design targets
 missing_and_garbled_tables_fail                                a missing table folder and a table with a short row
 a_limits_file_without_a_row_fails                              a limits file without the phase margin row
+just_inside_and_just_outside_25_percent_on_each_side           figures just within and just past 25 %, above and
+                                                               below the prediction, and at 25 % exactly
+a_negative_prediction_is_judged_on_its_magnitude               a PSRR in dB against deeper, shallower and positive
+                                                               figures
+a_figure_is_matched_only_at_the_prediction_s_own_condition     the same figure at another corner, supply, load,
+                                                               capacitance or sample count is not taken
+a_missing_figure_is_listed_and_fails_the_command               ``kaldo predictions compare`` lists it on pending,
+                                                               names it and exits non-zero
+several_values_at_one_condition_are_not_compared               two values of a swept ramp, in both orders
+a_garbled_predictions_file_fails_naming_the_line               bad numbers, names, fields, columns and repeated
+                                                               keys, each named by its line
+a_garbled_simulated_file_fails_naming_the_line                 the same for the simulated figures
+missing_input_files_fail                                       a missing predictions or simulated file
+the_pending_rewrite_keeps_the_rest_of_the_file                 the rest of signoff/pending byte for byte, a second
+                                                               rewrite, no rows left and a last section
+a_pending_file_without_the_section_fails                       pending without the section, or with it twice
+runs_take_the_most_samples_asked_in_either_order               one run for a nominal and a sampled prediction
+collect_reads_saved_signoff_output                             saved ``signoff sim`` output: figures, a sampled
+                                                               row, a failed run and a row not measured
+collect_stops_on_what_it_cannot_read                           SIGNOFF ERROR, unknown and garbled lines, another
+                                                               corner or supply, no closing line, no output
+the_sizer_writes_each_prediction_with_its_condition            every key, the condition its printed text names,
+                                                               the UGF in Hz and the spread's 30 samples
 devices_on_and_off_the_grid                                    the record reader's refusals of devices
 missing_stage_fails                                            a record without a stage
 current_density_inverts_the_vgs_lookup                         the lookup by current density

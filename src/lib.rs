@@ -7,6 +7,7 @@ pub mod gmid;
 pub mod layout;
 pub mod limits;
 pub mod netlist;
+pub mod predictions;
 pub mod record;
 pub mod sizing;
 pub mod spice;

@@ -13,6 +13,7 @@ use kaldo::gmid::{sweep, Plan};
 use kaldo::layout::{bgr_core, gds, lef, pcell};
 use kaldo::limits::{self, Corner};
 use kaldo::netlist;
+use kaldo::predictions;
 use kaldo::record::Record;
 use kaldo::sizing;
 use kaldo::spice::Runner;
@@ -43,6 +44,14 @@ enum Command {
         tables: PathBuf,
         #[arg(long, default_value = "designs/ldo12.toml")]
         out: PathBuf,
+        /// The predictions that ngspice repeats, with their conditions
+        #[arg(long, default_value = "build/sizing/predictions.csv")]
+        predictions: PathBuf,
+    },
+    /// Compares the sizer's predictions with ngspice on the schematic
+    Predictions {
+        #[command(subcommand)]
+        step: Step,
     },
     /// Sweeps the kit's devices at the corners of the limits and writes the gm/ID and npn13G2 tables
     Tables {
@@ -58,6 +67,27 @@ enum Command {
         /// Times one load a corner against one load a length instead
         #[arg(long)]
         bench: bool,
+    },
+}
+
+#[derive(Subcommand)]
+enum Step {
+    /// Lists the signoff sim runs that the predictions need, one a line
+    Runs { predictions: PathBuf },
+    /// Reads what signoff sim printed for each run, NAME.out beside the list
+    Collect {
+        runs: PathBuf,
+        #[arg(long, default_value = "signoff/ldo12.toml")]
+        config: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Prints the comparison and rewrites the predictions' section of pending
+    Compare {
+        predictions: PathBuf,
+        simulated: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
 }
 
@@ -93,7 +123,15 @@ fn generate(record: &Path, build: &Path, pcells: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn size(spec: &Path, limits: &Path, tables: &Path, out: &Path) -> Result<(), String> {
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    fs::write(path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))
+}
+
+fn file_name(path: &Path) -> String {
+    path.file_name().map_or_else(|| path.display().to_string(), |name| name.to_string_lossy().to_string())
+}
+
+fn size(spec: &Path, limits: &Path, tables: &Path, out: &Path, compared: &Path) -> Result<(), String> {
     let outcome = sizing::run(spec, limits, tables).map_err(|error| error.to_string())?;
     print!("{}", outcome.report);
     if let Some(missed) = outcome.missed {
@@ -102,8 +140,35 @@ fn size(spec: &Path, limits: &Path, tables: &Path, out: &Path) -> Result<(), Str
     if !outcome.unmet.is_empty() {
         println!("\nUnmet, from stretch or own rows: {}", outcome.unmet.join(", "));
     }
-    fs::write(out, &outcome.record).map_err(|error| format!("cannot write {}: {error}", out.display()))?;
+    write(out, &outcome.record)?;
+    write(compared, &predictions::predictions_file(&file_name(compared), &outcome.figures))?;
     println!("kaldo: wrote {}", out.display());
+    Ok(())
+}
+
+fn prediction_runs(path: &Path) -> Result<(), String> {
+    let listed = predictions::read_predictions(path).map_err(|error| error.to_string())?;
+    print!("{}", predictions::runs_file(&predictions::runs(&listed)));
+    Ok(())
+}
+
+fn collect(runs: &Path, config: &Path, out: &Path) -> Result<(), String> {
+    let collected = predictions::collect(runs, config).map_err(|error| error.to_string())?;
+    for note in &collected.notes {
+        println!("kaldo: signoff on {note}");
+    }
+    write(out, &predictions::simulated_file(&file_name(out), &collected.figures))?;
+    println!("kaldo: wrote {} figures to {}", collected.figures.len(), out.display());
+    Ok(())
+}
+
+fn compare(listed: &Path, simulated: &Path, pending: &Path) -> Result<(), String> {
+    let checked = predictions::check(listed, simulated, pending).map_err(|error| error.to_string())?;
+    print!("{}", checked.table);
+    println!("kaldo: wrote {}", pending.display());
+    if !checked.unjudged.is_empty() {
+        return Err(format!("{} predictions have no single simulated figure: {}", checked.unjudged.len(), checked.unjudged.join(", ")));
+    }
     Ok(())
 }
 
@@ -160,7 +225,10 @@ fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let outcome = match arguments.command {
         Command::Generate { record, build, pcells } => generate(&record, &build, &pcells),
-        Command::Size { spec, limits, tables, out } => size(&spec, &limits, &tables, &out),
+        Command::Size { spec, limits, tables, out, predictions } => size(&spec, &limits, &tables, &out, &predictions),
+        Command::Predictions { step: Step::Runs { predictions } } => prediction_runs(&predictions),
+        Command::Predictions { step: Step::Collect { runs, config, out } } => collect(&runs, &config, &out),
+        Command::Predictions { step: Step::Compare { predictions, simulated, pending } } => compare(&predictions, &simulated, &pending),
         Command::Tables { limits, out, grid, corners, bench: true } => bench_tables(&limits, &out, grid, &corners),
         Command::Tables { limits, out, grid, corners, bench: false } => tables(&limits, &out, grid, &corners),
     };

@@ -28,14 +28,37 @@ const TRIAL_MILLER: f64 = 8e-12;
 // Figures
 // ============================================================================
 
-/// One predicted figure with the condition that gave it and its limit
+/// One predicted figure with the condition that gave it, the bench that
+/// repeats it and its limit
 #[derive(Clone, Debug, PartialEq)]
 pub struct Figure {
     pub name:      String,
     pub value:     f64,
     pub unit:      &'static str,
     pub condition: String,
+    pub check:     Option<Check>,
     pub limit:     Option<Limit>,
+}
+
+/// Corner, supply, load current and added load capacitance of a case
+#[derive(Clone, Debug, PartialEq)]
+pub struct Condition {
+    pub corner: String,
+    pub vdd:    f64,
+    pub iload:  f64,
+    pub cload:  f64,
+}
+
+/// The bench figure that repeats a prediction on the schematic, and the
+/// factor from the printed unit to the bench's
+#[derive(Clone, Debug, PartialEq)]
+pub struct Check {
+    pub key:     String,
+    pub figure:  &'static str,
+    pub unit:    &'static str,
+    pub scale:   f64,
+    pub samples: u32,
+    pub at:      Condition,
 }
 
 /// A bound, its source and whether a miss stops the sizer
@@ -66,7 +89,30 @@ impl Limit {
 
 impl Figure {
     fn new(name: &str, value: f64, unit: &'static str, condition: String, limit: Option<Limit>) -> Figure {
-        Figure { name: name.to_string(), value, unit, condition, limit }
+        Figure { name: name.to_string(), value, unit, condition, check: None, limit }
+    }
+
+    /// The same figure as a bench prints it, at a condition
+    fn checked(mut self, key: &str, figure: &'static str, at: Condition) -> Figure {
+        self.check = Some(Check { key: key.to_string(), figure, unit: self.unit, scale: 1.0, samples: 0, at });
+        self
+    }
+
+    /// A bench figure in a unit other than the printed one
+    fn scaled(mut self, unit: &'static str, scale: f64) -> Figure {
+        if let Some(check) = &mut self.check {
+            check.unit = unit;
+            check.scale = scale;
+        }
+        self
+    }
+
+    /// 3 sigma over the mean of the bench figure, in %, over mismatch samples
+    fn sampled(mut self, samples: u32) -> Figure {
+        if let Some(check) = &mut self.check {
+            check.samples = samples;
+        }
+        self
     }
 
     pub fn met(&self) -> Option<bool> {
@@ -251,6 +297,26 @@ fn describe(tables: &CornerTables, case: &Case) -> String {
     )
 }
 
+fn condition(tables: &CornerTables, case: &Case) -> Condition {
+    Condition {
+        corner: tables.corners[case.point.index].name.clone(),
+        vdd:    case.supply,
+        iload:  case.load,
+        cload:  case.added,
+    }
+}
+
+/// A corner at its own supply, without load
+fn corner_condition(tables: &CornerTables, index: usize) -> Condition {
+    let corner = &tables.corners[index];
+    Condition { corner: corner.name.clone(), vdd: corner.vdd, iload: 0.0, cload: 0.0 }
+}
+
+/// Load as a key's suffix: 0a, 100ua, 10ma
+fn load_key(load: f64) -> String {
+    load_text(load).replace(' ', "").to_lowercase()
+}
+
 fn load_text(load: f64) -> String {
     if load == 0.0 {
         "0 A".to_string()
@@ -332,17 +398,21 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         let gains: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.dc_gain_db).collect();
         let crossings: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.ugf).collect();
         let margins: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.phase_margin).collect();
-        let text = load_text(*load);
+        let (text, key) = (load_text(*load), load_key(*load));
         let (gain, crossing, margin) = (pick(least(&gains), "loop cases")?, pick(least(&crossings), "loop cases")?, pick(least(&margins), "loop cases")?);
-        figures.push(Figure::new(&format!("loop gain at {text}"), gains[gain], "dB", describe(tables, chosen[gain].0), None));
-        figures.push(Figure::new(&format!("UGF at {text}"), crossings[crossing] * 1e-3, "kHz", describe(tables, chosen[crossing].0), None));
-        figures.push(Figure::new(
-            &format!("phase margin at {text}"),
-            margins[margin],
-            "deg",
-            describe(tables, chosen[margin].0),
-            Limit::at_least(limits.phase_margin, true),
-        ));
+        figures.push(
+            Figure::new(&format!("loop gain at {text}"), gains[gain], "dB", describe(tables, chosen[gain].0), None)
+                .checked(&format!("loop_gain_{key}"), "loop.gain_db", condition(tables, chosen[gain].0)),
+        );
+        figures.push(
+            Figure::new(&format!("UGF at {text}"), crossings[crossing] * 1e-3, "kHz", describe(tables, chosen[crossing].0), None)
+                .checked(&format!("ugf_{key}"), "loop.ugf_hz", condition(tables, chosen[crossing].0))
+                .scaled("Hz", 1e3),
+        );
+        figures.push(
+            Figure::new(&format!("phase margin at {text}"), margins[margin], "deg", describe(tables, chosen[margin].0), Limit::at_least(limits.phase_margin, true))
+                .checked(&format!("phase_margin_{key}"), "loop.pm_deg", condition(tables, chosen[margin].0)),
+        );
     }
 
     // Quiescent current at zero load
@@ -363,18 +433,22 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         currents.push(total);
     }
     let most = pick(greatest(&currents), "corners")?;
-    figures.push(Figure::new("quiescent current, tt", currents[typical] * 1e6, "uA", corner_text(tables, typical), Limit::at_most(limits.quiescent, true)));
-    figures.push(Figure::new("quiescent current, greatest", currents[most] * 1e6, "uA", corner_text(tables, most), Limit::at_most(limits.quiescent, true)));
+    figures.push(
+        Figure::new("quiescent current, tt", currents[typical] * 1e6, "uA", corner_text(tables, typical), Limit::at_most(limits.quiescent, true))
+            .checked("quiescent_current_tt", "dc.iq_ua", corner_condition(tables, typical)),
+    );
+    figures.push(
+        Figure::new("quiescent current, greatest", currents[most] * 1e6, "uA", corner_text(tables, most), Limit::at_most(limits.quiescent, true))
+            .checked("quiescent_current", "dc.iq_ua", corner_condition(tables, most)),
+    );
 
     // VOUT at each corner
     for point in &points {
-        figures.push(Figure::new(
-            &format!("VOUT, {}", tables.corners[point.index].name),
-            point.vout,
-            "V",
-            corner_text(tables, point.index),
-            Limit::within(limits.vout_low, limits.vout_high, true),
-        ));
+        let name = &tables.corners[point.index].name;
+        figures.push(
+            Figure::new(&format!("VOUT, {name}"), point.vout, "V", corner_text(tables, point.index), Limit::within(limits.vout_low, limits.vout_high, true))
+                .checked(&format!("vout_{name}"), "dc.vout", corner_condition(tables, point.index)),
+        );
     }
 
     // Start-up from EN low, with the boost on stage 2
@@ -402,13 +476,16 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     let times: Vec<f64> = startups.iter().map(|(_, time, _)| *time).collect();
     let slowest = pick(greatest(&times), "start-up cases")?;
     let [bandgap, slew, settle] = startups[slowest].2;
-    figures.push(Figure::new(
-        "start-up time, worst",
-        times[slowest] * 1e6,
-        "us",
-        format!("{}; bandgap {:.2}, slew {:.2}, settle {:.2} us", describe(tables, &startups[slowest].0), bandgap * 1e6, slew * 1e6, settle * 1e6),
-        Limit::at_most(limits.startup, true),
-    ));
+    figures.push(
+        Figure::new(
+            "start-up time, worst",
+            times[slowest] * 1e6,
+            "us",
+            format!("{}; bandgap {:.2}, slew {:.2}, settle {:.2} us", describe(tables, &startups[slowest].0), bandgap * 1e6, slew * 1e6, settle * 1e6),
+            Limit::at_most(limits.startup, true),
+        )
+        .checked("startup_time", "startup.settle_us", condition(tables, startups[slowest].0)),
+    );
 
     // Load step edges: undershoot and the release peak
     let miller_at = |case: &Case| -> f64 { miller * case.point.cap };
@@ -435,7 +512,10 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     }
     let values: Vec<f64> = dips.iter().map(|(_, dip)| *dip).collect();
     let deepest = pick(greatest(&values), "step cases")?;
-    figures.push(Figure::new("undershoot, 0 to full load", values[deepest] * 1e3, "mV", describe(tables, &dips[deepest].0), Limit::at_most(limits.undershoot, false)));
+    figures.push(
+        Figure::new("undershoot, 0 to full load", values[deepest] * 1e3, "mV", describe(tables, &dips[deepest].0), Limit::at_most(limits.undershoot, false))
+            .checked("undershoot", "step.undershoot_mv", condition(tables, dips[deepest].0)),
+    );
 
     // PSRR at 1 MHz, no added capacitance
     let mut rejections = Vec::new();
@@ -452,17 +532,27 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     }
     let values: Vec<f64> = rejections.iter().map(|(_, value)| *value).collect();
     let poorest = pick(greatest(&values), "psrr cases")?;
-    figures.push(Figure::new("PSRR at 1 MHz, worst", values[poorest], "dB", describe(tables, &rejections[poorest].0), Limit::at_most(limits.psrr, false)));
+    figures.push(
+        Figure::new("PSRR at 1 MHz, worst", values[poorest], "dB", describe(tables, &rejections[poorest].0), Limit::at_most(limits.psrr, false))
+            .checked("psrr_1mhz", "psrr.psrr_1meg_db", condition(tables, rejections[poorest].0)),
+    );
 
     // Mismatch spread
     let sigma = sizes.sigma.total();
     let spread = 3.0 * sigma / (2.0 * room.vref);
-    figures.push(Figure::new("3 sigma VOUT spread", spread * 100.0, "%", "tt, mismatch".to_string(), Limit::at_most(3.0 * limits.vout_spread * 100.0, false)));
+    figures.push(
+        Figure::new("3 sigma VOUT spread", spread * 100.0, "%", "tt, mismatch".to_string(), Limit::at_most(3.0 * limits.vout_spread * 100.0, false))
+            .checked("vout_spread", "dc.vout", corner_condition(tables, typical))
+            .sampled(limits.spread_samples),
+    );
 
     // Regulation
     let values: Vec<f64> = regulations.iter().map(|(_, value)| *value).collect();
     let loosest = pick(greatest(&values), "regulation cases")?;
-    figures.push(Figure::new("load regulation", values[loosest], "mV/mA", describe(tables, &regulations[loosest].0), Limit::at_most(limits.load, true)));
+    figures.push(
+        Figure::new("load regulation", values[loosest], "mV/mA", describe(tables, &regulations[loosest].0), Limit::at_most(limits.load, true))
+            .checked("load_regulation", "load.reg_mv_per_ma", condition(tables, regulations[loosest].0)),
+    );
     let mut lines = Vec::new();
     for point in &points {
         let pmos = &tables.pmos[point.index];
@@ -472,7 +562,10 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         lines.push(2.0 * sizes.core.r2 as f64 * point.core.unit / resistance);
     }
     let worst_line = pick(greatest(&lines), "corners")?;
-    figures.push(Figure::new("line regulation", lines[worst_line] * 1e3, "mV/V", corner_text(tables, worst_line), Limit::at_most(limits.line, true)));
+    figures.push(
+        Figure::new("line regulation", lines[worst_line] * 1e3, "mV/V", corner_text(tables, worst_line), Limit::at_most(limits.line, true))
+            .checked("line_regulation", "line.reg_mv_per_v", corner_condition(tables, worst_line)),
+    );
 
     // Derived requirements
     let mut derived = Vec::new();

@@ -230,6 +230,7 @@ pub struct Limits {
     pub undershoot:        f64,
     pub psrr:              f64,
     pub vout_spread:       f64,
+    pub spread_samples:    u32,
     pub supplies:          Vec<f64>,
     pub loads:             Vec<f64>,
 }
@@ -264,6 +265,10 @@ impl Limits {
         if supplies.is_empty() || loads.is_empty() {
             return Err(SizingError::Input { path: path.to_string(), message: "row vout names no supplies or loads".to_string() });
         }
+        let spread_samples = find("vout_spread")?.samples.ok_or_else(|| SizingError::Input {
+            path:    path.to_string(),
+            message: "row vout_spread has no samples".to_string(),
+        })?;
         Ok(Limits {
             corners,
             vout_low:     bound("vout", minimum, "min")?,
@@ -276,6 +281,7 @@ impl Limits {
             undershoot:   bound("undershoot", maximum, "max")?,
             psrr:         bound("psrr_1mhz", maximum, "max")?,
             vout_spread:  bound("vout_spread", maximum, "max")?,
+            spread_samples,
             supplies,
             loads,
         })

@@ -23,6 +23,7 @@ The other targets are listed below.
 | `make tables`            | sweeps the kit's devices at tt, ss and ff into build/gmid ("gm/ID and npn13G2 tables") |
 | `make size`              | sizes `ldo12` from the design targets into designs/ldo12.toml and prints the predictions ("ldo12 equation sizer") |
 | `make signoff`           | runs `signoff run signoff/ldo12.toml` on what `make` built |
+| `make predictions`       | runs each prediction's bench at its corner and condition on the schematic and rewrites the predictions' section of signoff/pending ("ldo12 equation sizer", section 4) |
 | `make guard-ring`        | runs the project's guard-ring rule on the bandgap core |
 | `make cases-gmid`        | writes the small tables of tests/cases/gmid again |
 | `make bench-tables`      | times the table build against one ngspice process for each device length |
@@ -77,6 +78,7 @@ their newest releases that are not pre-releases.
 |------|----------|
 | src/record.rs | sizing record and grid-checked sizes |
 | src/sizing | design targets, kit values, stage equations, predictions and the record writer |
+| src/predictions.rs | predictions file, reader of signoff sim output, comparison with ngspice |
 | src/devices.rs | device list shared by the netlist and the layout |
 | src/netlist.rs | SPICE writer |
 | src/layout | PCell bridge, rules, placement, routing, guard ring, GDS and LEF writers |
