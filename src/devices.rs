@@ -15,6 +15,8 @@ pub enum Kind {
     Npn  { nx: u32, le: Size, we: Size },
     Rppd { w: Size, l: Size, ps: Size },
     Mos  { model: String, fingers: u32, finger_w: Size, l: Size },
+    Mim  { w: Size, l: Size },
+    Cell { name: String, ports: Vec<String> },
 }
 
 impl Kind {
@@ -26,6 +28,8 @@ impl Kind {
             Kind::Mos { model, .. } if model.starts_with("sg13_hv_n") => "nmosHV",
             Kind::Mos { model, .. } if model.starts_with("sg13_lv_p") => "pmos",
             Kind::Mos { .. }         => "nmos",
+            Kind::Mim { .. }         => "cmim",
+            Kind::Cell { name, .. }  => name,
         }
     }
 
@@ -49,6 +53,11 @@ impl Kind {
                 parameters.insert("l".to_string(), l.text.clone());
                 parameters.insert("ng".to_string(), fingers.to_string());
             }
+            Kind::Mim { w, l } => {
+                parameters.insert("w".to_string(), w.text.clone());
+                parameters.insert("l".to_string(), l.text.clone());
+            }
+            Kind::Cell { .. } => {}
         }
         parameters
     }
@@ -72,6 +81,11 @@ impl Kind {
                 ("l".to_string(),  l.spice()),
                 ("ng".to_string(), fingers.to_string()),
             ]),
+            Kind::Mim { w, l } => ("cap_cmim".to_string(), vec![
+                ("w".to_string(), w.spice()),
+                ("l".to_string(), l.spice()),
+            ]),
+            Kind::Cell { name, .. } => (name.clone(), Vec::new()),
         }
     }
 
@@ -92,6 +106,7 @@ impl Kind {
 pub enum Slot {
     Array { row: u32, column: u32, strap: Option<u32> },
     Resistor { row: u32, column: u32 },
+    Unplaced,
 }
 
 #[derive(Clone, Debug)]

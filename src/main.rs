@@ -8,7 +8,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 
-use kaldo::cells::bgr_core;
+use kaldo::cells::{bgr_core, ldo12};
 use kaldo::gmid::{sweep, Plan};
 use kaldo::layout::{gds, lef, pcell};
 use kaldo::limits::{self, Corner};
@@ -120,6 +120,12 @@ fn generate(record_path: &Path, build: &Path, pcells: &Path) -> Result<(), Strin
     lef::write(&cell, &list.ports, &["VSS"], record_path, &lef_path)?;
 
     println!("kaldo: wrote {}, {} and {}", spice.display(), gds_path.display(), lef_path.display());
+
+    // Regulator netlist, schematic only
+    let cells = ldo12::hierarchy(&record).map_err(|error| error.to_string())?;
+    let top = folder(build, "spice")?.join("ldo12.spice");
+    write(&top, &netlist::hierarchy("ldo12", &cells)?)?;
+    println!("kaldo: wrote {}", top.display());
     Ok(())
 }
 

@@ -4,12 +4,14 @@
 
 use crate::devices::{DeviceList, Kind};
 
-/// Terminal order of each kit model, as its subcircuit declares it.
-fn terminal_order(kind: &Kind) -> &'static [&'static str] {
+/// Terminal order of each kit model or cell, as its subcircuit declares it.
+fn terminal_order(kind: &Kind) -> Vec<&str> {
     match kind {
-        Kind::Npn { .. }  => &["C", "B", "E", "BN"],
-        Kind::Rppd { .. } => &["1", "2", "BN"],
-        Kind::Mos { .. }  => &["D", "G", "S", "B"],
+        Kind::Npn { .. }         => vec!["C", "B", "E", "BN"],
+        Kind::Rppd { .. }        => vec!["1", "2", "BN"],
+        Kind::Mos { .. }         => vec!["D", "G", "S", "B"],
+        Kind::Mim { .. }         => vec!["PLUS", "MINUS"],
+        Kind::Cell { ports, .. } => ports.iter().map(String::as_str).collect(),
     }
 }
 
@@ -27,15 +29,24 @@ pub fn subcircuit(list: &DeviceList) -> Result<String, String> {
         }
         let (model, parameters) = device.kind.spice();
         let parameters: Vec<String> = parameters.iter().map(|(key, value)| format!("{key}={value}")).collect();
-        text.push_str(&format!("{:width$} {} {} {}\n", device.name, nets.join(" "), model, parameters.join(" ")));
+        let line = format!("{:width$} {} {} {}", device.name, nets.join(" "), model, parameters.join(" "));
+        text.push_str(line.trim_end());
+        text.push('\n');
     }
     text.push_str(&format!(".ends {}\n", list.cell));
     Ok(text)
 }
 
 pub fn file(list: &DeviceList) -> Result<String, String> {
-    let mut text = format!("* {} netlist written by kaldo generate\n", list.cell);
-    text.push_str(&subcircuit(list)?);
+    hierarchy(&list.cell, std::slice::from_ref(list))
+}
+
+/// Every cell of a hierarchy, leaf cells first, in one netlist file.
+pub fn hierarchy(top: &str, lists: &[DeviceList]) -> Result<String, String> {
+    let mut text = format!("* {top} netlist written by kaldo generate\n");
+    for list in lists {
+        text.push_str(&subcircuit(list)?);
+    }
     text.push_str(".end\n");
     Ok(text)
 }
