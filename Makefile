@@ -20,7 +20,7 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables size views test guard-ring signoff predictions clean study-low-current study-ratio study-kit mc cases-gmid bench-tables
+.PHONY: all tables size views test guard-ring signoff predictions clean study-low-current study-ratio study-kit study-startup-offset mc cases-gmid bench-tables
 
 # ============================================================================
 # Tables, sizing and views
@@ -137,3 +137,12 @@ study-kit: build/studies/.spiceinit
 	grep -E '^rppd_(typ|wcs|bcs)_ohm =' build/studies/rppd_unit.out
 	test $$(grep -cE '^((pmos|nmos)_(1u|20u)_sigma_mv|rppd_(unit|string)_sigma_percent) = [0-9]' build/studies/kit_mismatch.out) -eq 6
 	test $$(grep -cE '^rppd_(typ|wcs|bcs)_ohm = [0-9]' build/studies/rppd_unit.out) -eq 3
+
+# A start that hangs prints hung = 1 and is a finding, not a failure.
+study-startup-offset: views build/studies/.spiceinit
+	cp studies/bandgap_startup_offset.sp build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b bandgap_startup_offset.sp > startup_offset.out
+	grep -E '^(vref_tt_v|shift_(plus|minus)_mv|current_(a|b)_na|case|vref_v|settle_us|hung) =' build/studies/startup_offset.out
+	test $$(grep -cE '^current_(a|b)_na = [0-9]' build/studies/startup_offset.out) -eq 2
+	test $$(grep -cE '^(vref_v|settle_us) = -?[0-9]' build/studies/startup_offset.out) -eq 16
+	test $$(grep -cE '^hung = [01]$$' build/studies/startup_offset.out) -eq 8

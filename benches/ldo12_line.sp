@@ -7,6 +7,11 @@ ldo12 line regulation over VIN 2.2 V to 2.7 V
 .param cload = 0
 
 xdut    vin vss en vout sense ldo12
+
+* Start the operating point from the regulating state, because source
+* stepping from zero can reach a high-current state of the bandgap at ss
+* and take minutes there.
+.nodeset v(xdut.vref)=0.6 v(xdut.mirror)=1.7 v(vout)=1.2 v(xdut.g)=1.6
 vss     vss 0 0
 vin     vin vss {vdd}
 ven     en vin 0

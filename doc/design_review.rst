@@ -241,3 +241,86 @@ parts concern parts not built yet.
        is derived again at the new density, 0.995
      - faults check of ``signoff run signoff/ldo12.toml``: q2_strap_open
        reads 0.9578, 0.9797 and 0.9470 and fails the row at tt, ss and ff
+
+6 Findings 7 to 16 on the ldo12 schematic
+=========================================
+
+The rows below take findings 7 to 16 of "Design review of the ldo12 plan"
+and give the state of the ldo12 schematic that ``kaldo generate`` writes.
+Every row names the bench, row or test that now covers the finding; the
+figures are those of the signoff run recorded in "ldo12 schematic",
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in the schematic
+     - Test or run
+   * - 13
+     - finding 7: load release lifts VOUT by about 0.4 V
+     - high
+     - release path: a common-gate pmos input on a 0.2 pF coupling
+       capacitor, a threshold load of 1.5 times its bias, and a mirror
+       that pulls G to VIN and drives the 10 mA sink on VOUT
+     - own row release_peak on step.vout_peak at cload 0 and 100 pF
+   * - 14
+     - finding 8: the bandgap can rest with current only in its resistors
+     - high
+     - the start-up is released by four Q1 units on node A, whose mirrored
+       collector current must exceed a copy of the branch current; a
+       leakage keeper holds the released node low at zero current
+     - own row startup_mismatch, 30 samples at tt; ``make
+       study-startup-offset`` with ±3σ offset at the slow and cold crossing
+   * - 15
+     - finding 9: EN tied to VIN and a 1 µs ramp put about 2 V on VOUT
+     - high
+     - a pmos holds G at VIN until READY, the released start-up signal
+     - own rows ramp_peak and ramp_settling, ramps of 1 µs and 50 µs,
+       cload 0 and 100 pF
+   * - 16
+     - finding 10: load capacitance breaks the zero-load phase margin
+     - high
+     - every bench takes {cload}; Cc of 5.46 pF from the sizer
+     - own rows phase_margin_load_capacitance and
+       startup_load_capacitance at cload 100 pF
+   * - 17
+     - finding 11: one npn13G2 against eight cannot meet the spread
+     - high
+     - N = 24 and 192 units in bgr_core, unchanged
+     - bgr_core_dvbe_spread; stretch row vout_spread on the schematic
+   * - 18
+     - finding 12: a transient path resting at nanoamperes acts too late
+     - high
+     - both paths have common-gate inputs biased at 0.47 µA from the core
+       current; their outputs rest off and switch on above a threshold
+       of about 0.25 µA of coupled current
+     - own row release_peak; stretch row undershoot
+   * - 19
+     - finding 13: the start-up bench divides by zero at zero load
+     - high
+     - the start-up bench loads VOUT with a conductance of iload/1.2 V,
+       which is zero at zero load
+     - spec:startup_time at 0 mA; bench test startup cases in
+       tests/benches.rs
+   * - 20
+     - finding 14: the undershoot path is too weak at ss, and a linear
+       path breaks start-up
+     - medium
+     - the sink on G is sized for 100 µA at ss by the sizer; its output
+       rests off, so it adds no Miller capacitance to the loop
+     - stretch rows undershoot and undershoot_load_capacitance;
+       spec:phase_margin and spec:startup_time with the paths in place
+   * - 21
+     - finding 15: the spread budget used the 1:8 multiplier
+     - medium
+     - multipliers from the tables at N = 24, as in row 11
+     - stretch row vout_spread; kaldo:sizing:vout_sigma
+   * - 22
+     - finding 16: one open emitter of 8N no longer fails its row
+     - medium
+     - strap groups of N, as in row 12
+     - faults check, q2_strap_open

@@ -104,6 +104,11 @@ mod tests {
                     assert_eq!(value("l"), Some(l.text.clone()));
                 }
                 Kind::Npn { nx, .. } => assert_eq!(value("Nx"), Some(nx.to_string())),
+                Kind::Mim { w, l } => {
+                    assert_eq!(value("w"), Some(w.spice()));
+                    assert_eq!(value("l"), Some(l.spice()));
+                }
+                Kind::Cell { .. } => assert!(written.is_empty(), "{}", device.name),
             }
         }
     }

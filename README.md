@@ -30,6 +30,7 @@ The other targets are listed below.
 | `make study-low-current` | repeats the low-current study of the "bgr_core" notes |
 | `make study-ratio`       | repeats the R1/R0 study of the "bgr_core" notes |
 | `make study-kit`         | runs the rppd and MOS pair figures that the sizer's kit values are compared with |
+| `make study-startup-offset` | starts the bandgap from EN low with a 3 sigma amplifier offset either way, at tt, ss, ff and ss cold |
 | `make mc`                | runs the Monte Carlo rows with 100 samples, outside CI |
 
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
@@ -39,14 +40,15 @@ builds, tests, signs off and prints signoff/pending.
 
 The equation sizer sizes every stage of `ldo12` from the tables and writes
 the sizing record, and `make test` fails when the committed record differs
-from the one just written. Its predictions are not yet compared with
-ngspice, and each stands on signoff/pending ("ldo12 equation sizer",
-section 4).
+from the one just written ("ldo12 equation sizer").
 
-Only the bandgap core, `bgr_core`, is drawn. It passes DRC, LVS, extraction
-and the LEF check in signoff, and its own row holds at tt, ss and ff on the
-extracted netlist. The rest of `ldo12` is listed in signoff/pending, one row
-for each row, cell, fault and variant not built or not met.
+`kaldo generate` writes the whole regulator as a hierarchical netlist,
+build/spice/ldo12.spice, one subcircuit for each cell of src/cells. The ten
+benches run on that schematic in signoff, because only the bandgap core,
+`bgr_core`, is drawn; it passes DRC, LVS, extraction and the LEF check, and
+its own rows hold at tt, ss and ff on the extracted netlist. Every row,
+cell, fault and variant not built or not met stands on signoff/pending
+("ldo12 schematic", "ldo12 design review").
 
 The gm/ID and npn13G2 tables, the sizer's first input, are built at every
 corner, one ngspice process a corner with one circuit for each model
@@ -93,5 +95,5 @@ their newest releases that are not pre-releases.
 | designs | design targets and the sizing record that `kaldo size` writes from them |
 | signoff | configuration, copy of the locked limits, pending list |
 | lef | committed abstracts, compared with the rebuilt ones by signoff |
-| doc | design review table, cell notes, table notes and sizer notes |
+| doc | design review table, cell notes of bgr_core and the ldo12 schematic, table notes and sizer notes |
 | tests/cases, tests/fixtures, tests/faults | own test inputs, outside inputs, planted faults |
