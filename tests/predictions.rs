@@ -478,7 +478,13 @@ fn the_sizer_writes_each_prediction_with_its_condition() {
         assert!((prediction.value - figure.value * check.scale).abs() <= 1e-12 * prediction.value.abs(), "{}", check.key);
         let corner = limits.corners.iter().find(|corner| corner.name == check.at.corner).expect("corner");
         if figure.condition.contains("pF added") {
-            assert!(figure.condition.starts_with(&predictions::condition_text(&check.at, 0)), "{}: {}", check.key, figure.condition);
+            // The undershoot runs the step bench from zero up to the full load that its text names.
+            let mut named = check.at.clone();
+            if check.key == "undershoot" {
+                assert_eq!(named.iload, 0.0, "undershoot starts from zero load");
+                named.iload = 1e-2;
+            }
+            assert!(figure.condition.starts_with(&predictions::condition_text(&named, 0)), "{}: {}", check.key, figure.condition);
         } else {
             assert!(figure.condition.starts_with(&format!("{}, ", corner.name)), "{}: {}", check.key, figure.condition);
             assert_eq!((check.at.vdd, check.at.iload, check.at.cload), (corner.vdd, 0.0, 0.0), "{}", check.key);

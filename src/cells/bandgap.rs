@@ -6,6 +6,12 @@ use super::{fixed, Fields, Schematic, NMOS, PMOS};
 use crate::devices::DeviceList;
 use crate::record::{Record, RecordError};
 
+// rppd units of the start-up pull, about 5 uA from the gate line
+const PULL_UNITS: u32 = 30;
+
+// Diode-connected devices of the weak default across VIN
+const DEFAULT_STACK: u32 = 3;
+
 pub const PORTS: [&str; 10] = ["VIN", "VSS", "EN", "DISABLE", "VREF", "MIRROR", "CASCODE", "BIAS", "CASCODE_N", "READY"];
 
 pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordError> {
@@ -14,7 +20,6 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     let mirror = fields.device("mirror")?;
     let cascode = fields.device("cascode")?;
     let input = fields.device("amplifier_input")?;
-    let load = fields.device("amplifier_load")?;
     let tail = fields.device("amplifier_tail")?;
     let bias_copy = fields.device("path_bias")?;
     let mut cell = Schematic::new("bandgap", "Banba reference with mirrors, amplifier, start-up and R2", &PORTS);
@@ -38,10 +43,11 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("tail", tail, "tail", "MIRROR", "VIN", "VIN");
     cell.mos("input_b", input, "fold_b", "B", "tail", "VIN");
     cell.mos("input_a", input, "fold_a", "A", "tail", "VIN");
-    cell.mos("sink_b", load, "fold_b", "SINK", "VSS", "VSS");
-    cell.mos("sink_a", load, "fold_a", "SINK", "VSS", "VSS");
+    let sink = fixed(NMOS, "20u", "10u", 4);
+    cell.mos("sink_b", &sink, "fold_b", "SINK", "VSS", "VSS");
+    cell.mos("sink_a", &sink, "fold_a", "SINK", "VSS", "VSS");
     cell.mos("sink_feed", mirror, "SINK", "MIRROR", "VIN", "VIN");
-    cell.mos("sink_diode", load, "SINK", "SINK", "VSS", "VSS");
+    cell.mos("sink_diode", &sink, "SINK", "SINK", "VSS", "VSS");
 
     // The folded cascodes take node A as their gate, which bounds the fold
     // nodes at every current and keeps the pair inside its input range.
@@ -56,8 +62,13 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     let bias_diode = fixed(NMOS, "5u", "10u", 1);
     cell.mos("bias_feed", bias_copy, "BIAS", "MIRROR", "VIN", "VIN");
     cell.mos("bias_diode", &bias_diode, "BIAS", "BIAS", "VSS", "VSS");
-    cell.mos("cascode_sink", &bias_diode, "CASCODE", "BIAS", "VSS", "VSS");
-    cell.mos("cascode_diode", &fixed(PMOS, "1u", "10u", 1), "CASCODE", "CASCODE", "VIN", "VIN");
+
+    // The cascode gate follows the mirror gate one nmos VGS below it, so
+    // the cascodes conduct as soon as the mirrors do during start-up.
+    let cascode_load = fixed(NMOS, "0.3u", "20u", 1);
+    cell.mos("cascode_follower", &fixed(NMOS, "2u", "1u", 1), "VIN", "MIRROR", "CASCODE", "VSS");
+    cell.mos("cascode_load_1", &cascode_load, "CASCODE", "EN", "cascode_load", "VSS");
+    cell.mos("cascode_load_2", &cascode_load, "cascode_load", "EN", "VSS", "VSS");
     cell.mos("cascode_n_feed", bias_copy, "CASCODE_N", "MIRROR", "VIN", "VIN");
     cell.mos("cascode_n_diode", &fixed(NMOS, "1u", "10u", 1), "CASCODE_N", "CASCODE_N", "VSS", "VSS");
     cell.mos("replica_gate_feed", bias_copy, "replica_gate", "MIRROR", "VIN", "VIN");
@@ -75,16 +86,32 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("compare", &fixed(NMOS, "0.3u", "10u", 1), "released", "BIAS", "VSS", "VSS");
     cell.mos("keeper", &fixed(NMOS, "5u", "0.45u", 1), "released", "VSS", "VSS", "VSS");
 
+    // A stack of diode-connected nmos across VIN runs in weak inversion, and
+    // its copy holds the release node low while the core carries no current,
+    // also during a slow VIN ramp.
+    let weak = fixed(NMOS, "0.3u", "20u", 1);
+    for index in 1..=DEFAULT_STACK {
+        let top = if index == 1 { "VIN".to_string() } else { format!("default_{}", index - 1) };
+        let bottom = if index == DEFAULT_STACK { "VSS".to_string() } else { format!("default_{index}") };
+        cell.mos(&format!("default_{index}"), &weak, &top, &top, &bottom, "VSS");
+    }
+    cell.mos("default_pull", &weak, "released", &format!("default_{}", DEFAULT_STACK - 1), "VSS", "VSS");
+
     // Pull on the gate line until released
     let inverter_p = fixed(PMOS, "0.5u", "0.4u", 1);
     let inverter_n = fixed(NMOS, "0.3u", "0.45u", 1);
     cell.mos("start_p", &inverter_p, "start", "released", "VIN", "VIN");
     cell.mos("start_n", &inverter_n, "start", "released", "VSS", "VSS");
     cell.mos("pull", fields.device("startup_pull")?, "MIRROR", "start", "pull_source", "VSS");
-    cell.mos("pull_limit", &fixed(NMOS, "0.3u", "10u", 1), "pull_source", "EN", "VSS", "VSS");
+    cell.mos("pull_enable", &fixed(NMOS, "1u", "0.45u", 1), "pull_source", "EN", "pull_1", "VSS");
+    for index in 1..=PULL_UNITS {
+        let bottom = if index == PULL_UNITS { "VSS".to_string() } else { format!("pull_{}", index + 1) };
+        cell.rppd(&format!("pull_{index}"), &unit.resistor_w, &unit.resistor_l, &unit.resistor_ps, &format!("pull_{index}"), &bottom);
+    }
 
     // The pull sets the gate line through two diode-connected mirror copies,
-    // so the core starts near twice its current instead of slewing past it.
+    // and its rppd string fixes its current within the supply range, so the
+    // core starts near its operating current instead of slewing past it.
     cell.mos("start_diode_1", mirror, "start_diode", "start_diode", "VIN", "VIN");
     cell.mos("start_diode_2", mirror, "start_diode", "start_diode", "VIN", "VIN");
     cell.mos("start_switch", &fixed(PMOS, "1u", "0.4u", 1), "MIRROR", "released", "start_diode", "VIN");

@@ -2,11 +2,11 @@
 // cells/error_amplifier.rs    Two-stage amplifier driving the pass gate
 // ----------------------------------------------------------------------------
 
-use super::{fixed, Fields, Schematic, NMOS};
+use super::{fixed, Fields, Schematic, NMOS, PMOS};
 use crate::devices::DeviceList;
 use crate::record::{Record, RecordError};
 
-pub const PORTS: [&str; 10] = ["VIN", "VSS", "DISABLE", "VREF", "FB", "G", "MIRROR", "CASCODE", "CASCODE_N", "BOOST"];
+pub const PORTS: [&str; 11] = ["VIN", "VSS", "DISABLE", "READY", "VREF", "FB", "G", "MIRROR", "CASCODE", "CASCODE_N", "BOOST"];
 
 pub fn devices(record: &Record) -> Result<DeviceList, RecordError> {
     let fields = Fields::of(record, "error_amplifier")?;
@@ -39,5 +39,11 @@ pub fn devices(record: &Record) -> Result<DeviceList, RecordError> {
     cell.mos("boost_switch", &fixed(NMOS, "2u", "0.45u", 1), "G", "BOOST", "boost_drain", "VSS");
     cell.mos("boost", fields.device("boost")?, "boost_drain", "stage_feedback", "VSS", "VSS");
     cell.mos("off_boost", &fixed(NMOS, "1u", "0.45u", 1), "BOOST", "DISABLE", "VSS", "VSS");
+
+    // The boost waits for READY, or it would pull G past the hold while VIN
+    // ramps with EN tied to it.
+    cell.mos("wait_p", &fixed(PMOS, "0.5u", "0.4u", 1), "waiting", "READY", "VIN", "VIN");
+    cell.mos("wait_n", &fixed(NMOS, "0.3u", "0.45u", 1), "waiting", "READY", "VSS", "VSS");
+    cell.mos("wait_boost", &fixed(NMOS, "1u", "0.45u", 1), "BOOST", "waiting", "VSS", "VSS");
     Ok(cell.finish())
 }

@@ -23,7 +23,7 @@ pub fn hierarchy(record: &Record) -> Result<Vec<DeviceList>, RecordError> {
     let mut top = Schematic::new("ldo12", "Capless 1.2 V regulator, VIN 2.2 V to 2.7 V, 0 to 10 mA", &PORTS);
     top.instance("enable", &control, &["VIN", "VSS", "EN", "DISABLE", "READY", "G"]);
     top.instance("bandgap", &reference, &["VIN", "VSS", "EN", "DISABLE", "VREF", "MIRROR", "CASCODE", "BIAS", "CASCODE_N", "READY"]);
-    top.instance("error_amplifier", &amplifier, &["VIN", "VSS", "DISABLE", "VREF", "FB", "G", "MIRROR", "CASCODE", "CASCODE_N", "BOOST"]);
+    top.instance("error_amplifier", &amplifier, &["VIN", "VSS", "DISABLE", "READY", "VREF", "FB", "G", "MIRROR", "CASCODE", "CASCODE_N", "BOOST"]);
     top.instance("pass_device", &pass, &["VIN", "G", "VOUT"]);
     top.instance("divider", &strings, &["SENSE", "FB", "VSS"]);
     top.instance("compensation", &miller, &["G", "VOUT"]);

@@ -54,6 +54,21 @@ fn missing(field: &str, what: &str) -> RecordError {
 }
 
 // ============================================================================
+// Capacitor arrays
+// ============================================================================
+
+/// Equal cap_cmim units between two ports, counted and sized by one record section
+pub fn capacitor_array(record: &Record, section: &'static str, about: &str, unit: &str, ports: [&str; 2]) -> Result<DeviceList, RecordError> {
+    let fields = Fields::of(record, section)?;
+    let side = fields.length("side")?;
+    let mut cell = Schematic::new(section, about, &ports);
+    for index in 1..=fields.count("units")? {
+        cell.mim(&format!("{unit}_{index}"), side, ports[0], ports[1]);
+    }
+    Ok(cell.finish())
+}
+
+// ============================================================================
 // Schematic builder
 // ============================================================================
 

@@ -514,7 +514,8 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     let deepest = pick(greatest(&values), "step cases")?;
     figures.push(
         Figure::new("undershoot, 0 to full load", values[deepest] * 1e3, "mV", describe(tables, &dips[deepest].0), Limit::at_most(limits.undershoot, false))
-            .checked("undershoot", "step.undershoot_mv", condition(tables, dips[deepest].0)),
+            // The step bench rises from {iload} to full load, so the step from zero runs at iload 0.
+            .checked("undershoot", "step.undershoot_mv", Condition { iload: 0.0, ..condition(tables, dips[deepest].0) }),
     );
 
     // PSRR at 1 MHz, no added capacitance
