@@ -8,10 +8,10 @@ ldo12 output noise from 10 Hz to 100 kHz
 
 xdut    vin vss en vout sense ldo12
 
-* Start the operating point from the regulating state, because source
-* stepping from zero can reach a high-current state of the bandgap at ss
-* and take minutes there.
-.nodeset v(xdut.vref)=0.6 v(xdut.mirror)=1.7 v(vout)=1.2 v(xdut.g)=1.6
+* Start the operating point from a released start-up and VREF in place,
+* because ngspice's stepping from zero can reach the bandgap's high-current
+* state or its start-up pull, and take minutes there.
+.nodeset v(xdut.vref)=0.6 v(xdut.xbandgap.released)=2.2 v(xdut.xbandgap.start)=0 v(xdut.ready)=2.2
 vss     vss 0 0
 vin     vin vss dc {vdd} ac 1
 ven     en vin 0

@@ -324,3 +324,71 @@ section 4.
      - medium
      - strap groups of N, as in row 12
      - faults check, q2_strap_open
+
+7 Findings while building the ldo12 schematic
+=============================================
+
+The findings below came from ngspice runs of the generated netlist while
+it was built. None is in a review. Each stands on signoff/pending until
+the bandgap and transient-path cells are drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 23
+     - a pmos pair on an nmos mirror cannot drive the bandgap's mirror gate
+       line, which sits at VIN − 0.75 V, above the pair's output range
+     - high
+     - folded-cascode amplifier driving the gate line directly
+     - spec:vout on the schematic at tt, ss and ff
+   * - 24
+     - with the folded cascodes on a bias line of their own, the cascode
+       gate rises with the current, the pair loses its drain voltage, and
+       the bandgap holds a second operating point with VREF near VIN, which
+       ngspice's source stepping reaches at every corner
+     - high
+     - the folded cascodes take node A as their gate; the benches with EN
+       high start from a nodeset on the schematic's net names
+     - kaldo:case:bandgap_high_current_state; spec:vout at ss and 2.7 V
+   * - 25
+     - node A then leaves the fold nodes near 40 mV, the sinks below them
+       work as resistors, and the mismatch of the fold cascodes reaches
+       the current; the amplifier offset reads ±2 mV to ±4 mV in single
+       Monte Carlo samples against the sizer's 0.31 mV σ
+     - high
+     - not mended; the bandgap cell takes it up
+     - stretch row vout_spread; kaldo:prediction:vout_spread
+   * - 26
+     - the record's bandgap amplifier input of 275 µm by 10 µm holds nodes
+       A and B for about 5 µs after the release at −40 °C, and the core
+       falls back to zero current
+     - high
+     - the design targets take L 2.5 µm for that pair; its offset σ rises
+       from 0.25 mV to 0.31 mV in the sizer
+     - kaldo:case:bandgap_amplifier_speed; ``make study-startup-offset``
+   * - 27
+     - the bandgap start-up overshoots to about twice its current, and the
+       error amplifier, let go by READY, lifts VOUT past 1.32 V during
+       start-up
+     - high
+     - the start-up pull now runs through a string of 30 rppd units and
+       two diode-connected mirror copies, and the cascode gate follows the
+       mirror gate; VREF still peaks at 0.92 V at tt and 1.17 V at ff, and
+       VOUT at 2.09 V and 2.40 V, in single start-up runs at 10 mA
+     - spec:startup_time and own row startup_mismatch on the schematic
+   * - 28
+     - the output mirrors of both transient paths are driven by the full
+       swing of their detectors, so at ff the dip path pulls G 0.9 V down
+       in 20 ns and VOUT rises to 2.2 V after the load step
+     - high
+     - not mended; switched copies of the bias current as the mirrors'
+       drive brought the release peak to 1.42 V to 1.80 V and the
+       undershoot to 260 mV to 380 mV in single step runs at tt, ss and ff,
+       but slowed the start-up at ss past 20 µs, and were not kept
+     - own row release_peak and stretch row undershoot on the schematic

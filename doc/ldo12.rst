@@ -62,75 +62,127 @@ bias line instead, the cascode gate rose with the current, the pair lost
 its drain voltage and the bandgap held a second operating point near VIN
 on R2, which ngspice's source stepping found at ss.
 
+The cascode gate line follows the mirror gate line one nmos VGS below it,
+through a source follower loaded by two long nmos devices on EN, so the
+cascodes conduct as soon as the mirrors do. The folded cascode's sinks are
+20 µm by 10 µm devices on a gate line of their own, fed by a mirror copy,
+so the amplifier works within a few hundred nanoseconds of the release.
+The record's amplifier load of 300 µm by 10 µm held that line for 2 µs.
+
 The start-up branch pulls the mirror gate line down through two
-diode-connected mirror copies while the core is not released, so the core
-starts near twice its operating current instead of slewing past it. The
-release node is driven up by a pmos mirror of the replica's collector
-current and down by an nmos copy of the bias line; a leakage keeper holds
-it low at zero current.
+diode-connected mirror copies and a string of 30 rppd units while the core
+is not released. The string sets the pull current to about 5 µA over the
+supply range, so the core starts near its operating current instead of
+slewing past it. The release node is driven up by a pmos mirror of the
+replica's collector current and down by an nmos copy of the bias line. A
+copy of the current of three diode-connected nmos devices in series across
+VIN, in weak inversion, holds it low while the core carries no current,
+also while VIN ramps.
 
 Both transient paths rest off. Each has a common-gate input biased at
 0.47 µA and a load of 1.5 times its bias, so only a coupled current above
 about 0.25 µA switches its output mirror on. The boost of stage 2 and the
 dip path clear the release detector, so start-up does not trip the sink on
-VOUT.
+VOUT. The boost itself waits for READY, so it cannot pull G past the hold
+while VIN ramps with EN tied to it.
 
 4 Results on the schematic
 ==========================
 
-The figures below are from ``signoff run signoff/ldo12.toml --only spec``
-on this netlist, runs of 2026-12-22 stopped before their end, and from
-one ngspice run for each start-up case of the prototype netlist, which the
-generated netlist reproduces in its DC figures to the last digit.
+The figures below are the worst of each row in one run of
+``signoff run signoff/ldo12.toml --only spec`` on the netlist and benches
+of this change, on 2026-12-22, with the corners and conditions of each row.
+The stretch rows are printed and gate nothing.
 
-==================================  ==============  ================  ========
-Figure                              Value           Condition         Limit
-==================================  ==============  ================  ========
-VOUT                                1.1985 V to     tt, ss, ff;       1.164 V
-                                    1.2099 V        2.2 V and 2.7 V;  to 1.236
-                                                    0 to 10 mA        V
-Quiescent current                   37.7 µA to      tt, ss, ff        60 µA
-                                    49.7 µA
-Line regulation                     0.78 mV/V to    tt, ss, ff        5 mV/V
-                                    2.65 mV/V
-Load regulation                     0.010 mV/mA to  tt, ss, ff        1 mV/mA
-                                    0.050 mV/mA
-Phase margin                        62.9° to 78.8°  tt and ss runs    45°
-                                                    that converged
-Start-up, 10 mA                     13.7 µs tt,     prototype runs    10 µs
-                                    9.2 µs ff,
-                                    20.3 µs ss
-==================================  ==============  ================  ========
+===============================  ============  =============================  ===========  ======
+Row                              Worst figure  Condition                      Limit        Result
+===============================  ============  =============================  ===========  ======
+vout                             1.1989 V to   tt, ss, ff; 2.2 V and 2.7 V;   1.164 V to   met
+                                 1.2022 V      0, 100 µA, 10 mA               1.236 V
+line_regulation                  2.51 mV/V     ff, 10 mA                      5 mV/V       met
+load_regulation                  0.059 mV/mA   ss, 2.2 V                      1 mV/mA      met
+phase_margin                     59.5°         ff, 2.7 V, 0 A                 45°          met
+quiescent_current                50.6 µA       ff, 2.7 V                      60 µA        met
+startup_time                     16.9 µs       ss, 2.7 V, 10 mA; 9 of 12      10 µs        missed
+                                               runs above 10 µs
+phase_margin_load_capacitance    50.6°         ff, 2.7 V, 0 A, 100 pF         45°          met
+startup_load_capacitance         25 µs         ff, 0 A, 100 pF: VOUT not      10 µs        missed
+                                               settled in the window
+release_peak                     2.687 V       ff, 10 mA to 0                 1.32 V       missed
+ramp_peak                        2.699 V       ff, 1 µs ramp                  1.32 V       missed
+ramp_settling                    15 µs         tt, 1 µs ramp: not settled     10 µs        missed
+startup_mismatch                 11.2 µs to    tt, 10 mA, 30 samples          10 µs        missed
+                                 25 µs
+undershoot, stretch              477 mV        ss                             120 mV       missed
+psrr_1mhz, stretch               +1.2 dB       ff, 10 mA                      −20 dB       missed
+powerdown_current, stretch       17.9 nA       ss                             100 nA       met
+vout_spread, stretch             0.0224        tt, σ/mean of 30 samples       0.0067       missed
+undershoot, 100 pF, stretch      527 mV        ss                             120 mV       missed
+overshoot, 100 pF, printed       843 mV        tt                             none         printed
+===============================  ============  =============================  ===========  ======
 
-Operating points at ss and 2.7 V took more than ten minutes in some runs
-of the loop and load benches. The benches now start from a nodeset on the
-net names of this schematic, and the operating-point benches stop at two
-or three minutes, so such a run fails its item.
+The start-up rows miss mainly at zero load and at ss with 2.7 V. In the
+start-up runs looked at while building, VREF overshot after the release
+and VOUT followed it to about 2.1 V at tt, and at zero load only the
+divider brings VOUT back. At 10 mA the start-up takes 8.1 µs to 9.4 µs at
+ss 2.2 V and ff, and 11.3 µs to 11.9 µs at tt.
+
+Operating points of the regulator can reach the bandgap's high-current
+state or an active start-up pull in ngspice's stepping. The benches with EN
+high therefore start from a nodeset of VREF and the released start-up on
+the schematic's net names, and the operating-point benches stop at two or
+three minutes, so a run that still wanders fails its item.
 
 5 Start-up with amplifier offset
 ================================
 
 ``make study-startup-offset`` runs the bandgap alone from the EN-low
 operating point with a bench current into A or B that moves VREF as far
-as a ±3σ input offset (±0.93 mV) does at tt. Its run on this netlist
-printed the figures below; a settle time of 9 µs with hung = 1 is the
-whole window after EN.
+as a ±3σ input offset (±0.93 mV) does at tt: 34.84 nA into A and 12.18 nA
+into B. Its run on this netlist printed the figures below. A settle time
+of 9 µs with hung = 1 is the whole window after EN.
 
 =============  ==========  ==========  =====
 Case           VREF, V     Settle, µs  Hung
 =============  ==========  ==========  =====
-tt, A          0.619773    9           1
-tt, B          0.61028     9           1
-ss cold, A     0.646245    9           1
-ss cold, B     0.641664    9           1
-ss, A          0.664241    9           1
-ss, B          0.67291     9           1
-ff, A          0.606661    4.316       0
-ff, B          0.59648     4.370       0
+tt, A          0.610607    9           1
+tt, B          0.599889    7.293       0
+ss cold, A     0.611708    9           1
+ss cold, B     0.599553    6.838       0
+ss, A          0.632917    9           1
+ss, B          0.634206    9           1
+ff, A          0.607914    3.221       0
+ff, B          0.597846    3.284       0
 =============  ==========  ==========  =====
 
-No case stays in the resistor-only state: READY is high by 10 µs in every
-case. The six flagged cases have not settled within 1 % at the end of the
-10 µs window, or settle outside 0.591 V to 0.609 V. VREF overshoots to
-about 1.3 V at tt after the release. These are findings for the bandgap
-cell and stand on signoff/pending.
+No case stays in the resistor-only state: READY is high by the end of the
+window in every case. At tt and ss cold the +3σ case settles above
+0.609 V, and at ss neither case has settled within 1 % in the 10 µs window.
+These are findings for the bandgap cell and stand on signoff/pending.
+
+6 Predictions against ngspice
+=============================
+
+``make predictions`` ran every prediction of the sizer through
+``signoff sim`` on this netlist at the corner and condition that the
+prediction names. Fourteen lie within 25 %; the six below do not, and
+stand on signoff/pending.
+
+==================  ===============  ===============  ==================
+Prediction          Sizer            ngspice          Condition
+==================  ===============  ===============  ==================
+UGF at 10 mA        58.8 kHz         95.8 kHz         ss, 2.2 V, 100 pF
+Undershoot          20 mV            no figure        tt, 2.2 V; the
+                                                      step run did not
+                                                      finish in 4 min
+PSRR at 1 MHz       −2.61 dB         −1.96 dB         ff, 2.7 V, 0 A
+3σ VOUT spread      1.96 %           6.71 %           tt, 30 samples
+Load regulation     0.026 mV/mA      0.059 mV/mA      ss, 2.2 V
+Line regulation     0.012 mV/V       0.100 mV/V       ss, 2.2 V, 0 A
+==================  ===============  ===============  ==================
+
+The spread is three times the prediction because the bandgap amplifier's
+fold nodes sit near 40 mV, where the sinks work as resistors and the
+mismatch of the folded cascodes reaches the current ("ldo12 design
+review", row 25). The start-up time at ss, 2.2 V, 10 mA with 100 pF
+added is 8.09 µs against the predicted 8.37 µs.

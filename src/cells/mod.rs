@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// cells/mod.rs    Drawn cells, each with its devices and placement
+// cells/mod.rs    Cells of the regulator, each with its device list
 // ----------------------------------------------------------------------------
 
 use crate::devices::{Device, DeviceList, Kind, Slot};

@@ -18,20 +18,20 @@ On a fresh machine, two commands do the work.
 
 The other targets are listed below.
 
-| Target                   | What it does |
-|--------------------------|--------------|
-| `make tables`            | sweeps the kit's devices at tt, ss and ff into build/gmid ("gm/ID and npn13G2 tables") |
-| `make size`              | sizes `ldo12` from the design targets into designs/ldo12.toml and prints the predictions ("ldo12 equation sizer") |
-| `make signoff`           | runs `signoff run signoff/ldo12.toml` on what `make` built |
-| `make predictions`       | runs each prediction's bench at its corner and condition on the schematic and rewrites the predictions' section of signoff/pending ("ldo12 equation sizer", section 4) |
-| `make guard-ring`        | runs the project's guard-ring rule on the bandgap core |
-| `make cases-gmid`        | writes the small tables of tests/cases/gmid again |
-| `make bench-tables`      | times the table build against one ngspice process for each device length |
-| `make study-low-current` | repeats the low-current study of the "bgr_core" notes |
-| `make study-ratio`       | repeats the R1/R0 study of the "bgr_core" notes |
-| `make study-kit`         | runs the rppd and MOS pair figures that the sizer's kit values are compared with |
-| `make study-startup-offset` | starts the bandgap from EN low with a 3 sigma amplifier offset either way, at tt, ss, ff and ss cold |
-| `make mc`                | runs the Monte Carlo rows with 100 samples, outside CI |
+| Target                      | What it does |
+|-----------------------------|--------------|
+| `make tables`               | sweeps the kit's devices at tt, ss and ff into build/gmid ("gm/ID and npn13G2 tables") |
+| `make size`                 | sizes `ldo12` from the design targets into designs/ldo12.toml and prints the predictions ("ldo12 equation sizer") |
+| `make signoff`              | runs `signoff run signoff/ldo12.toml` on what `make` built |
+| `make predictions`          | runs each prediction's bench at its corner and condition on the schematic and rewrites the predictions' section of signoff/pending ("ldo12 equation sizer", section 4) |
+| `make guard-ring`           | runs the project's guard-ring rule on the bandgap core |
+| `make cases-gmid`           | writes the small tables of tests/cases/gmid again |
+| `make bench-tables`         | times the table build against one ngspice process for each device length |
+| `make study-low-current`    | repeats the low-current study of the "bgr_core" notes |
+| `make study-ratio`          | repeats the R1/R0 study of the "bgr_core" notes |
+| `make study-kit`            | runs the rppd and MOS pair figures that the sizer's kit values are compared with |
+| `make study-startup-offset` | starts the bandgap from EN low with a bench current that stands for a 3σ amplifier offset either way, at tt, ss, ff and ss at −40 °C ("ldo12 schematic", section 5) |
+| `make mc`                   | runs the Monte Carlo rows with 100 samples, outside CI |
 
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
 builds, tests, signs off and prints signoff/pending.
