@@ -126,9 +126,16 @@ length, and its cascode likewise. Every bias current is a copy of the
 mirror at the same length, scaled in width. The bandgap amplifier is a
 pmos pair on an nmos mirror load, at 0.5 µA a side. The sizer tries every
 pair of finger counts from 1 to 60 and keeps the least area whose offset
-σ meets its budget. The load's term is referred to the input by
-gm_load/gm_input. The start-up comparison carries a quarter of the
-replica's share of the pair current, as a scaled mirror copy.
+σ meets its budget, or the least offset when none does. The load's term
+is referred to the input by gm_load/gm_input. The design targets draw the
+pair at L 2.5 µm, because at L 10 µm its gate capacitance held nodes A and
+B for about 5 µs after the start-up's release ("ldo12 design review",
+row 26). At 60 fingers the offset σ is 0.31 mV against the 0.25 mV
+target. The netlist draws the amplifier as a folded cascode whose sinks
+are not the record's load ("ldo12 schematic", section 3), so the load's
+term here is the sizer's model, not the drawn circuit. The start-up
+comparison carries a quarter of the replica's share of the pair current,
+as a scaled mirror copy.
 
 3.4 Error amplifier
 -------------------
@@ -191,9 +198,10 @@ a diode from VIN into the load's admittance.
 
 The predictions below were printed by ``make`` on the development machine
 at this record, build/sizing/predictions.txt. Each is the worst over the
-cases named. None is compared with ngspice yet: ``make predictions``
-compares them once ``ldo12`` has a netlist and benches, and each stands on
-signoff/pending as a kaldo:prediction row until then.
+cases named. ``make predictions`` compares each with ngspice on the
+schematic; its run on this record is given in "ldo12 schematic",
+section 6, and each prediction more than 25 % off stands on
+signoff/pending as a kaldo:prediction row.
 
 ========================  ==========  ======  ==================================  ===============
 Figure                    Value       Unit    Worst case                          Limit
@@ -215,7 +223,7 @@ VOUT                      1.200       V       ff, −40 °C                     
 Start-up time             8.371       µs      ss, 2.2 V, 10 mA, 100 pF added      ≤ 10
 Undershoot                20          mV      the path's threshold at every case  ≤ 120
 PSRR at 1 MHz             −2.608      dB      ff, 2.7 V, 0                        ≤ −20
-3σ VOUT spread            1.894       %       tt, mismatch                        ≤ 2
+3σ VOUT spread            1.96        %       tt, mismatch                        ≤ 2
 Load regulation           0.02642     mV/mA   ss, 2.2 V                           ≤ 1
 Line regulation           0.01199     mV/V    ss, 125 °C                          ≤ 5
 ========================  ==========  ======  ==================================  ===============
@@ -282,8 +290,8 @@ Minimum load                   25.17         µA      the divider current
 UGF at the binding case        195.3         kHz     0.4 of the output pole, 544 kHz at ff
 Cc                             5.458         pF      one cap_cmim of 60.27 µm
 Pass W                         285           µm      57 fingers of 5 µm, l 0.4 µm
-VOUT σ from mismatch           7.592         mV      ≤ 7, unmet
-Bandgap amplifier offset σ     0.2494        mV      ≤ 0.25
+VOUT σ from mismatch           7.858         mV      ≤ 7, unmet
+Bandgap amplifier offset σ     0.3118        mV      ≤ 0.25, unmet
 Error amplifier offset σ       0.9458        mV      ≤ 0.95
 Transient path into G          119.4         µA      ≥ 100 at ss
 VOUT peak on load release      1.232         V       ≤ 1.32
@@ -298,7 +306,7 @@ mismatch, which moves the pair's currents.
 Term                         σ at VOUT   Multiplier or note
 ===========================  ==========  =====================================
 npn13G2 pair                 5.413 mV    2·R2/R0 = 9.67 on 0.560 mV
-Bandgap amplifier offset     2.700 mV    2·R2·(1/R0 + 1/R1) = 10.83
+Bandgap amplifier offset     3.375 mV    2·R2·(1/R0 + 1/R1) = 10.83
 Bandgap mirror               3.556 mV    L 10 µm at gm/ID 12
 rppd strings                 2.070 mV    R0, R1 and R2
 Error amplifier offset       1.892 mV    1/β = 2
@@ -310,7 +318,7 @@ the sg13_hv_pmos table now reaches, was tried with copies of the targets:
 at gm/ID 8 it gives 7.001 mV and a start-up time of 9.78 µs, and at gm/ID
 10 it gives 6.969 mV but 11.37 µs, because the gates of the longer mirror
 take 4.33 µs and 5.92 µs to pull down. The binding start-up row is kept,
-and the figure stands on signoff/pending. The 3σ spread of 1.894 % is
+and the figure stands on signoff/pending. The 3σ spread of 1.96 % is
 still within the stretch row's 2 %.
 
 6 Checks
