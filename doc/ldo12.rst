@@ -155,8 +155,8 @@ ff, A          0.607914    3.221       0
 ff, B          0.597846    3.284       0
 =============  ==========  ==========  =====
 
-No case stays in the resistor-only state: READY is high by the end of the
-window in every case. At tt and ss cold the +3σ case settles above
+No case stays in the resistor-only state: READY is high at the end of the
+window in every case, read from a copy of the deck that also prints it. At tt and ss cold the +3σ case settles above
 0.609 V, and at ss neither case has settled within 1 % in the 10 µs window.
 These are findings for the bandgap cell and stand on signoff/pending.
 
