@@ -22,13 +22,13 @@ pub fn hierarchy(record: &Record) -> Result<Vec<DeviceList>, RecordError> {
 
     let mut top = Schematic::new("ldo12", "Capless 1.2 V regulator, VIN 2.2 V to 2.7 V, 0 to 10 mA", &PORTS);
     top.instance("enable", &control, &["VIN", "VSS", "EN", "DISABLE", "READY", "G"]);
-    top.instance("bandgap", &reference, &["VIN", "VSS", "EN", "DISABLE", "VREF", "MIRROR", "CASCODE", "BIAS", "CASCODE_N", "READY"]);
-    top.instance("error_amplifier", &amplifier, &["VIN", "VSS", "DISABLE", "READY", "VREF", "FB", "G", "MIRROR", "CASCODE", "CASCODE_N", "BOOST"]);
+    top.instance("bandgap", &reference, &["VIN", "VSS", "EN", "VREF", "IBIAS_AMPLIFIER", "IBIAS_PATHS", "READY"]);
+    top.instance("error_amplifier", &amplifier, &["VIN", "VSS", "EN", "DISABLE", "READY", "VREF", "FB", "G", "IBIAS_AMPLIFIER", "BOOST"]);
     top.instance("pass_device", &pass, &["VIN", "G", "VOUT"]);
     top.instance("divider", &strings, &["SENSE", "FB", "VSS"]);
     top.instance("compensation", &miller, &["G", "VOUT"]);
     top.instance("output_capacitor", &output, &["VOUT", "VSS"]);
-    top.instance("transient_path", &paths, &["VIN", "VSS", "EN", "DISABLE", "VOUT", "G", "MIRROR", "CASCODE", "BIAS", "CASCODE_N", "BOOST"]);
+    top.instance("transient_path", &paths, &["VIN", "VSS", "EN", "DISABLE", "VOUT", "G", "IBIAS_PATHS", "BOOST"]);
     let ldo12 = top.finish();
     Ok(vec![core, reference, amplifier, pass, strings, miller, output, paths, control, ldo12])
 }
