@@ -139,6 +139,11 @@ message names the table file and, for a row, its line.
   short row, a non-positive measured value, other columns, no rows.
 - A row is out of order, or the grid is not complete over length and VDS,
   or over temperature and current.
+- A VGS step inside a curve is not the table's step, the step that most
+  rows take: a row is missing or added inside the curve. The message names
+  the curve's length and VDS and the two VGS values. The floor leaves out
+  rows at the bottom of a curve only, so a row missing from the bottom or
+  the top of a curve is not found this way.
 - The point lies outside the table: a length, VDS, current or temperature
   past the grid, or a gm/ID above a curve's greatest or below its least.
 - gm/ID is not monotonic where it was asked for: after the curve falls
@@ -155,9 +160,12 @@ message names the table file and, for a row, its line.
 tables in tests/cases/gmid, which ``kaldo tables --grid small`` writes at
 tt and ``make cases-gmid`` copies there. ``make test`` also builds them
 again and compares them with the committed ones. The tests cover a row out
-of order, a bump in gm/ID, a point just past each end of each axis, an
-unknown device, corner and kit (the made-up kit name nokit), and missing
-and garbled files.
+of order, a row deleted inside a curve, a duplicated row, a row added
+between two steps, a bump in gm/ID, a point just past each end of each
+axis, an unknown device, corner and kit (the made-up kit name nokit), and
+missing and garbled files. A test in tests/sizing.rs deletes the row of
+sg13_hv_pmos at tt, l 1 µm, VSD 1 V, VSG 0.58 V from a copy of the built
+tables, and the sizer stops on it.
 
 5.2 Second simulation
 ---------------------

@@ -146,6 +146,72 @@ fn row_out_of_order_is_refused_with_its_line() {
 }
 
 #[test]
+fn row_deleted_inside_a_curve_is_refused_with_its_curve_and_vgs() {
+    let text = fs::read_to_string(case("sg13_hv_pmos")).expect("case");
+    let deleted = line_of(&text, "2,1.5,0.6,");
+    let cut: String = text.lines().filter(|line| !line.starts_with("2,1.5,0.6,")).map(|line| format!("{line}\n")).collect();
+    let path = edited("deleted_row", "sg13_hv_pmos", |_| cut.clone());
+    match MosTable::read(&path, Device::HvPmos, "tt") {
+        Err(error @ TableError::Step { .. }) => {
+            let TableError::Step { line, .. } = &error else { unreachable!() };
+            assert_eq!(*line, deleted);
+            let message = error.to_string();
+            assert!(message.contains("deleted_row/sg13_hv_pmos/tt.csv"), "{message}");
+            assert!(message.contains("l 2 um, vds 1.5 V"), "{message}");
+            assert!(message.contains("vgs 0.5 V to 0.7 V"), "{message}");
+            assert!(message.contains("step is 0.1 V"), "{message}");
+        }
+        other => panic!("expected a step refusal, got {other:?}"),
+    }
+
+    // The row before the top of the first curve
+    let top = line_of(&text, "0.4,0.3,2.7,");
+    let cut: String = text.lines().filter(|line| !line.starts_with("0.4,0.3,2.6,")).map(|line| format!("{line}\n")).collect();
+    let path = edited("deleted_below_top", "sg13_hv_pmos", |_| cut.clone());
+    match MosTable::read(&path, Device::HvPmos, "tt") {
+        Err(TableError::Step { line, message, .. }) => {
+            assert_eq!(line, top - 1);
+            assert!(message.contains("l 0.4 um, vds 0.3 V steps from vgs 2.5 V to 2.7 V"), "{message}");
+        }
+        other => panic!("expected a step refusal, got {other:?}"),
+    }
+}
+
+#[test]
+fn row_added_inside_a_curve_is_refused() {
+    let text = fs::read_to_string(case("sg13_hv_pmos")).expect("case");
+    let row = line_of(&text, "2,1.5,0.6,");
+    let original = text.lines().nth(row - 1).expect("row").to_string();
+
+    // Duplicated row
+    let doubled = text.replacen(&format!("{original}\n"), &format!("{original}\n{original}\n"), 1);
+    let path = edited("duplicated_row", "sg13_hv_pmos", |_| doubled.clone());
+    assert!(matches!(MosTable::read(&path, Device::HvPmos, "tt"), Err(TableError::OutOfOrder { line, .. }) if line == row + 1));
+
+    // A row between two grid steps
+    let halfway = with_field(&original, 2, "0.65");
+    let added = text.replacen(&format!("{original}\n"), &format!("{original}\n{halfway}\n"), 1);
+    let path = edited("added_row", "sg13_hv_pmos", |_| added.clone());
+    match MosTable::read(&path, Device::HvPmos, "tt") {
+        Err(TableError::Step { line, message, .. }) => {
+            assert_eq!(line, row + 1);
+            assert!(message.contains("vgs 0.6 V to 0.65 V"), "{message}");
+        }
+        other => panic!("expected a step refusal, got {other:?}"),
+    }
+}
+
+#[test]
+fn intact_tables_read_with_their_own_step() {
+    for (device, step) in [(Device::HvPmos, 0.1), (Device::LvNmos, 0.05)] {
+        let table = MosTable::read(&case(device.name()), device, "tt").expect("intact table");
+        for curve in &table.curves {
+            assert!(curve.windows(2).all(|pair| (pair[1].vgs - pair[0].vgs - step).abs() < 1e-9), "{}", device.name());
+        }
+    }
+}
+
+#[test]
 fn npn_rows_out_of_order_are_refused() {
     let text = fs::read_to_string(case("npn13G2")).expect("case");
     let row = line_of(&text, "15,1.000000e-8");

@@ -240,24 +240,46 @@ fn missing_and_garbled_tables_fail() {
     assert!(matches!(sizing::run(&targets, &limits, &empty), Err(SizingError::Table(_))));
 
     // A copy of the built tables with one ss row cut short
-    let copy = scratch("garbled_tables");
-    for device in ["sg13_hv_pmos", "sg13_hv_nmos", "npn13G2", "sg13_lv_nmos", "sg13_lv_pmos"] {
-        fs::create_dir_all(copy.join(device)).expect("device folder");
-        for corner in ["tt", "ss", "ff"] {
-            let text = fs::read_to_string(path(&format!("build/gmid/{device}/{corner}.csv"))).expect("built table");
-            let text = if device == "sg13_hv_pmos" && corner == "ss" {
-                let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
-                let last = lines.len() - 1;
-                lines[last] = lines[last].rsplit_once(',').expect("fields").0.to_string();
-                lines.join("\n") + "\n"
-            } else {
-                text
-            };
-            fs::write(copy.join(device).join(format!("{corner}.csv")), text).expect("table copy");
-        }
-    }
+    let copy = tables_with("garbled_tables", "sg13_hv_pmos", "ss", |text| {
+        let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+        let last = lines.len() - 1;
+        lines[last] = lines[last].rsplit_once(',').expect("fields").0.to_string();
+        lines.join("\n") + "\n"
+    });
     match sizing::run(&targets, &limits, &copy) {
         Err(SizingError::Table(error)) => assert!(error.to_string().contains("ss.csv"), "{error}"),
         other => panic!("expected a table error, got {other:?}"),
     }
+}
+
+#[test]
+fn a_row_deleted_inside_a_curve_stops_the_sizer() {
+    let targets = path("designs/ldo12.spec.toml");
+    let limits = path("signoff/ldo12.limits.toml");
+    let copy = tables_with("deleted_row", "sg13_hv_pmos", "tt", |text| {
+        assert!(text.lines().any(|line| line.starts_with("1,1,0.58,")), "the built table holds the row");
+        text.lines().filter(|line| !line.starts_with("1,1,0.58,")).map(|line| format!("{line}\n")).collect()
+    });
+    match sizing::run(&targets, &limits, &copy) {
+        Err(SizingError::Table(error)) => {
+            let message = error.to_string();
+            assert!(message.contains("deleted_row/sg13_hv_pmos/tt.csv"), "{message}");
+            assert!(message.contains("curve l 1 um, vds 1 V steps from vgs 0.57 V to 0.59 V"), "{message}");
+        }
+        other => panic!("expected a table error, got {other:?}"),
+    }
+}
+
+/// A copy of the built tables with `edit` applied to one of them
+fn tables_with(test: &str, edited: &str, edited_corner: &str, edit: impl Fn(&str) -> String) -> PathBuf {
+    let copy = scratch(test);
+    for device in ["sg13_hv_pmos", "sg13_hv_nmos", "npn13G2", "sg13_lv_nmos", "sg13_lv_pmos"] {
+        fs::create_dir_all(copy.join(device)).expect("device folder");
+        for corner in ["tt", "ss", "ff"] {
+            let text = fs::read_to_string(path(&format!("build/gmid/{device}/{corner}.csv"))).expect("built table");
+            let text = if device == edited && corner == edited_corner { edit(&text) } else { text };
+            fs::write(copy.join(device).join(format!("{corner}.csv")), text).expect("table copy");
+        }
+    }
+    copy
 }

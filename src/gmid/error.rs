@@ -16,6 +16,7 @@ pub enum TableError {
     Grid          { path: String, message: String },
     OutOfRange    { path: String, quantity: String, value: f64, low: f64, high: f64, unit: &'static str },
     NotMonotonic  { path: String, line: usize, message: String },
+    Step          { path: String, line: usize, message: String },
     Sweep         { corner: String, message: String },
 }
 
@@ -44,6 +45,9 @@ impl fmt::Display for TableError {
             ),
             TableError::NotMonotonic { path, line, message } => {
                 write!(formatter, "table {path}, line {line}: gm/ID is not monotonic where it was asked for, {message}")
+            }
+            TableError::Step { path, line, message } => {
+                write!(formatter, "table {path}, line {line}: VGS row missing or added inside a curve, {message}")
             }
             TableError::Sweep { corner, message } => write!(formatter, "sweep of corner {corner}: {message}"),
         }

@@ -318,8 +318,48 @@ impl MosTable {
                 curves.push(curve);
             }
         }
+        check_steps(&shown, &curves)?;
         Ok(MosTable { path: shown, device, corner: corner.to_string(), lengths, vds, curves })
     }
+}
+
+/// VGS step between two rows, in microvolts
+fn step_microvolts(before: &MosRow, after: &MosRow) -> i64 {
+    ((after.vgs - before.vgs) * 1e6).round() as i64
+}
+
+/// Every step inside a curve must be the table's step, the one most rows take.
+fn check_steps(path: &str, curves: &[Vec<MosRow>]) -> Result<(), TableError> {
+    let mut counts: Vec<(i64, usize)> = Vec::new();
+    for pair in curves.iter().flat_map(|curve| curve.windows(2)) {
+        let step = step_microvolts(&pair[0], &pair[1]);
+        match counts.iter_mut().find(|(known, _)| *known == step) {
+            Some((_, count)) => *count += 1,
+            None => counts.push((step, 1)),
+        }
+    }
+    let Some(&(table_step, _)) = counts.iter().max_by(|first, second| first.1.cmp(&second.1).then(second.0.cmp(&first.0)))
+    else {
+        return Ok(());
+    };
+    for pair in curves.iter().flat_map(|curve| curve.windows(2)) {
+        let (before, after) = (&pair[0], &pair[1]);
+        if step_microvolts(before, after) != table_step {
+            return Err(TableError::Step {
+                path:    path.to_string(),
+                line:    after.line,
+                message: format!(
+                    "curve l {} um, vds {} V steps from vgs {} V to {} V, where the table's step is {} V",
+                    after.length_um,
+                    after.vds,
+                    before.vgs,
+                    after.vgs,
+                    table_step as f64 / 1e6
+                ),
+            });
+        }
+    }
+    Ok(())
 }
 
 impl NpnTable {
