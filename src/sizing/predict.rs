@@ -5,7 +5,7 @@
 use std::f64::consts::PI;
 
 use super::equations::{
-    charge_time, edge_excursion, greatest, least, miller_ugf, psrr_db, settle_time, slew_time, LoopModel,
+    charge_time, edge_excursion, greatest, least, miller_ugf, psrr_db, settle_time, slew_time, LoopFigures, LoopModel,
 };
 use crate::record::format_nanometres;
 
@@ -331,6 +331,24 @@ fn load_text(load: f64) -> String {
 // Predictions
 // ============================================================================
 
+/// What every family of figures reads: the corners' points and amplifiers
+struct Setting<'a> {
+    spec:       &'a DesignSpec,
+    limits:     &'a Limits,
+    tables:     &'a CornerTables,
+    typical:    usize,
+    room:       CorePoint,
+    points:     Vec<CornerPoint>,
+    amplifiers: Vec<Amplifier>,
+}
+
+/// One loop case solved with the chosen Cc
+struct Solved {
+    case:    Case,
+    built:   Loop,
+    figures: LoopFigures,
+}
+
 pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &CornerTables) -> Result<Predictions, SizingError> {
     let typical = tables.index("tt")?;
     let room = core_point(&tables.npn[typical], sizes.core, unit_resistance(spec, "typ", ROOM)?, ROOM)?;
@@ -341,10 +359,46 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         amplifiers.push(amplifier(spec, sizes, tables, &point)?);
         points.push(point);
     }
+    let setting = Setting { spec, limits, tables, typical, room, points, amplifiers };
+
+    let loops = loop_family(&setting, sizes)?;
+    let sizes = &*sizes;
+    let dc = dc_family(&setting, sizes, &loops.solved)?;
+    let startup = startup_family(&setting, sizes, &loops.solved)?;
+    let edges = edge_family(&setting, sizes, &loops)?;
+    let mismatch = mismatch_family(&setting, sizes);
+
+    let mut figures = loops.per_load;
+    figures.extend([dc.quiescent_typical, dc.quiescent_greatest]);
+    figures.extend(dc.vout);
+    figures.extend([startup, edges.undershoot, loops.psrr, mismatch.spread, dc.load_regulation, dc.line_regulation]);
+    let mut derived = vec![dc.ratio, dc.branch, loops.gain, dc.sensitivity, dc.minimum_load, loops.ugf, loops.miller_figure, dc.pass_width];
+    derived.extend(mismatch.sigma);
+    derived.extend([edges.into_gate, edges.peak, loops.load_capacitance, dc.headroom]);
+    Ok(Predictions { figures, derived, miller: loops.miller, room: setting.room })
+}
+
+// ============================================================================
+// Loop figures
+// ============================================================================
+
+/// Cc, every loop case solved with it, and the loop figures
+struct LoopFamily {
+    miller:           f64,
+    solved:           Vec<Solved>,
+    per_load:         Vec<Figure>,
+    psrr:             Figure,
+    gain:             Figure,
+    ugf:              Figure,
+    miller_figure:    Figure,
+    load_capacitance: Figure,
+}
+
+fn loop_family(setting: &Setting, sizes: &mut Sizes) -> Result<LoopFamily, SizingError> {
+    let Setting { spec, limits, tables, .. } = *setting;
     let added = [0.0, spec.output.load_capacitance];
-    let full = limits.full_load();
     let mut cases = Vec::new();
-    for point in &points {
+    for point in &setting.points {
         for supply in &limits.supplies {
             for load in &limits.loads {
                 for capacitance in added {
@@ -354,11 +408,68 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         }
     }
 
-    // Cc from the zero-load cases with the largest load capacitance
+    let (miller, binding) = choose_miller(setting, sizes, &cases)?;
+
+    // Loop figures of every case
+    let mut solved = Vec::new();
+    for case in &cases {
+        let amplifier = &setting.amplifiers[case.point.index];
+        let built = loop_of(sizes, tables, case, amplifier, miller)?;
+        let figures = built.model.figures().ok_or_else(|| SizingError::Target {
+            target:  "phase_margin".to_string(),
+            best:    "no crossing".to_string(),
+            message: format!("the loop gain never crosses 0 dB at {}", describe(tables, case)),
+        })?;
+        solved.push(Solved { case: *case, built, figures });
+    }
+
+    let mut per_load = Vec::new();
+    for load in &limits.loads {
+        let chosen: Vec<&Solved> = solved.iter().filter(|solved| solved.case.load == *load).collect();
+        let gains: Vec<f64> = chosen.iter().map(|solved| solved.figures.dc_gain_db).collect();
+        let crossings: Vec<f64> = chosen.iter().map(|solved| solved.figures.ugf).collect();
+        let margins: Vec<f64> = chosen.iter().map(|solved| solved.figures.phase_margin).collect();
+        let (text, key) = (load_text(*load), load_key(*load));
+        let (gain, crossing, margin) = (pick(least(&gains), "loop cases")?, pick(least(&crossings), "loop cases")?, pick(least(&margins), "loop cases")?);
+        per_load.push(
+            Figure::new(&format!("loop gain at {text}"), gains[gain], "dB", describe(tables, &chosen[gain].case), None)
+                .checked(&format!("loop_gain_{key}"), "loop.gain_db", condition(tables, &chosen[gain].case)),
+        );
+        per_load.push(
+            Figure::new(&format!("UGF at {text}"), crossings[crossing] * 1e-3, "kHz", describe(tables, &chosen[crossing].case), None)
+                .checked(&format!("ugf_{key}"), "loop.ugf_hz", condition(tables, &chosen[crossing].case))
+                .scaled("Hz", 1e3),
+        );
+        per_load.push(
+            Figure::new(&format!("phase margin at {text}"), margins[margin], "deg", describe(tables, &chosen[margin].case), Limit::at_least(limits.phase_margin, true))
+                .checked(&format!("phase_margin_{key}"), "loop.pm_deg", condition(tables, &chosen[margin].case)),
+        );
+    }
+
+    let psrr = psrr_figure(setting, &solved)?;
+
+    // Amplifier gain, crossing and Cc
+    let gains: Vec<f64> = setting.amplifiers.iter().map(|amplifier| 20.0 * amplifier.gain.log10()).collect();
+    let weakest = pick(least(&gains), "corners")?;
+    let gain = Figure::new("EA DC gain at G", gains[weakest], "dB", corner_text(tables, weakest), Limit::at_least(spec.budget.gain_db, true));
+    let binding_loop = solved
+        .iter()
+        .find(|solved| solved.case.point.index == binding.point.index && solved.case.supply == binding.supply && solved.case.load == 0.0 && solved.case.added == binding.added)
+        .expect("binding case");
+    let ugf = Figure::new("UGF", binding_loop.figures.ugf * 1e-3, "kHz", format!("{}, output pole {:.0} kHz", describe(tables, &binding), binding_loop.figures.output_pole * 1e-3), None);
+    let miller_figure = Figure::new("Cc", miller * 1e12, "pF", format!("{} x cap_cmim of {} sides", sizes.miller_units, format_nanometres(sizes.miller_side)), None);
+    let load_capacitance = Figure::new("maximum load capacitance", spec.output.load_capacitance * 1e12, "pF", "held in the loop and start-up figures".to_string(), None);
+    Ok(LoopFamily { miller, solved, per_load, psrr, gain, ugf, miller_figure, load_capacitance })
+}
+
+/// Cc from the zero-load cases with the largest load capacitance, and the
+/// case that set it
+fn choose_miller(setting: &Setting, sizes: &mut Sizes, cases: &[Case]) -> Result<(f64, Case), SizingError> {
+    let Setting { spec, tables, .. } = *setting;
     let mut needed = Vec::new();
     let binding: Vec<&Case> = cases.iter().filter(|case| case.load == 0.0 && case.added > 0.0).collect();
     for case in &binding {
-        let amplifier = &amplifiers[case.point.index];
+        let amplifier = &setting.amplifiers[case.point.index];
         let trial = loop_of(sizes, tables, case, amplifier, TRIAL_MILLER)?;
         let fixed = trial.model.miller - TRIAL_MILLER * case.point.cap;
         needed.push(miller_for(&trial.model, spec.output.pole_share, fixed) / case.point.cap);
@@ -378,46 +489,57 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     sizes.miller_units = (needed[hardest] / MILLER_UNIT - 1e-9).ceil().max(1.0) as u32;
     sizes.miller_side = mim_side(needed[hardest], sizes.miller_units);
     let miller = sizes.miller_units as f64 * kit::cmim(sizes.miller_side as f64 * 1e-9, sizes.miller_side as f64 * 1e-9, 1.0);
+    Ok((miller, *binding[hardest]))
+}
 
-    // Loop figures of every case
-    let mut loops = Vec::new();
-    for case in &cases {
-        let amplifier = &amplifiers[case.point.index];
-        let built = loop_of(sizes, tables, case, amplifier, miller)?;
-        let figures = built.model.figures().ok_or_else(|| SizingError::Target {
-            target:  "phase_margin".to_string(),
-            best:    "no crossing".to_string(),
-            message: format!("the loop gain never crosses 0 dB at {}", describe(tables, case)),
-        })?;
-        loops.push((case, built, figures));
+/// PSRR at 1 MHz, no added capacitance
+fn psrr_figure(setting: &Setting, solved: &[Solved]) -> Result<Figure, SizingError> {
+    let Setting { limits, tables, .. } = *setting;
+    let full = limits.full_load();
+    let mut rejections = Vec::new();
+    for Solved { case, built, .. } in solved {
+        if case.added != 0.0 || (case.load != 0.0 && case.load != full) {
+            continue;
+        }
+        let load_conductance = 1.0 / built.model.output_resistance - built.pass.gds;
+        let gate_to_ground = built.model.gate_capacitance - (built.pass.cgg - built.pass.cgd);
+        rejections.push((
+            *case,
+            psrr_db(PSRR_AT, built.pass.gm, built.pass.gds, load_conductance, built.model.output_capacitance, built.model.miller, built.pass.cgg - built.pass.cgd, gate_to_ground),
+        ));
     }
+    let values: Vec<f64> = rejections.iter().map(|(_, value)| *value).collect();
+    let poorest = pick(greatest(&values), "psrr cases")?;
+    Ok(Figure::new("PSRR at 1 MHz, worst", values[poorest], "dB", describe(tables, &rejections[poorest].0), Limit::at_most(limits.psrr, false))
+        .checked("psrr_1mhz", "psrr.psrr_1meg_db", condition(tables, &rejections[poorest].0)))
+}
 
-    let mut figures = Vec::new();
-    for load in &limits.loads {
-        let chosen: Vec<&(&Case, Loop, super::equations::LoopFigures)> = loops.iter().filter(|(case, _, _)| case.load == *load).collect();
-        let gains: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.dc_gain_db).collect();
-        let crossings: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.ugf).collect();
-        let margins: Vec<f64> = chosen.iter().map(|(_, _, figure)| figure.phase_margin).collect();
-        let (text, key) = (load_text(*load), load_key(*load));
-        let (gain, crossing, margin) = (pick(least(&gains), "loop cases")?, pick(least(&crossings), "loop cases")?, pick(least(&margins), "loop cases")?);
-        figures.push(
-            Figure::new(&format!("loop gain at {text}"), gains[gain], "dB", describe(tables, chosen[gain].0), None)
-                .checked(&format!("loop_gain_{key}"), "loop.gain_db", condition(tables, chosen[gain].0)),
-        );
-        figures.push(
-            Figure::new(&format!("UGF at {text}"), crossings[crossing] * 1e-3, "kHz", describe(tables, chosen[crossing].0), None)
-                .checked(&format!("ugf_{key}"), "loop.ugf_hz", condition(tables, chosen[crossing].0))
-                .scaled("Hz", 1e3),
-        );
-        figures.push(
-            Figure::new(&format!("phase margin at {text}"), margins[margin], "deg", describe(tables, chosen[margin].0), Limit::at_least(limits.phase_margin, true))
-                .checked(&format!("phase_margin_{key}"), "loop.pm_deg", condition(tables, chosen[margin].0)),
-        );
-    }
+// ============================================================================
+// DC figures
+// ============================================================================
+
+/// Currents, VOUT, regulation, the core's ratio and the mirror headroom
+struct DcFamily {
+    quiescent_typical:  Figure,
+    quiescent_greatest: Figure,
+    vout:               Vec<Figure>,
+    load_regulation:    Figure,
+    line_regulation:    Figure,
+    ratio:              Figure,
+    branch:             Figure,
+    sensitivity:        Figure,
+    minimum_load:       Figure,
+    pass_width:         Figure,
+    headroom:           Figure,
+}
+
+fn dc_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<DcFamily, SizingError> {
+    let Setting { spec, limits, tables, typical, .. } = *setting;
+    let points = &setting.points;
 
     // Quiescent current at zero load
     let mut currents = Vec::new();
-    for (point, amplifier) in points.iter().zip(&amplifiers) {
+    for (point, amplifier) in points.iter().zip(&setting.amplifiers) {
         let bias = spec.transient.bias_current * point.scale;
         let replica = point.core.pair_current * sizes.replica_units as f64 / sizes.core.units as f64;
         let compare = spec.bandgap.release_share * replica;
@@ -433,129 +555,35 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         currents.push(total);
     }
     let most = pick(greatest(&currents), "corners")?;
-    figures.push(
-        Figure::new("quiescent current, tt", currents[typical] * 1e6, "uA", corner_text(tables, typical), Limit::at_most(limits.quiescent, true))
-            .checked("quiescent_current_tt", "dc.iq_ua", corner_condition(tables, typical)),
-    );
-    figures.push(
-        Figure::new("quiescent current, greatest", currents[most] * 1e6, "uA", corner_text(tables, most), Limit::at_most(limits.quiescent, true))
-            .checked("quiescent_current", "dc.iq_ua", corner_condition(tables, most)),
-    );
+    let quiescent_typical = Figure::new("quiescent current, tt", currents[typical] * 1e6, "uA", corner_text(tables, typical), Limit::at_most(limits.quiescent, true))
+        .checked("quiescent_current_tt", "dc.iq_ua", corner_condition(tables, typical));
+    let quiescent_greatest = Figure::new("quiescent current, greatest", currents[most] * 1e6, "uA", corner_text(tables, most), Limit::at_most(limits.quiescent, true))
+        .checked("quiescent_current", "dc.iq_ua", corner_condition(tables, most));
 
     // VOUT at each corner
-    for point in &points {
+    let mut vout = Vec::new();
+    for point in points {
         let name = &tables.corners[point.index].name;
-        figures.push(
+        vout.push(
             Figure::new(&format!("VOUT, {name}"), point.vout, "V", corner_text(tables, point.index), Limit::within(limits.vout_low, limits.vout_high, true))
                 .checked(&format!("vout_{name}"), "dc.vout", corner_condition(tables, point.index)),
         );
     }
 
-    // Start-up from EN low, with the boost on stage 2
-    let mut startups = Vec::new();
-    let mirror_gates = mirror_gate_capacitance(sizes, tables, &points)?;
-    let mut reference_capacitance = Vec::new();
-    for point in &points {
-        let half = spec.error_amplifier.tail_current * point.scale / 2.0;
-        reference_capacitance.push(sizes.input.at(&tables.pmos[point.index], half, STAGE_VDS)?.cgg);
-    }
-    for (case, built, loop_figures) in &loops {
-        if case.load != 0.0 && case.load != full {
-            continue;
-        }
-        let point = &case.point;
-        let amplifier = &amplifiers[point.index];
-        let mirror = sizes.mirror.at(&tables.pmos[point.index], point.core.branch, MIRROR_VDS)?;
-        let reference = sizes.core.r2 as f64 * point.core.unit * reference_capacitance[point.index];
-        let bandgap = charge_time(mirror_gates[point.index], mirror.vgs, spec.bandgap.startup_current * point.scale)
-            + reference * (1.0 / 0.02f64).ln();
-        let slew = slew_time(built.model.miller, built.model.gate_capacitance, built.pass.vgs, 0.9 * point.vout, amplifier.stage_current + amplifier.boost_current);
-        let settle = settle_time(loop_figures.ugf, 0.1, 0.02);
-        startups.push((*case, bandgap + slew + settle, [bandgap, slew, settle]));
-    }
-    let times: Vec<f64> = startups.iter().map(|(_, time, _)| *time).collect();
-    let slowest = pick(greatest(&times), "start-up cases")?;
-    let [bandgap, slew, settle] = startups[slowest].2;
-    figures.push(
-        Figure::new(
-            "start-up time, worst",
-            times[slowest] * 1e6,
-            "us",
-            format!("{}; bandgap {:.2}, slew {:.2}, settle {:.2} us", describe(tables, &startups[slowest].0), bandgap * 1e6, slew * 1e6, settle * 1e6),
-            Limit::at_most(limits.startup, true),
-        )
-        .checked("startup_time", "startup.settle_us", condition(tables, startups[slowest].0)),
-    );
-
-    // Load step edges: undershoot and the release peak
-    let miller_at = |case: &Case| -> f64 { miller * case.point.cap };
-    let mut dips = Vec::new();
-    let mut peaks = Vec::new();
+    // Load regulation from the gate swing over the full load
     let mut regulations = Vec::new();
-    for (case, built, _) in &loops {
-        if case.load != full || case.added != 0.0 {
-            continue;
-        }
-        let light = loops
-            .iter()
-            .find(|(other, _, _)| other.load == 0.0 && other.added == 0.0 && other.point.index == case.point.index && other.supply == case.supply)
-            .expect("zero-load case");
-        let swing = built.pass.vgs - light.1.pass.vgs;
-
-        // Both paths carry the same current into G, so the dip and the rise
-        // on release come out equal.
-        let excursion = edge_excursion(swing, miller_at(case), built.model.gate_capacitance, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
-        dips.push((*case, excursion));
-        peaks.push((*case, case.point.vout + excursion));
-        let amplifier = &amplifiers[case.point.index];
-        regulations.push((*case, swing / (amplifier.gain * FEEDBACK * full)));
+    for step in full_load_steps(limits, solved) {
+        let amplifier = &setting.amplifiers[step.case.point.index];
+        regulations.push((step.case, step.swing / (amplifier.gain * FEEDBACK * limits.full_load())));
     }
-    let values: Vec<f64> = dips.iter().map(|(_, dip)| *dip).collect();
-    let deepest = pick(greatest(&values), "step cases")?;
-    figures.push(
-        Figure::new("undershoot, 0 to full load", values[deepest] * 1e3, "mV", describe(tables, &dips[deepest].0), Limit::at_most(limits.undershoot, false))
-            // The step bench rises from {iload} to full load, so the step from zero runs at iload 0.
-            .checked("undershoot", "step.undershoot_mv", Condition { iload: 0.0, ..condition(tables, dips[deepest].0) }),
-    );
-
-    // PSRR at 1 MHz, no added capacitance
-    let mut rejections = Vec::new();
-    for (case, built, _) in &loops {
-        if case.added != 0.0 || (case.load != 0.0 && case.load != full) {
-            continue;
-        }
-        let load_conductance = 1.0 / built.model.output_resistance - built.pass.gds;
-        let gate_to_ground = built.model.gate_capacitance - (built.pass.cgg - built.pass.cgd);
-        rejections.push((
-            *case,
-            psrr_db(PSRR_AT, built.pass.gm, built.pass.gds, load_conductance, built.model.output_capacitance, built.model.miller, built.pass.cgg - built.pass.cgd, gate_to_ground),
-        ));
-    }
-    let values: Vec<f64> = rejections.iter().map(|(_, value)| *value).collect();
-    let poorest = pick(greatest(&values), "psrr cases")?;
-    figures.push(
-        Figure::new("PSRR at 1 MHz, worst", values[poorest], "dB", describe(tables, &rejections[poorest].0), Limit::at_most(limits.psrr, false))
-            .checked("psrr_1mhz", "psrr.psrr_1meg_db", condition(tables, rejections[poorest].0)),
-    );
-
-    // Mismatch spread
-    let sigma = sizes.sigma.total();
-    let spread = 3.0 * sigma / (2.0 * room.vref);
-    figures.push(
-        Figure::new("3 sigma VOUT spread", spread * 100.0, "%", "tt, mismatch".to_string(), Limit::at_most(3.0 * limits.vout_spread * 100.0, false))
-            .checked("vout_spread", "dc.vout", corner_condition(tables, typical))
-            .sampled(limits.spread_samples),
-    );
-
-    // Regulation
     let values: Vec<f64> = regulations.iter().map(|(_, value)| *value).collect();
     let loosest = pick(greatest(&values), "regulation cases")?;
-    figures.push(
-        Figure::new("load regulation", values[loosest], "mV/mA", describe(tables, &regulations[loosest].0), Limit::at_most(limits.load, true))
-            .checked("load_regulation", "load.reg_mv_per_ma", condition(tables, regulations[loosest].0)),
-    );
+    let load_regulation = Figure::new("load regulation", values[loosest], "mV/mA", describe(tables, &regulations[loosest].0), Limit::at_most(limits.load, true))
+        .checked("load_regulation", "load.reg_mv_per_ma", condition(tables, &regulations[loosest].0));
+
+    // Line regulation through the mirror's output resistance
     let mut lines = Vec::new();
-    for point in &points {
+    for point in points {
         let pmos = &tables.pmos[point.index];
         let mirror = sizes.mirror.at(pmos, point.core.branch, MIRROR_VDS)?;
         let cascode = sizes.cascode.at(pmos, point.core.branch, CASCODE_VDS)?;
@@ -563,30 +591,166 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         lines.push(2.0 * sizes.core.r2 as f64 * point.core.unit / resistance);
     }
     let worst_line = pick(greatest(&lines), "corners")?;
-    figures.push(
-        Figure::new("line regulation", lines[worst_line] * 1e3, "mV/V", corner_text(tables, worst_line), Limit::at_most(limits.line, true))
-            .checked("line_regulation", "line.reg_mv_per_v", corner_condition(tables, worst_line)),
-    );
+    let line_regulation = Figure::new("line regulation", lines[worst_line] * 1e3, "mV/V", corner_text(tables, worst_line), Limit::at_most(limits.line, true))
+        .checked("line_regulation", "line.reg_mv_per_v", corner_condition(tables, worst_line));
 
-    // Derived requirements
-    let mut derived = Vec::new();
+    // Core, divider and pass device
     let core = sizes.core;
-    derived.push(Figure::new("R1/R0 from the tables", sizes.ratio, "1", format!("N = {}; drawn {}/{} = {:.3}", core.units, core.r1, core.r0, core.r1 as f64 / core.r0 as f64), None));
-    derived.push(Figure::new("branch current", room.branch * 1e6, "uA", format!("tt, 27 C; R2 of {} units", core.r2), None));
-    let gains: Vec<f64> = amplifiers.iter().map(|amplifier| 20.0 * amplifier.gain.log10()).collect();
-    let weakest = pick(least(&gains), "corners")?;
-    derived.push(Figure::new("EA DC gain at G", gains[weakest], "dB", corner_text(tables, weakest), Limit::at_least(spec.budget.gain_db, true)));
-    derived.push(Figure::new("VREF line sensitivity", lines[worst_line] * 1e3 / 2.0, "mV/V", corner_text(tables, worst_line), Limit::at_most(spec.budget.line * 1e3, true)));
-    derived.push(Figure::new("minimum load", points[typical].divider * 1e6, "uA", corner_text(tables, typical), None));
-    let binding_case = binding[hardest];
-    let binding_loop = loops
-        .iter()
-        .find(|(case, _, _)| case.point.index == binding_case.point.index && case.supply == binding_case.supply && case.load == 0.0 && case.added == binding_case.added)
-        .expect("binding case");
-    derived.push(Figure::new("UGF", binding_loop.2.ugf * 1e-3, "kHz", format!("{}, output pole {:.0} kHz", describe(tables, binding_case), binding_loop.2.output_pole * 1e-3), None));
-    derived.push(Figure::new("Cc", miller * 1e12, "pF", format!("{} x cap_cmim of {} sides", sizes.miller_units, format_nanometres(sizes.miller_side)), None));
-    derived.push(Figure::new("pass W", sizes.pass.width() * 1e6, "um", format!("{} fingers, l {} um", sizes.pass.fingers, sizes.pass.length as f64 * 1e-3), None));
-    derived.push(Figure::new("VOUT sigma from mismatch", sigma * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.budget.vout_sigma * 1e3, false)));
+    let ratio = Figure::new("R1/R0 from the tables", sizes.ratio, "1", format!("N = {}; drawn {}/{} = {:.3}", core.units, core.r1, core.r0, core.r1 as f64 / core.r0 as f64), None);
+    let branch = Figure::new("branch current", setting.room.branch * 1e6, "uA", format!("tt, 27 C; R2 of {} units", core.r2), None);
+    let sensitivity = Figure::new("VREF line sensitivity", lines[worst_line] * 1e3 / 2.0, "mV/V", corner_text(tables, worst_line), Limit::at_most(spec.budget.line * 1e3, true));
+    let minimum_load = Figure::new("minimum load", points[typical].divider * 1e6, "uA", corner_text(tables, typical), None);
+    let pass_width = Figure::new("pass W", sizes.pass.width() * 1e6, "um", format!("{} fingers, l {} um", sizes.pass.fingers, sizes.pass.length as f64 * 1e-3), None);
+
+    // Headroom of the bandgap mirror at the lowest supply
+    let lowest = limits.supplies.iter().cloned().fold(f64::INFINITY, f64::min);
+    let mut headrooms = Vec::new();
+    for point in points {
+        let pmos = &tables.pmos[point.index];
+        let mirror = sizes.mirror.at(pmos, point.core.branch, MIRROR_VDS)?;
+        let cascode = sizes.cascode.at(pmos, point.core.branch, CASCODE_VDS)?;
+        headrooms.push(lowest - point.core.vbe - mirror.vgs - 2.0 / mirror.gm_id - 2.0 / cascode.gm_id);
+    }
+    let tightest = pick(least(&headrooms), "corners")?;
+    let headroom = Figure::new("bandgap mirror headroom", headrooms[tightest], "V", format!("{}, {} V", tables.corners[tightest].name, lowest), Limit::at_least(0.0, true));
+
+    Ok(DcFamily {
+        quiescent_typical,
+        quiescent_greatest,
+        vout,
+        load_regulation,
+        line_regulation,
+        ratio,
+        branch,
+        sensitivity,
+        minimum_load,
+        pass_width,
+        headroom,
+    })
+}
+
+/// A full-load case without added capacitance and its gate swing from zero load
+struct Step<'a> {
+    case:  Case,
+    built: &'a Loop,
+    swing: f64,
+}
+
+fn full_load_steps<'a>(limits: &Limits, solved: &'a [Solved]) -> Vec<Step<'a>> {
+    let full = limits.full_load();
+    let mut steps = Vec::new();
+    for Solved { case, built, .. } in solved {
+        if case.load != full || case.added != 0.0 {
+            continue;
+        }
+        let light = solved
+            .iter()
+            .find(|other| other.case.load == 0.0 && other.case.added == 0.0 && other.case.point.index == case.point.index && other.case.supply == case.supply)
+            .expect("zero-load case");
+        steps.push(Step { case: *case, built, swing: built.pass.vgs - light.built.pass.vgs });
+    }
+    steps
+}
+
+// ============================================================================
+// Start-up
+// ============================================================================
+
+/// Start-up from EN low, with the boost on stage 2
+fn startup_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<Figure, SizingError> {
+    let Setting { spec, limits, tables, .. } = *setting;
+    let points = &setting.points;
+    let full = limits.full_load();
+    let mut startups = Vec::new();
+    let mirror_gates = mirror_gate_capacitance(sizes, tables, points)?;
+    let mut reference_capacitance = Vec::new();
+    for point in points {
+        let half = spec.error_amplifier.tail_current * point.scale / 2.0;
+        reference_capacitance.push(sizes.input.at(&tables.pmos[point.index], half, STAGE_VDS)?.cgg);
+    }
+    for Solved { case, built, figures } in solved {
+        if case.load != 0.0 && case.load != full {
+            continue;
+        }
+        let point = &case.point;
+        let amplifier = &setting.amplifiers[point.index];
+        let mirror = sizes.mirror.at(&tables.pmos[point.index], point.core.branch, MIRROR_VDS)?;
+        let reference = sizes.core.r2 as f64 * point.core.unit * reference_capacitance[point.index];
+        let bandgap = charge_time(mirror_gates[point.index], mirror.vgs, spec.bandgap.startup_current * point.scale)
+            + reference * (1.0 / 0.02f64).ln();
+        let slew = slew_time(built.model.miller, built.model.gate_capacitance, built.pass.vgs, 0.9 * point.vout, amplifier.stage_current + amplifier.boost_current);
+        let settle = settle_time(figures.ugf, 0.1, 0.02);
+        startups.push((*case, bandgap + slew + settle, [bandgap, slew, settle]));
+    }
+    let times: Vec<f64> = startups.iter().map(|(_, time, _)| *time).collect();
+    let slowest = pick(greatest(&times), "start-up cases")?;
+    let [bandgap, slew, settle] = startups[slowest].2;
+    Ok(Figure::new(
+        "start-up time, worst",
+        times[slowest] * 1e6,
+        "us",
+        format!("{}; bandgap {:.2}, slew {:.2}, settle {:.2} us", describe(tables, &startups[slowest].0), bandgap * 1e6, slew * 1e6, settle * 1e6),
+        Limit::at_most(limits.startup, true),
+    )
+    .checked("startup_time", "startup.settle_us", condition(tables, &startups[slowest].0)))
+}
+
+// ============================================================================
+// Load step edges
+// ============================================================================
+
+/// Undershoot, the release peak and the transient path's current into G
+struct EdgeFamily {
+    undershoot: Figure,
+    into_gate:  Figure,
+    peak:       Figure,
+}
+
+fn edge_family(setting: &Setting, sizes: &Sizes, loops: &LoopFamily) -> Result<EdgeFamily, SizingError> {
+    let Setting { spec, limits, tables, .. } = *setting;
+    let mut dips = Vec::new();
+    let mut peaks = Vec::new();
+    for step in full_load_steps(limits, &loops.solved) {
+        // Both paths carry the same current into G, so the dip and the rise
+        // on release come out equal.
+        let miller = loops.miller * step.case.point.cap;
+        let excursion = edge_excursion(step.swing, miller, step.built.model.gate_capacitance, spec.transient.gate_current, spec.transient.edge, spec.transient.threshold);
+        dips.push((step.case, excursion));
+        peaks.push((step.case, step.case.point.vout + excursion));
+    }
+    let values: Vec<f64> = dips.iter().map(|(_, dip)| *dip).collect();
+    let deepest = pick(greatest(&values), "step cases")?;
+    let undershoot = Figure::new("undershoot, 0 to full load", values[deepest] * 1e3, "mV", describe(tables, &dips[deepest].0), Limit::at_most(limits.undershoot, false))
+        // The step bench rises from {iload} to full load, so the step from zero runs at iload 0.
+        .checked("undershoot", "step.undershoot_mv", Condition { iload: 0.0, ..condition(tables, &dips[deepest].0) });
+
+    let ss = tables.index("ss")?;
+    let current = transient_current(sizes, tables, ss, spec.transient.bias_current * setting.points[ss].scale)?;
+    let into_gate = Figure::new("transient path into G", current * 1e6, "uA", corner_text(tables, ss), Limit::at_least(spec.transient.gate_current * 1e6, false));
+    let values: Vec<f64> = peaks.iter().map(|(_, value)| *value).collect();
+    let highest = pick(greatest(&values), "step cases")?;
+    let peak = Figure::new("VOUT peak on load release", values[highest], "V", describe(tables, &peaks[highest].0), Limit::at_most(spec.transient.peak, false));
+    Ok(EdgeFamily { undershoot, into_gate, peak })
+}
+
+// ============================================================================
+// Mismatch
+// ============================================================================
+
+/// The 3 sigma spread, the VOUT sigma with its terms and the offsets
+struct MismatchFamily {
+    spread: Figure,
+    sigma:  Vec<Figure>,
+}
+
+fn mismatch_family(setting: &Setting, sizes: &Sizes) -> MismatchFamily {
+    let Setting { spec, limits, tables, typical, .. } = *setting;
+    let total = sizes.sigma.total();
+    let spread = Figure::new("3 sigma VOUT spread", 3.0 * total / (2.0 * setting.room.vref) * 100.0, "%", "tt, mismatch".to_string(), Limit::at_most(3.0 * limits.vout_spread * 100.0, false))
+        .checked("vout_spread", "dc.vout", corner_condition(tables, typical))
+        .sampled(limits.spread_samples);
+
+    let mut sigma = vec![Figure::new("VOUT sigma from mismatch", total * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.budget.vout_sigma * 1e3, false))];
     let least_units = sizes.least_units.map_or("none up to N".to_string(), |units| units.to_string());
     let terms = [
         ("  npn13G2 pair", sizes.sigma.npn, format!("N = {}; least N within the share {least_units}", sizes.core.units), Limit::at_most(spec.budget.npn_sigma * 1e3, false)),
@@ -597,32 +761,16 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
         ("  divider", sizes.sigma.divider, "two strings".to_string(), None),
     ];
     for (name, value, condition, limit) in terms {
-        derived.push(Figure::new(name, value * 1e3, "mV", condition, limit));
+        sigma.push(Figure::new(name, value * 1e3, "mV", condition, limit));
     }
-    derived.push(Figure::new("bandgap amplifier offset sigma", sizes.bandgap_offset * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.bandgap.offset_sigma * 1e3, false)));
-    derived.push(Figure::new("error amplifier offset sigma", sizes.amplifier_offset * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.error_amplifier.offset_sigma * 1e3, false)));
-    let ss = tables.index("ss")?;
-    let into_gate = transient_current(sizes, tables, ss, spec.transient.bias_current * points[ss].scale)?;
-    derived.push(Figure::new("transient path into G", into_gate * 1e6, "uA", corner_text(tables, ss), Limit::at_least(spec.transient.gate_current * 1e6, false)));
-    let values: Vec<f64> = peaks.iter().map(|(_, value)| *value).collect();
-    let highest = pick(greatest(&values), "step cases")?;
-    derived.push(Figure::new("VOUT peak on load release", values[highest], "V", describe(tables, &peaks[highest].0), Limit::at_most(spec.transient.peak, false)));
-    derived.push(Figure::new("maximum load capacitance", spec.output.load_capacitance * 1e12, "pF", "held in the loop and start-up figures".to_string(), None));
-
-    // Headroom of the bandgap mirror at the lowest supply
-    let lowest = limits.supplies.iter().cloned().fold(f64::INFINITY, f64::min);
-    let mut headrooms = Vec::new();
-    for point in &points {
-        let pmos = &tables.pmos[point.index];
-        let mirror = sizes.mirror.at(pmos, point.core.branch, MIRROR_VDS)?;
-        let cascode = sizes.cascode.at(pmos, point.core.branch, CASCODE_VDS)?;
-        headrooms.push(lowest - point.core.vbe - mirror.vgs - 2.0 / mirror.gm_id - 2.0 / cascode.gm_id);
-    }
-    let tightest = pick(least(&headrooms), "corners")?;
-    derived.push(Figure::new("bandgap mirror headroom", headrooms[tightest], "V", format!("{}, {} V", tables.corners[tightest].name, lowest), Limit::at_least(0.0, true)));
-
-    Ok(Predictions { figures, derived, miller, room })
+    sigma.push(Figure::new("bandgap amplifier offset sigma", sizes.bandgap_offset * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.bandgap.offset_sigma * 1e3, false)));
+    sigma.push(Figure::new("error amplifier offset sigma", sizes.amplifier_offset * 1e3, "mV", "tt".to_string(), Limit::at_most(spec.error_amplifier.offset_sigma * 1e3, false)));
+    MismatchFamily { spread, sigma }
 }
+
+// ============================================================================
+// Picks and gate loads
+// ============================================================================
 
 /// A pick over cases, which fails when a figure is not a number or there
 /// are no cases
