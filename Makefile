@@ -20,7 +20,7 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables size views test guard-ring signoff predictions clean study-low-current study-ratio study-kit study-startup-offset mc cases-gmid bench-tables
+.PHONY: all tables size views test guard-ring signoff predictions clean study-low-current study-ratio study-kit study-startup-offset study-mirror-cold mc cases-gmid bench-tables
 
 # ============================================================================
 # Tables, sizing and views
@@ -137,6 +137,14 @@ study-kit: build/studies/.spiceinit
 	grep -E '^rppd_(typ|wcs|bcs)_ohm =' build/studies/rppd_unit.out
 	test $$(grep -cE '^((pmos|nmos)_(1u|20u)_sigma_mv|rppd_(unit|string)_sigma_percent) = [0-9]' build/studies/kit_mismatch.out) -eq 6
 	test $$(grep -cE '^rppd_(typ|wcs|bcs)_ohm = [0-9]' build/studies/rppd_unit.out) -eq 3
+
+# The tables hold ss at 125 C only; this gives the margin that the sizer
+# adds to the ff table at -40 C for the slow and cold crossing.
+study-mirror-cold: build/studies/.spiceinit
+	cp studies/mirror_cold.sp build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b mirror_cold.sp > mirror_cold.out
+	grep -E '^(case|current_a|mirror_vsg_v|mirror_gm_id|cascode_vdsat_v) =' build/studies/mirror_cold.out
+	test $$(grep -cE '^(mirror_vsg_v|mirror_gm_id|cascode_vdsat_v) = [0-9]' build/studies/mirror_cold.out) -eq 36
 
 # A start that hangs prints hung = 1 and is a finding, not a failure.
 study-startup-offset: views build/studies/.spiceinit

@@ -46,9 +46,11 @@ Devices of 5 µm or more take fingers of 5 µm, the width the tables were
 swept at. Narrower devices take one finger and are listed by the sizer,
 because the tables may not hold their current (table row 8 of the design
 review). Resistors are counts of rppd units of a written size, and
-capacitors are counts of square cap_cmim of a written side. The record
-reader refuses a device of another kit, an off-grid finger, a length below
-the device's least, a key it does not know, and a missing stage.
+capacitors are counts of square cap_cmim of a written side. A key that
+ends in ``_current`` holds a current, written with the suffix u or n and
+read in amperes. The record reader refuses a device of another kit, an
+off-grid finger, a length below the device's least, a key it does not know,
+a current without its suffix or not above zero, and a missing stage.
 
 The record holds the sections below.
 
@@ -56,15 +58,18 @@ The record holds the sections below.
 Section           Contents
 ================  ==========================================================
 bgr_core          N and 8N npn13G2 units, dummies, rppd unit, R0 and R1
-bandgap           R2, the start-up replica, the mirror and its cascode, the
-                  amplifier, the start-up devices and the transient path bias
+bandgap           R2, the start-up replica, the mirror, its Rs string
+                  (degeneration_units of degeneration_w by degeneration_l)
+                  and its cascode, the amplifier, the start-up devices and
+                  the transient path bias
 error_amplifier   the input pair, tail, load unit, stage 2 ratio, cascodes
                   and the start-up boost
 pass_device       the pass device
 divider           units in each of the two strings and their size
 compensation      Cc as cap_cmim units and side
 output_capacitor  Cout as cap_cmim units and side
-transient_path    the coupling capacitors and the devices of both paths
+transient_path    the coupling capacitors, the devices of both paths and the
+                  rest current of each path into G
 ================  ==========================================================
 
 3 Method
@@ -100,6 +105,31 @@ and 2.384 mV in the study against 1.577 mV and 2.251 mV from the
 equation, within the 10 % of the test. Every npn13G2 instance has an
 emitter area σ of 10 %.
 
+The MOS tables hold each corner at its own temperature only: ss at
+125 °C, tt at 27 °C and ff at −40 °C. The slow and cold crossing, ss at
+−40 °C, is therefore taken from the ff table at −40 °C with a margin,
+slow_cold_margin = 0.12 V of the design targets, added to the mirror's VSG
+and the cascode's VSD,sat. ``make study-mirror-cold``
+(studies/mirror_cold.sp) gives that margin: the record's mirror (85 µm,
+L 10 µm, 17 fingers) at VSD 0.3 V and cascode (15 µm, L 1 µm) at VSD 1 V,
+one ngspice .dc sweep each, VSD,sat taken as 2/(gm/ID).
+
+===========  ========  ============  ========  =============
+At 2 µA      VSG       gm/ID of the  Cascode   VSG + VSD,sat
+                       mirror        VSD,sat
+===========  ========  ============  ========  =============
+ss, −40 °C   0.8773 V  14.02         0.1135 V  0.9908 V
+ff, −40 °C   0.7714 V  14.60         0.1093 V  0.8807 V
+ss, 125 °C   0.6958 V  9.48          0.1701 V  0.8659 V
+tt, 27 °C    0.7610 V  12.07         0.1327 V  0.8937 V
+===========  ========  ============  ========  =============
+
+ss exceeds ff at −40 °C by 0.1089 V at 1.5 µA, 0.1101 V at 2 µA and
+0.1113 V at 2.5 µA; the margin of 0.12 V covers each with 8.7 mV or more to spare.
+ss at 125 °C lies 0.125 V below ss at −40 °C, so the ff table at the same
+temperature is the nearer data. The study holds the record's sizes and is
+run again when the mirror or cascode changes.
+
 3.2 Bandgap core
 ----------------
 
@@ -122,15 +152,39 @@ sizer prints the least N whose npn13G2 term stays within its share of the
 ------------------------------------------
 
 The mirror is sg13_hv_pmos at the branch current, sized from its gm/ID and
-length, and its cascode likewise. Every bias current is a copy of the
-mirror at the same length, scaled in width. The bandgap amplifier is a
-pmos pair on an nmos mirror load, at 0.5 µA a side. The sizer tries every
-pair of finger counts from 1 to 60 and keeps the least area whose offset
-σ meets its budget, or the least offset when none does. The load's term
+length, and its cascode likewise. The mirrors of branches A, B and R2
+carry source degeneration Rs, and so does one more copy that feeds the
+diode-connected device of a second gate line; the bias copies and the
+start-up comparison hang from that line without Rs, so they stay copies of
+the branch current. Every bias current is a copy of the mirror at the same
+length, scaled in width. Each Rs is a string of rppd units of 2 µm by
+20 µm, wide so that its own mismatch stays small, and the sizer takes the
+count whose drop at the core's branch current at 27 °C lies nearest the
+0.15 V of the design targets: 28 units, 73.35 kΩ, 0.148 V and 1,120 µm²
+a string.
+
+The drop is bounded by the headroom at the lowest VIN, 2.2 V:
+VIN − I·Rs − VSG(mirror) − VSD,sat(cascode) must leave the highest of
+nodes A, B and VREF at its operating voltage, VBE of Q1 or VREF. The
+sizer evaluates it at every corner and at the slow and cold crossing, ss
+at −40 °C with the ss corner's rppd and npn13G2 spreads, where VSG is
+highest. The crossing takes VSG and VSD,sat from the ff table at −40 °C
+plus slow_cold_margin, and its printed condition says so. An ss table at
+the coldest temperature, when the limits name one, is taken without the
+margin. The headroom is a binding requirement of at least 0 V.
+
+The bandgap amplifier is a pmos pair on an nmos mirror load whose tail is
+a copy of the branch current on the second gate line. Its tail is sized
+for start-up (section 3.7): the least count of 5 µm fingers at the
+mirror's length whose bandgap start-up stays within its share of 4 µs at
+every corner; this record takes 19 fingers, 95 µm, 2.235 µA at the 2 µA
+branch. The pair carries half the tail. The sizer tries every pair of
+finger counts from 1 to 60 and keeps the least area whose offset σ meets
+its budget, or the least offset when none does. The load's term
 is referred to the input by gm_load/gm_input. The design targets draw the
 pair at L 2.5 µm, because at L 10 µm its gate capacitance held nodes A and
 B for about 5 µs after the start-up's release ("ldo12 design review",
-row 26). At 60 fingers the offset σ is 0.31 mV against the 0.25 mV
+row 26). At 60 fingers the offset σ is 0.308 mV against the 0.25 mV
 target. The netlist draws the amplifier as a folded cascode whose sinks
 are not the record's load ("ldo12 schematic", section 3), so the load's
 term here is the sizer's model, not the drawn circuit. The start-up
@@ -179,9 +233,25 @@ The greatest Cc of those cases is kept, and it came from ff at 2.2 V.
 3.7 Start-up, edges and supply rejection
 ----------------------------------------
 
-The start-up time is the sum of three parts. The bandgap part charges the
-mirror gates through VSG at the start-up current and settles VREF through
-R2 and the error amplifier's input capacitance to 2 %. The slew part moves
+The start-up time is the sum of three parts. The bandgap part has three
+of its own at each corner.
+
+- Pull: the start-up current charges the first gate line, the four
+  degenerated mirrors, from VIN to the release point, VSG at the release
+  current plus its drop across Rs.
+- Release: the start-up lets go when the replica, a copy of Q1, carries
+  release_share (a quarter) of its operating share while the comparison
+  copy follows the branch. Q1 carries the branch less VBE/R1, so the sizer
+  solves I_Q1/I_Q1,op = share·(I_Q1 + VBE/R1)/I_op on the corner's
+  npn13G2 table for the branch's fraction x. The tail, a copy of the
+  branch current, then carries x of its own current and slews the gate
+  line to full current. With the gate moving by dI/gm + Rs·dI and gm/ID
+  held at its value at full current, the slew takes
+  C/(gm/ID·I_tail)·(1/x − 1) + C·I·Rs/I_tail·ln(1/x).
+- Reference: VREF settles through R2 into the error amplifier's input
+  capacitance to 2 %.
+
+The slew part moves
 G by the pass device's VSG while VOUT rises to 90 %, charging Cc and C_G at
 the stage 2 current with the boost. The settling part closes the last
 10 % to 2 % at the crossing of that case, ln 5/(2π·UGF).
@@ -215,21 +285,24 @@ UGF at 10 mA              58.79       kHz     ss, 2.2 V, 100 pF added
 Phase margin at 0         58.89       deg     ff, 2.2 V, 100 pF added             ≥ 45
 Phase margin at 100 µA    71.14       deg     ff, 2.2 V, 100 pF added             ≥ 45
 Phase margin at 10 mA     80.43       deg     ff, 2.7 V, 100 pF added             ≥ 45
-Quiescent current         38.40       µA      tt, 27 °C                           ≤ 60
-Quiescent current         42.75       µA      ff, −40 °C                          ≤ 60
+Quiescent current         42.78       µA      tt, 27 °C                           ≤ 60
+Quiescent current         47.64       µA      ff, −40 °C                          ≤ 60
 VOUT                      1.203       V       tt, 27 °C                           1.164 to 1.236
 VOUT                      1.212       V       ss, 125 °C                          1.164 to 1.236
 VOUT                      1.200       V       ff, −40 °C                          1.164 to 1.236
-Start-up time             8.371       µs      ss, 2.2 V, 10 mA, 100 pF added      ≤ 10
+Start-up time             9.443       µs      ss, 2.2 V, 10 mA, 100 pF added      ≤ 10
 Undershoot                20          mV      the path's threshold at every case  ≤ 120
 PSRR at 1 MHz             −2.608      dB      ff, 2.7 V, 0                        ≤ −20
-3σ VOUT spread            1.96        %       tt, mismatch                        ≤ 2
+3σ VOUT spread            1.783       %       tt, mismatch                        ≤ 2
 Load regulation           0.02642     mV/mA   ss, 2.2 V                           ≤ 1
 Line regulation           0.01199     mV/V    ss, 125 °C                          ≤ 5
 ========================  ==========  ======  ==================================  ===============
 
-The start-up time at its worst case is 2.92 µs for the bandgap, 1.09 µs of
-slew and 4.36 µs of settling. The undershoot figure is a floor: the closed
+The start-up time at its worst case is 3.99 µs for the bandgap, 1.09 µs of
+slew and 4.36 µs of settling. The quiescent current counts five branches
+of the core current (A, B, R2, the feed of the second gate line and its
+diode), the bandgap tail, and each transient path at its 0.5 µA input
+bias and its 50 nA rest current. The undershoot figure is a floor: the closed
 form gives the path its full current from the start of the edge, and the
 path's 119 µA at ss covers the whole gate swing. The PSRR figure is that
 of the plan's estimate without the feed-forward capacitor, which is not
@@ -290,36 +363,85 @@ Minimum load                   25.17         µA      the divider current
 UGF at the binding case        195.3         kHz     0.4 of the output pole, 544 kHz at ff
 Cc                             5.458         pF      one cap_cmim of 60.27 µm
 Pass W                         285           µm      57 fingers of 5 µm, l 0.4 µm
-VOUT σ from mismatch           7.858         mV      ≤ 7, unmet
-Bandgap amplifier offset σ     0.3118        mV      ≤ 0.25, unmet
+VOUT σ from mismatch           7.150         mV      ≤ 7, unmet
+Bandgap amplifier offset σ     0.3081        mV      ≤ 0.25, unmet
 Error amplifier offset σ       0.9458        mV      ≤ 0.95
 Transient path into G          119.4         µA      ≥ 100 at ss
 VOUT peak on load release      1.232         V       ≤ 1.32
-Bandgap mirror headroom        0.482         V       ≥ 0 at 2.2 V, least at ff
+Bandgap start-up, tt           3.377         µs      ≤ 4; release at 57 % of the branch
+Bandgap start-up, ss           3.994         µs      ≤ 4; release at 38 %
+Bandgap start-up, ff           3.088         µs      ≤ 4; release at 68 %
+Bandgap mirror Rs              73.35         kΩ      28 units, 0.148 V at 2.014 µA
+Bandgap mirror headroom        0.3694        V       ≥ 0 at 2.2 V, least at the ss, −40 °C
+                                                     crossing (ff table plus 0.12 V)
 =============================  ============  ======  =====================================
 
-The VOUT σ is the root sum of the terms below. The bandgap mirror's term is
-the R2 branch against branch A, at VOUT directly, with the A against B
-mismatch, which moves the pair's currents.
+The bandgap start-up at each corner, in µs:
 
-===========================  ==========  =====================================
-Term                         σ at VOUT   Multiplier or note
-===========================  ==========  =====================================
-npn13G2 pair                 5.413 mV    2·R2/R0 = 9.67 on 0.560 mV
-Bandgap amplifier offset     3.375 mV    2·R2·(1/R0 + 1/R1) = 10.83
-Bandgap mirror               3.556 mV    L 10 µm at gm/ID 12
-rppd strings                 2.070 mV    R0, R1 and R2
-Error amplifier offset       1.892 mV    1/β = 2
-Divider                      0.734 mV    18 units a string
-===========================  ==========  =====================================
+======  =======  ========  =========  =========  ======
+Corner  Release  Pull      Release    Reference  Total
+        at       to it     slew       settling
+======  =======  ========  =========  =========  ======
+tt      57 %     1.56      0.63       1.19       3.377
+ss      38 %     1.33      1.41       1.26       3.994
+ff      68 %     1.59      0.37       1.13       3.088
+======  =======  ========  =========  =========  ======
 
-The σ budget of 7 mV is missed by the mirror. A mirror at L 20 µm, which
-the sg13_hv_pmos table now reaches, was tried with copies of the targets:
-at gm/ID 8 it gives 7.001 mV and a start-up time of 9.78 µs, and at gm/ID
-10 it gives 6.969 mV but 11.37 µs, because the gates of the longer mirror
-take 4.33 µs and 5.92 µs to pull down. The binding start-up row is kept,
-and the figure stands on signoff/pending. The 3σ spread of 1.96 % is
-still within the stretch row's 2 %.
+The VOUT σ is the root sum of the terms below. The bandgap mirror's terms
+are the R2 branch against branch A, at VOUT directly, with the A against B
+mismatch, which moves the pair's currents. Each takes the relative σ of a
+degenerated mirror: the VT term over 1 + gm·Rs, and the σ of one Rs string
+against another, √2 times the unit's rppd σ over √28, at
+gm·Rs/(1 + gm·Rs). The transient paths' term is the σ of the net rest
+current into G, from the two output mirrors at their 50 nA rest current
+(mirror_sigma of gate_sink and gate_source at their gm/ID there), over
+gm1·B·β.
+
+===========================  ==========  ==========  ==========================================
+Term                         Before      This        Multiplier or note
+===========================  ==========  ==========  ==========================================
+npn13G2 pair                 5.413 mV    5.413 mV    2·R2/R0 = 9.67 on 0.560 mV
+Bandgap amplifier offset     3.375 mV    3.336 mV    2·R2·(1/R0 + 1/R1) = 10.83
+Bandgap mirror VT            3.556 mV    1.284 mV    L 10 µm at gm/ID 12, over 1 + gm·Rs = 2.770
+Bandgap mirror Rs            none        0.590 mV    strings 0.0695 % apart, times 0.639
+rppd strings                 2.070 mV    2.070 mV    R0, R1 and R2
+Error amplifier offset       1.892 mV    1.892 mV    1/β = 2
+Divider                      0.734 mV    0.734 mV    18 units a string
+Transient path rest          none        0.536 mV    3.0 nA over gm1·B·β = 5.635 µS
+Total                        7.858 mV    7.150 mV    budget 7 mV, unmet
+===========================  ==========  ==========  ==========================================
+
+5.1 Attempt: degenerated bandgap mirrors
+----------------------------------------
+
+The first recorded attempt at the VOUT σ budget degenerates the mirrors
+of A, B and R2 with 0.15 V across Rs, the plan's figure. The column
+"Before" above was printed by ``make size`` at the record of commit
+9534d70, before Rs, the rest term and the sized tail were in the sizer;
+the column "This" by ``make size`` at this record, build/sizing/
+predictions.txt. The mirror term falls from 3.556 mV to 1.41 mV (its two
+rows together), and the rest current of the paths adds 0.536 mV, so VOUT σ
+is 7.150 mV against its 7 mV budget: unmet, by 0.15 mV. The 3σ spread is
+1.78 % against the stretch row's 2 %.
+
+Copies of the design targets with other drops were run through
+``kaldo size`` on the same tables:
+
+==========  =====  ===========  ==========  ==========  =========  =========
+Drop        Units  Mirror VT    Mirror Rs   VOUT σ      Tail       Headroom
+==========  =====  ===========  ==========  ==========  =========  =========
+0.100 V     19     1.615 mV     0.612 mV    7.223 mV    80 µm      0.417 V
+0.148 V     28     1.284 mV     0.590 mV    7.150 mV    95 µm      0.369 V
+0.200 V     38     1.045 mV     0.560 mV    7.103 mV    115 µm     0.317 V
+0.301 V     57     0.772 mV     0.507 mV    7.057 mV    155 µm     0.216 V
+==========  =====  ===========  ==========  ==========  =========  =========
+
+Even twice the drop leaves VOUT σ above 7 mV, because the npn13G2 pair
+(5.41 mV) and the bandgap amplifier (3.34 mV, its pair at the search's
+60 fingers) remain, and a larger drop slows the release slew, so the tail
+grows to hold the 4 µs share. The record keeps the plan's 0.15 V, and the
+figure stands on signoff/pending. The start-up time, 9.44 µs against the
+binding 10 µs, is met at every drop tried.
 
 6 Checks
 ========
@@ -333,6 +455,14 @@ pole_zero_and_margin_against_the_hand_figures                  the output pole, 
                                                                the plan's example against a hand calculation
 the_zero_lags_and_a_stage_pole_adds_its_own_lag                the sense of the zero and a pole's lag
 slew_and_start_up_against_the_hand_figures                     the plan's 26.6 pC at 3.6 µA and the ln 5 settling
+release_slew_against_the_hand_figures                          the tail's slew from a third of the current with
+                                                               and without Rs, and none from the full current
+release_fraction_against_the_hand_figure                       the release at 4/7 of the branch with VBE/R1 at half
+                                                               of it, and no crossing at a share of one or a
+                                                               search that starts above the release
+degeneration_and_rest_current_against_the_hand_figures         the degenerated mirror's two terms and the rest
+                                                               current's σ at VOUT
+mirror_headroom_against_the_hand_figure                        the headroom, and a drop 1 mV past it
 undershoot_against_the_hand_figures                            the dip with half and full path current
 offset_and_sigma_against_the_hand_figures                      the npn13G2 pair against Vt·0.1·√(1/N + 1/8N), and
                                                                the MOS pairs against ``make study-kit``
@@ -351,6 +481,21 @@ targets_that_no_size_can_reach_stop_with_their_name            a branch current 
 stretch_and_own_figures_are_printed_unmet_without_stopping     stretch figures do not stop the sizer
 core_ratio_and_branch_against_the_bandgap_core_runs            R1/R0 against ``make study-ratio`` and the branch
                                                                against the core's signoff bench
+mirror_headroom_just_past_zero_stops_the_sizer                 the crossing's headroom just past and just short of
+                                                               0 V, and its condition naming the ff table
+an_ss_table_at_the_coldest_temperature_takes_no_margin         an ss corner at −40 °C takes no margin; no ss corner
+                                                               fails
+bandgap_share_just_past_its_prediction_widens_the_tail         a share just below the worst bandgap start-up
+                                                               widens the tail, just above keeps it, and 1 µs
+                                                               stops the sizer with the share's name
+the_start_up_lets_go_earliest_when_hot                         the release fraction at ss, tt and ff in order,
+                                                               and about a third at 125 °C
+degeneration_takes_the_count_nearest_its_drop                  28 units at 0.15 V, and the counts on either side
+                                                               of a half unit
+vout_sigma_budget_just_past_its_prediction_is_printed_unmet    the VOUT σ budget just past and just short, and the
+                                                               rest term at twice the rest current
+a_row_deleted_inside_a_curve_stops_the_sizer                   the drawn table corruption: sg13_hv_pmos at tt,
+                                                               l 1 µm, VSD 1 V, VSG 0.58 V deleted
 missing_and_garbled_design_targets_fail                        missing, garbled, off-grid and short design targets
 missing_and_garbled_tables_fail                                a missing table folder and a table with a short row
 a_limits_file_without_a_row_fails                              a limits file without the phase margin row
@@ -378,6 +523,8 @@ collect_stops_on_what_it_cannot_read                           SIGNOFF ERROR, un
 the_sizer_writes_each_prediction_with_its_condition            every key, the condition its printed text names,
                                                                the UGF in Hz and the spread's 30 samples
 devices_on_and_off_the_grid                                    the record reader's refusals of devices
+currents_read_in_amperes_and_garbled_ones_fail                 the rest current in amperes, and a current without
+                                                               its suffix, garbled, negative or zero
 missing_stage_fails                                            a record without a stage
 current_density_inverts_the_vgs_lookup                         the lookup by current density
 =============================================================  ====================================================
@@ -389,7 +536,17 @@ The equations leave out the following, and the comparison with ngspice on
 the schematic will show what they cost.
 
 - The start-up time leaves out the npn13G2 junction capacitance and the
-  slew of the bandgap amplifier into the mirror gates.
+  lag of the second gate line behind the first, through its diode.
+  The release slew holds gm/ID at its value at full current, which is the
+  least over the slew, so it errs long.
+- The sizer takes the feed of the second gate line as one more copy of
+  the mirror with its own Rs, and that line's diode at the mirror's size
+  and current; neither is a field of the record.
+- The rest term takes each output mirror as a pair of the output device's
+  own area; a smaller diode raises it as √((1 + A_out/A_diode)/2). It
+  leaves out the mismatch of the paths' 0.5 µA bias copies, a relative
+  σ near 0.5 % against 5 % of the output mirrors. The loop model still
+  takes each path's resistance at G from its input device.
 - The undershoot and the release peak are closed forms with no turn-on
   time of the path, and the release peak leaves out the 10 mA sink on
   VOUT.

@@ -152,12 +152,30 @@ pub struct MosSize {
     pub ng:      u32,
 }
 
-/// One stage of the record: counts, lengths and devices by name
+/// One stage of the record: counts, lengths, currents in amperes and
+/// devices by name
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Section {
-    pub counts:  BTreeMap<String, u32>,
-    pub lengths: BTreeMap<String, Size>,
-    pub devices: BTreeMap<String, MosSize>,
+    pub counts:   BTreeMap<String, u32>,
+    pub lengths:  BTreeMap<String, Size>,
+    pub currents: BTreeMap<String, f64>,
+    pub devices:  BTreeMap<String, MosSize>,
+}
+
+/// A current as the record writes it ("50n" or "2.5u"), in amperes
+pub fn parse_current(field: &str, text: &str) -> Result<f64, RecordError> {
+    let error = |message: &str| RecordError::Size { field: field.to_string(), value: text.to_string(), message: message.to_string() };
+    let trimmed = text.trim();
+    let (number, scale) = match trimmed.chars().last() {
+        Some('u') => (&trimmed[..trimmed.len() - 1], 1e-6),
+        Some('n') => (&trimmed[..trimmed.len() - 1], 1e-9),
+        _         => return Err(error("needs a unit suffix u or n")),
+    };
+    let value: f64 = number.parse().map_err(|_| error("is not a number"))?;
+    if !value.is_finite() || value <= 0.0 {
+        return Err(error("must be positive"));
+    }
+    Ok(value * scale)
 }
 
 // Kit devices, their least length in nanometres, and the finger grid
@@ -174,6 +192,10 @@ fn section(name: &str, table: &toml::Table) -> Result<Section, RecordError> {
             toml::Value::Integer(count) => {
                 let count = u32::try_from(*count).map_err(|_| fail("must be a count of 0 or more"))?;
                 section.counts.insert(key.clone(), count);
+            }
+            // A key that ends in _current holds a current, every other string a length.
+            toml::Value::String(text) if key.ends_with("_current") => {
+                section.currents.insert(key.clone(), parse_current(&field, text)?);
             }
             toml::Value::String(text) => {
                 section.lengths.insert(key.clone(), Size::parse(&field, text)?);
@@ -350,6 +372,21 @@ mod tests {
         assert!(message("pass = { device = \"nokit_pmos\", w = \"285u\", l = \"0.4u\", ng = 57 }").starts_with("pass_device.pass"));
         assert!(message("pass = { device = \"sg13_hv_pmos\", w = \"285u\", l = \"0.4u\", ng = 57, m = 2 }").starts_with("pass_device.pass"));
         assert!(message("pass = 1.5").starts_with("pass_device.pass"));
+    }
+
+    #[test]
+    fn currents_read_in_amperes_and_garbled_ones_fail() {
+        let record = Record::parse("x", RECORD).expect("record");
+        let rest = record.sections["transient_path"].currents["rest_current"];
+        assert!((rest - 50e-9).abs() < 1e-18, "{rest}");
+        assert!(!record.sections["transient_path"].lengths.contains_key("rest_current"));
+        assert!((parse_current("x", "2.5u").expect("current") - 2.5e-6).abs() < 1e-18);
+        let line = "rest_current     = \"50n\"";
+        assert!(RECORD.contains(line));
+        for garbled in ["rest_current = \"50\"", "rest_current = \"fifty n\"", "rest_current = \"-50n\"", "rest_current = \"0n\""] {
+            let message = Record::parse("x", &RECORD.replace(line, garbled)).expect_err("must fail").to_string();
+            assert!(message.starts_with("transient_path.rest_current"), "{message}");
+        }
     }
 
     #[test]

@@ -6,7 +6,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use kaldo::gmid::Tables;
-use kaldo::sizing::stages::{core_point, size_core, unit_resistance, CornerTables};
+use kaldo::record::Record;
+use kaldo::sizing::kit;
+use kaldo::sizing::stages::{core_point, release_fraction_at, size_core, size_degeneration, unit_resistance, CornerTables};
 use kaldo::sizing::{self, DesignSpec, Figure, Limits, SizingError};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
@@ -144,6 +146,125 @@ fn stretch_and_own_figures_are_printed_unmet_without_stopping() {
     assert!(outcome.missed.is_none());
     assert!(outcome.unmet.iter().any(|name| name == "PSRR at 1 MHz, worst"), "{:?}", outcome.unmet);
     assert!(outcome.unmet.iter().any(|name| name == "undershoot, 0 to full load"), "{:?}", outcome.unmet);
+}
+
+// ============================================================================
+// Bandgap degeneration, start-up and rest current
+// ============================================================================
+
+fn outcome_of(spec: &DesignSpec, limits: &Limits) -> sizing::Outcome {
+    sizing::size(spec, limits, &tables(limits), "designs/ldo12.spec.toml").expect("sizing runs")
+}
+
+fn tail_fingers(outcome: &sizing::Outcome) -> u32 {
+    Record::parse("record", &outcome.record).expect("record").sections["bandgap"].devices["amplifier_tail"].ng
+}
+
+#[test]
+fn mirror_headroom_just_past_zero_stops_the_sizer() {
+    let outcome = outcome_of(&spec(), &limits());
+    let headroom = figure(&outcome.figures, "bandgap mirror headroom");
+    assert!(headroom.condition.starts_with("ss, -40 C crossing, 2.2 V; no ss table at -40 C, so the ff table plus 0.12 V"), "{}", headroom.condition);
+    let value = headroom.value;
+    assert!(value > 0.0);
+    assert_eq!(stop_with(|_, spec| spec.bandgap.slow_cold_margin += value * (1.0 + 1e-6)).as_deref(), Some("bandgap mirror headroom"));
+    assert_eq!(stop_with(|_, spec| spec.bandgap.slow_cold_margin += value * (1.0 - 1e-6)), None);
+}
+
+#[test]
+fn an_ss_table_at_the_coldest_temperature_takes_no_margin() {
+    let (spec, mut limits) = (spec(), limits());
+    let ss = limits.corners.iter().position(|corner| corner.name == "ss").expect("ss corner");
+    limits.corners[ss].celsius = -40.0;
+    let outcome = outcome_of(&spec, &limits);
+    let headroom = figure(&outcome.figures, "bandgap mirror headroom");
+    assert!(!headroom.condition.contains("table plus"), "{}", headroom.condition);
+
+    // Without an ss corner there is no slow and cold crossing.
+    let mut none = self::limits();
+    none.corners.retain(|corner| corner.process != "ss");
+    assert!(sizing::size(&spec, &none, &tables(&none), "designs/ldo12.spec.toml").is_err());
+}
+
+#[test]
+fn bandgap_share_just_past_its_prediction_widens_the_tail() {
+    let (spec, limits) = (spec(), limits());
+    let outcome = outcome_of(&spec, &limits);
+    let bandgap = ["bandgap start-up, tt", "bandgap start-up, ss", "bandgap start-up, ff"].map(|name| figure(&outcome.figures, name).value);
+    let worst = bandgap.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    assert!(worst <= spec.bandgap.startup_share * 1e6);
+    let fingers = tail_fingers(&outcome);
+
+    let mut tight = spec.clone();
+    tight.bandgap.startup_share = worst * 1e-6 * (1.0 - 1e-6);
+    let widened = outcome_of(&tight, &limits);
+    assert!(tail_fingers(&widened) > fingers, "{} fingers against {fingers}", tail_fingers(&widened));
+    for name in ["bandgap start-up, tt", "bandgap start-up, ss", "bandgap start-up, ff"] {
+        assert_eq!(figure(&widened.figures, name).met(), Some(true), "{name}");
+    }
+
+    let mut loose = spec.clone();
+    loose.bandgap.startup_share = worst * 1e-6 * (1.0 + 1e-6);
+    assert_eq!(tail_fingers(&outcome_of(&loose, &limits)), fingers);
+
+    // The pull and VREF's settling take more than 1 us whatever the tail.
+    let mut unreachable = spec.clone();
+    unreachable.bandgap.startup_share = 1e-6;
+    let message = sizing::size(&unreachable, &limits, &tables(&limits), "designs/ldo12.spec.toml").expect_err("must stop").to_string();
+    assert!(message.contains("bandgap.startup_share") && message.contains("best value found"), "{message}");
+}
+
+#[test]
+fn the_start_up_lets_go_earliest_when_hot() {
+    let (spec, limits) = (spec(), limits());
+    let tables = tables(&limits);
+    let (core, _) = size_core(&spec, &tables, spec.reference.q1_units).expect("core");
+    let fraction = |name: &str| {
+        let index = tables.index(name).expect("corner");
+        let corner = &tables.corners[index];
+        let point = core_point(&tables.npn[index], core, unit_resistance(&spec, &corner.res, corner.celsius).expect("unit"), corner.celsius).expect("point");
+        release_fraction_at(&tables.npn[index], core, &point, spec.bandgap.release_share, corner.celsius).expect("release")
+    };
+    let (hot, room, cold) = (fraction("ss"), fraction("tt"), fraction("ff"));
+    assert!(hot < room && room < cold, "{hot} {room} {cold}");
+    assert!(hot > 0.3 && hot < 0.45, "{hot}");
+}
+
+#[test]
+fn degeneration_takes_the_count_nearest_its_drop() {
+    let (spec, limits) = (spec(), limits());
+    let tables = tables(&limits);
+    let (core, _) = size_core(&spec, &tables, spec.reference.q1_units).expect("core");
+    let typical = tables.index("tt").expect("tt");
+    let room = core_point(&tables.npn[typical], core, unit_resistance(&spec, "typ", 27.0).expect("unit"), 27.0).expect("point");
+    let per_unit = room.branch * kit::rppd_unit(kit::RPPD_SHEET_TYPICAL, 2e-6, 20e-6, 27.0);
+    assert_eq!(size_degeneration(&spec, &room).units, 28);
+    for (drop, units) in [(28.5 * per_unit * (1.0 - 1e-6), 28), (28.5 * per_unit * (1.0 + 1e-6), 29), (0.1 * per_unit, 1)] {
+        let mut edited = spec.clone();
+        edited.bandgap.degeneration_drop = drop;
+        assert_eq!(size_degeneration(&edited, &room).units, units, "{drop}");
+    }
+}
+
+#[test]
+fn vout_sigma_budget_just_past_its_prediction_is_printed_unmet() {
+    let (spec, limits) = (spec(), limits());
+    let outcome = outcome_of(&spec, &limits);
+    let total = figure(&outcome.figures, "VOUT sigma from mismatch").value;
+    for (scale, unmet) in [(1.0 - 1e-6, true), (1.0 + 1e-6, false)] {
+        let mut edited = spec.clone();
+        edited.budget.vout_sigma = total * 1e-3 * scale;
+        let result = outcome_of(&edited, &limits);
+        assert!(result.missed.is_none());
+        assert_eq!(result.unmet.iter().any(|name| name == "VOUT sigma from mismatch"), unmet, "{scale}");
+    }
+
+    // The rest term follows the rest current of the paths.
+    let rest = figure(&outcome.figures, "  transient path rest").value;
+    let mut doubled = spec.clone();
+    doubled.transient.rest_current *= 2.0;
+    let twice = figure(&outcome_of(&doubled, &limits).figures, "  transient path rest").value;
+    assert!((twice / rest - 2.0).abs() < 0.1, "{rest} {twice}");
 }
 
 // ============================================================================

@@ -141,6 +141,38 @@ pub fn charge_time(capacitance: f64, swing: f64, current: f64) -> f64 {
     capacitance * swing / current
 }
 
+/// Time for the bandgap amplifier's tail, a copy of the branch current, to
+/// slew the mirror gates from the release at `fraction` of the branch current
+/// to the full current. The gate moves by dI/gm + Rs·dI while the tail
+/// carries `tail` times the branch's fraction, with gm/ID held at its value
+/// at full current; `drop` is I·Rs at full current.
+pub fn release_slew_time(capacitance: f64, gm_id: f64, tail: f64, fraction: f64, drop: f64) -> f64 {
+    capacitance / (gm_id * tail) * (1.0 / fraction - 1.0) + capacitance * drop / tail * (1.0 / fraction).ln()
+}
+
+/// Fraction of the operating branch current at which the start-up lets go.
+/// The replica copies Q1, which takes the branch less VBE/R1, and it must
+/// reach `share` of its operating share while the comparison copy follows
+/// the branch. `vbe` gives VBE of Q1 at a pair current; the search runs
+/// from `low` to the operating pair current.
+pub fn release_fraction(share: f64, pair: f64, branch: f64, r1: f64, vbe: impl Fn(f64) -> f64, low: f64) -> Option<f64> {
+    let excess = |current: f64| current / pair - share * (current + vbe(current) / r1) / branch;
+    if !(excess(low) < 0.0 && excess(pair) > 0.0) {
+        return None;
+    }
+    let (mut below, mut above) = (low.ln(), pair.ln());
+    for _ in 0..100 {
+        let middle = 0.5 * (below + above);
+        if excess(middle.exp()) < 0.0 {
+            below = middle;
+        } else {
+            above = middle;
+        }
+    }
+    let current = (0.5 * (below + above)).exp();
+    Some((current + vbe(current) / r1) / branch)
+}
+
 /// VOUT dip or rise while G must move by `gate_swing` in an edge. Cc
 /// couples the output's move into G and the transient path adds its
 /// charge; the output never moves less than the path's threshold.
@@ -168,6 +200,19 @@ pub fn mirror_sigma(vt_coefficient: f64, beta_coefficient: f64, gm_id: f64, widt
     gm_id * pair_sigma(vt_coefficient, beta_coefficient, gm_id, width, length)
 }
 
+/// Relative σ of a degenerated mirror's current: the VT term over
+/// 1 + gm·Rs, and the relative σ of Rs against its partner at
+/// gm·Rs/(1 + gm·Rs)
+pub fn degenerated_sigma(mirror: f64, resistor: f64, gm_rs: f64) -> (f64, f64) {
+    (mirror / (1.0 + gm_rs), resistor * gm_rs / (1.0 + gm_rs))
+}
+
+/// VOUT σ from the net rest current into G, which the error amplifier
+/// supplies through gm1·B and the divider
+pub fn rest_sigma(sink: f64, source: f64, transconductance: f64, feedback: f64) -> f64 {
+    combined(&[sink, source]) / (transconductance * feedback)
+}
+
 /// σ of ΔVBE of N units against 8N, each with its own emitter area σ
 pub fn npn_pair_sigma(units: u32, celsius: f64) -> f64 {
     let n = units as f64;
@@ -177,6 +222,16 @@ pub fn npn_pair_sigma(units: u32, celsius: f64) -> f64 {
 /// Root sum of squares
 pub fn combined(terms: &[f64]) -> f64 {
     terms.iter().map(|term| term * term).sum::<f64>().sqrt()
+}
+
+// ============================================================================
+// Headroom
+// ============================================================================
+
+/// What a degenerated, cascoded mirror leaves above its node: the supply
+/// less I·Rs, the mirror's VSG and the cascode's VSD,sat
+pub fn mirror_headroom(supply: f64, drop: f64, vsg: f64, cascode_saturation: f64, node: f64) -> f64 {
+    supply - drop - vsg - cascode_saturation - node
 }
 
 // ============================================================================
@@ -307,6 +362,57 @@ mod tests {
         let settle = settle_time(130e3, 0.1, 0.02);
         assert!((settle - 1.970e-6).abs() < 2e-9, "{settle}");
         assert!((charge_time(1e-12, 0.6, 1e-6) - 0.6e-6).abs() < 1e-15);
+    }
+
+    #[test]
+    fn release_slew_against_the_hand_figures() {
+        // 8 pF, gm/ID 10, a 2.5 uA tail, release at a third and 0.15 V across Rs:
+        // 8 pF / (10 2.5 uA) (3 - 1) = 0.64 us and 8 pF 0.15 V / 2.5 uA ln 3 = 0.5273 us
+        let slew = release_slew_time(8e-12, 10.0, 2.5e-6, 1.0 / 3.0, 0.15);
+        assert!((slew - 1.1673e-6).abs() < 1e-10, "{slew}");
+        let undegenerated = release_slew_time(8e-12, 10.0, 2.5e-6, 1.0 / 3.0, 0.0);
+        assert!((undegenerated - 0.64e-6).abs() < 1e-12, "{undegenerated}");
+
+        // Released at the full current, nothing is left to slew.
+        assert!(release_slew_time(8e-12, 10.0, 2.5e-6, 1.0, 0.15).abs() < 1e-18);
+    }
+
+    #[test]
+    fn release_fraction_against_the_hand_figure() {
+        // VBE 0.6 V on R1 600 kOhm takes 1 uA of a 2 uA branch. With a share of
+        // a quarter, I / 1 uA = 0.25 (I + 1 uA) / 2 uA gives I = 1/7 uA, so the
+        // branch is 8/7 uA, 4/7 of its operating current.
+        let fraction = release_fraction(0.25, 1e-6, 2e-6, 600e3, |_| 0.6, 1e-12).expect("release");
+        assert!((fraction - 4.0 / 7.0).abs() < 1e-9, "{fraction}");
+
+        // A share of one lets go only at the operating point, where the search ends.
+        assert!(release_fraction(1.0, 1e-6, 2e-6, 600e3, |_| 0.6, 1e-12).is_none());
+
+        // A search that starts above the release finds no crossing.
+        assert!(release_fraction(0.25, 1e-6, 2e-6, 600e3, |_| 0.6, 0.2e-6).is_none());
+    }
+
+    #[test]
+    fn degeneration_and_rest_current_against_the_hand_figures() {
+        // A mirror term of 0.265 % and strings of 0.0695 % with gm Rs = 1.78:
+        // 0.265 / 2.78 = 0.09532 % and 0.0695 1.78 / 2.78 = 0.04450 %
+        let (vt, resistor) = degenerated_sigma(0.265e-2, 0.0695e-2, 1.78);
+        assert!((vt / 0.09532e-2 - 1.0).abs() < 1e-4, "{vt}");
+        assert!((resistor / 0.04450e-2 - 1.0).abs() < 1e-4, "{resistor}");
+        assert_eq!(degenerated_sigma(0.265e-2, 0.0695e-2, 0.0), (0.265e-2, 0.0));
+
+        // 2.8 nA and 1.0 nA: 2.973 nA into 12.5 uS and a divider of 0.5 is 0.4757 mV.
+        let rest = rest_sigma(2.8e-9, 1.0e-9, 12.5e-6, 0.5);
+        assert!((rest - 0.4757e-3).abs() < 1e-7, "{rest}");
+    }
+
+    #[test]
+    fn mirror_headroom_against_the_hand_figure() {
+        // 2.2 V - 0.15 V - 0.877 V - 0.114 V - 0.69 V = 0.369 V
+        let headroom = mirror_headroom(2.2, 0.15, 0.877, 0.114, 0.69);
+        assert!((headroom - 0.369).abs() < 1e-12, "{headroom}");
+        let past = mirror_headroom(2.2, 0.52, 0.877, 0.114, 0.69);
+        assert!((past + 0.001).abs() < 1e-12, "{past}");
     }
 
     #[test]

@@ -5,16 +5,18 @@
 use std::f64::consts::PI;
 
 use super::equations::{
-    charge_time, edge_excursion, greatest, least, miller_ugf, psrr_db, settle_time, slew_time, LoopFigures, LoopModel,
+    edge_excursion, greatest, least, mirror_headroom, miller_ugf, psrr_db, settle_time, slew_time, LoopFigures, LoopModel,
 };
 use crate::record::format_nanometres;
 
 use super::kit;
 use super::spec::{metres, DesignSpec, Limits};
-use super::stages::{core_point, mim_side, unit_resistance, Bias, CornerTables, CorePoint, Mos, Sizes, CASCODE_VDS, MIRROR_VDS, STAGE_VDS};
+use super::stages::{
+    bandgap_start, core_point, mim_side, unit_resistance, BandgapStart, Bias, CornerTables, CorePoint, Mos, Sizes, CASCODE_VDS, FEEDBACK, MIRROR_VDS,
+    STAGE_VDS,
+};
 use super::SizingError;
 
-const FEEDBACK: f64 = 0.5;
 const ROOM:     f64 = 27.0;
 const PSRR_AT:  f64 = 1e6;
 
@@ -23,6 +25,10 @@ const MILLER_UNIT: f64 = 7.5e-12;
 
 // Cc of the trial loop that measures the capacitance added to Cc
 const TRIAL_MILLER: f64 = 8e-12;
+
+// Branches that carry the core current: A, B, R2, the degenerated copy
+// that feeds the second gate line, and that line's diode
+const CORE_BRANCHES: f64 = 5.0;
 
 // ============================================================================
 // Figures
@@ -371,10 +377,12 @@ pub fn predict(spec: &DesignSpec, limits: &Limits, sizes: &mut Sizes, tables: &C
     let mut figures = loops.per_load;
     figures.extend([dc.quiescent_typical, dc.quiescent_greatest]);
     figures.extend(dc.vout);
-    figures.extend([startup, edges.undershoot, loops.psrr, mismatch.spread, dc.load_regulation, dc.line_regulation]);
+    figures.extend([startup.worst, edges.undershoot, loops.psrr, mismatch.spread, dc.load_regulation, dc.line_regulation]);
     let mut derived = vec![dc.ratio, dc.branch, loops.gain, dc.sensitivity, dc.minimum_load, loops.ugf, loops.miller_figure, dc.pass_width];
     derived.extend(mismatch.sigma);
-    derived.extend([edges.into_gate, edges.peak, loops.load_capacitance, dc.headroom]);
+    derived.extend([edges.into_gate, edges.peak, loops.load_capacitance]);
+    derived.extend(startup.bandgap);
+    derived.extend([dc.degeneration, dc.headroom]);
     Ok(Predictions { figures, derived, miller: loops.miller, room: setting.room })
 }
 
@@ -531,6 +539,7 @@ struct DcFamily {
     minimum_load:       Figure,
     pass_width:         Figure,
     headroom:           Figure,
+    degeneration:       Figure,
 }
 
 fn dc_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<DcFamily, SizingError> {
@@ -543,12 +552,13 @@ fn dc_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<DcFa
         let bias = spec.transient.bias_current * point.scale;
         let replica = point.core.pair_current * sizes.replica_units as f64 / sizes.core.units as f64;
         let compare = spec.bandgap.release_share * replica;
-        let total = 3.0 * point.core.branch
-            + spec.bandgap.amplifier_current * point.scale
+        let total = CORE_BRANCHES * point.core.branch
+            + point.core.branch * sizes.amplifier_tail.width() / sizes.mirror.width()
             + spec.error_amplifier.tail_current * point.scale
             + 2.0 * amplifier.stage_current
             // path inputs and rest outputs
-            + 4.0 * bias
+            + 2.0 * bias
+            + 2.0 * spec.transient.rest_current * point.scale
             + replica
             + compare
             + point.divider;
@@ -602,17 +612,8 @@ fn dc_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<DcFa
     let minimum_load = Figure::new("minimum load", points[typical].divider * 1e6, "uA", corner_text(tables, typical), None);
     let pass_width = Figure::new("pass W", sizes.pass.width() * 1e6, "um", format!("{} fingers, l {} um", sizes.pass.fingers, sizes.pass.length as f64 * 1e-3), None);
 
-    // Headroom of the bandgap mirror at the lowest supply
-    let lowest = limits.supplies.iter().cloned().fold(f64::INFINITY, f64::min);
-    let mut headrooms = Vec::new();
-    for point in points {
-        let pmos = &tables.pmos[point.index];
-        let mirror = sizes.mirror.at(pmos, point.core.branch, MIRROR_VDS)?;
-        let cascode = sizes.cascode.at(pmos, point.core.branch, CASCODE_VDS)?;
-        headrooms.push(lowest - point.core.vbe - mirror.vgs - 2.0 / mirror.gm_id - 2.0 / cascode.gm_id);
-    }
-    let tightest = pick(least(&headrooms), "corners")?;
-    let headroom = Figure::new("bandgap mirror headroom", headrooms[tightest], "V", format!("{}, {} V", tables.corners[tightest].name, lowest), Limit::at_least(0.0, true));
+    let headroom = headroom_figure(setting, sizes)?;
+    let degeneration = degeneration_figure(setting, sizes)?;
 
     Ok(DcFamily {
         quiescent_typical,
@@ -626,7 +627,94 @@ fn dc_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<DcFa
         minimum_load,
         pass_width,
         headroom,
+        degeneration,
     })
+}
+
+/// Rs of each degenerated mirror and its drop at 27 C
+fn degeneration_figure(setting: &Setting, sizes: &Sizes) -> Result<Figure, SizingError> {
+    let rs = sizes.degeneration;
+    let resistance = rs.resistance("typ", ROOM)?;
+    Ok(Figure::new(
+        "bandgap mirror Rs",
+        resistance * 1e-3,
+        "kOhm",
+        format!(
+            "tt, 27 C; {} units of {} x {}, {:.3} V at {:.3} uA, {:.0} um2 a string",
+            rs.units,
+            format_nanometres(rs.width),
+            format_nanometres(rs.length),
+            resistance * setting.room.branch,
+            setting.room.branch * 1e6,
+            rs.area() * 1e12
+        ),
+        None,
+    ))
+}
+
+/// One case of the mirror headroom: the core's corner and temperature, the
+/// table that gives VSG and VSD,sat, and a margin for a table of another corner
+struct HeadroomCase {
+    core:    usize,
+    celsius: f64,
+    table:   usize,
+    margin:  f64,
+    text:    String,
+}
+
+/// Headroom of the degenerated mirror at the lowest supply, at each corner
+/// and at the slow and cold crossing, where VSG is highest
+fn headroom_figure(setting: &Setting, sizes: &Sizes) -> Result<Figure, SizingError> {
+    let Setting { spec, limits, tables, .. } = *setting;
+    let lowest = limits.supplies.iter().cloned().fold(f64::INFINITY, f64::min);
+    let corners = &tables.corners;
+    let mut cases: Vec<HeadroomCase> = corners
+        .iter()
+        .enumerate()
+        .map(|(index, corner)| HeadroomCase { core: index, celsius: corner.celsius, table: index, margin: 0.0, text: format!("{}, {} V", corner.name, lowest) })
+        .collect();
+
+    // The slow and cold crossing, from an ss table at the coldest
+    // temperature or else from the coldest table with the margin
+    let coldest = corners.iter().map(|corner| corner.celsius).fold(f64::INFINITY, f64::min);
+    let slow: Vec<usize> = (0..corners.len()).filter(|index| corners[*index].process == "ss").collect();
+    let slow_cold = slow.iter().copied().find(|index| corners[*index].celsius == coldest);
+    let Some(&slowest) = slow.iter().min_by(|first, second| corners[**first].celsius.total_cmp(&corners[**second].celsius)) else {
+        return Err(SizingError::Input { path: "limits".to_string(), message: "has no ss corner for the slow and cold crossing".to_string() });
+    };
+    let cold: Vec<usize> = (0..corners.len()).filter(|index| corners[*index].celsius == coldest).collect();
+    let crossing = match slow_cold {
+        Some(index) => HeadroomCase { core: index, celsius: coldest, table: index, margin: 0.0, text: format!("ss, {coldest} C crossing, {lowest} V") },
+        None => {
+            let mut gates = Vec::new();
+            for index in &cold {
+                gates.push(sizes.mirror.at(&tables.pmos[*index], setting.points[*index].core.branch, MIRROR_VDS)?.vgs);
+            }
+            let table = cold[pick(greatest(&gates), "corners")?];
+            let margin = spec.bandgap.slow_cold_margin;
+            HeadroomCase {
+                core: slowest,
+                celsius: coldest,
+                table,
+                margin,
+                text: format!("ss, {coldest} C crossing, {lowest} V; no ss table at {coldest} C, so the {} table plus {margin} V", corners[table].name),
+            }
+        }
+    };
+    cases.push(crossing);
+
+    let mut headrooms = Vec::new();
+    for case in &cases {
+        let corner = &corners[case.core];
+        let point = core_point(&tables.npn[case.core], sizes.core, unit_resistance(spec, &corner.res, case.celsius)?, case.celsius)?;
+        let pmos = &tables.pmos[case.table];
+        let mirror = sizes.mirror.at(pmos, point.branch, MIRROR_VDS)?;
+        let cascode = sizes.cascode.at(pmos, point.branch, CASCODE_VDS)?;
+        let drop = point.branch * sizes.degeneration.resistance(&corner.res, case.celsius)?;
+        headrooms.push(mirror_headroom(lowest, drop, mirror.vgs, 2.0 / cascode.gm_id, point.vbe.max(point.vref)) - case.margin);
+    }
+    let tightest = pick(least(&headrooms), "corners")?;
+    Ok(Figure::new("bandgap mirror headroom", headrooms[tightest], "V", cases[tightest].text.clone(), Limit::at_least(0.0, true)))
 }
 
 /// A full-load case without added capacitance and its gate swing from zero load
@@ -656,43 +744,59 @@ fn full_load_steps<'a>(limits: &Limits, solved: &'a [Solved]) -> Vec<Step<'a>> {
 // Start-up
 // ============================================================================
 
-/// Start-up from EN low, with the boost on stage 2
-fn startup_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<Figure, SizingError> {
+/// Start-up from EN low, with the boost on stage 2, and the bandgap's part
+/// at each corner
+struct StartupFamily {
+    worst:   Figure,
+    bandgap: Vec<Figure>,
+}
+
+fn startup_family(setting: &Setting, sizes: &Sizes, solved: &[Solved]) -> Result<StartupFamily, SizingError> {
     let Setting { spec, limits, tables, .. } = *setting;
-    let points = &setting.points;
     let full = limits.full_load();
-    let mut startups = Vec::new();
-    let mirror_gates = mirror_gate_capacitance(sizes, tables, points)?;
-    let mut reference_capacitance = Vec::new();
-    for point in points {
-        let half = spec.error_amplifier.tail_current * point.scale / 2.0;
-        reference_capacitance.push(sizes.input.at(&tables.pmos[point.index], half, STAGE_VDS)?.cgg);
+    let mut starts = Vec::new();
+    let mut bandgap = Vec::new();
+    for point in &setting.points {
+        let start = bandgap_start(spec, tables, point.index, &setting.room, &sizes.start_devices(), &sizes.amplifier_tail)?;
+        let name = &tables.corners[point.index].name;
+        bandgap.push(Figure::new(
+            &format!("bandgap start-up, {name}"),
+            start.total() * 1e6,
+            "us",
+            format!("{}; release at {:.0} % of the branch; {}", corner_text(tables, point.index), start.fraction * 100.0, breakdown(&start)),
+            Limit::at_most(spec.bandgap.startup_share * 1e6, true),
+        ));
+        starts.push(start);
     }
+    let mut startups = Vec::new();
     for Solved { case, built, figures } in solved {
         if case.load != 0.0 && case.load != full {
             continue;
         }
         let point = &case.point;
         let amplifier = &setting.amplifiers[point.index];
-        let mirror = sizes.mirror.at(&tables.pmos[point.index], point.core.branch, MIRROR_VDS)?;
-        let reference = sizes.core.r2 as f64 * point.core.unit * reference_capacitance[point.index];
-        let bandgap = charge_time(mirror_gates[point.index], mirror.vgs, spec.bandgap.startup_current * point.scale)
-            + reference * (1.0 / 0.02f64).ln();
+        let start = starts[point.index];
         let slew = slew_time(built.model.miller, built.model.gate_capacitance, built.pass.vgs, 0.9 * point.vout, amplifier.stage_current + amplifier.boost_current);
         let settle = settle_time(figures.ugf, 0.1, 0.02);
-        startups.push((*case, bandgap + slew + settle, [bandgap, slew, settle]));
+        startups.push((*case, start.total() + slew + settle, start, [slew, settle]));
     }
-    let times: Vec<f64> = startups.iter().map(|(_, time, _)| *time).collect();
+    let times: Vec<f64> = startups.iter().map(|(_, time, _, _)| *time).collect();
     let slowest = pick(greatest(&times), "start-up cases")?;
-    let [bandgap, slew, settle] = startups[slowest].2;
-    Ok(Figure::new(
+    let (case, _, start, [slew, settle]) = &startups[slowest];
+    let worst = Figure::new(
         "start-up time, worst",
         times[slowest] * 1e6,
         "us",
-        format!("{}; bandgap {:.2}, slew {:.2}, settle {:.2} us", describe(tables, &startups[slowest].0), bandgap * 1e6, slew * 1e6, settle * 1e6),
+        format!("{}; bandgap {:.2} ({}), slew {:.2}, settle {:.2} us", describe(tables, case), start.total() * 1e6, breakdown(start), slew * 1e6, settle * 1e6),
         Limit::at_most(limits.startup, true),
     )
-    .checked("startup_time", "startup.settle_us", condition(tables, &startups[slowest].0)))
+    .checked("startup_time", "startup.settle_us", condition(tables, case));
+    Ok(StartupFamily { worst, bandgap })
+}
+
+/// The bandgap's start-up in its three parts, in microseconds
+fn breakdown(start: &BandgapStart) -> String {
+    format!("pull {:.2}, release {:.2}, reference {:.2} us", start.pull * 1e6, start.release * 1e6, start.reference * 1e6)
 }
 
 // ============================================================================
@@ -755,10 +859,22 @@ fn mismatch_family(setting: &Setting, sizes: &Sizes) -> MismatchFamily {
     let terms = [
         ("  npn13G2 pair", sizes.sigma.npn, format!("N = {}; least N within the share {least_units}", sizes.core.units), Limit::at_most(spec.budget.npn_sigma * 1e3, false)),
         ("  bandgap amplifier", sizes.sigma.bandgap, "offset times 2 R2 (1/R0 + 1/R1)".to_string(), None),
-        ("  bandgap mirror", sizes.sigma.mirror, "R2 branch and A against B".to_string(), None),
+        ("  bandgap mirror VT", sizes.sigma.mirror, format!("R2 branch and A against B, over 1 + gm Rs = {:.3}", 1.0 + sizes.sigma.gm_rs), None),
+        (
+            "  bandgap mirror Rs",
+            sizes.sigma.degeneration,
+            format!("strings {:.4} % apart, times gm Rs/(1 + gm Rs) = {:.3}", sizes.sigma.strings * 100.0, sizes.sigma.gm_rs / (1.0 + sizes.sigma.gm_rs)),
+            None,
+        ),
         ("  rppd", sizes.sigma.resistors, "R0, R1 and R2 strings".to_string(), None),
         ("  error amplifier", sizes.sigma.amplifier, "offset times 2".to_string(), None),
         ("  divider", sizes.sigma.divider, "two strings".to_string(), None),
+        (
+            "  transient path rest",
+            sizes.sigma.rest,
+            format!("two output mirrors at {:.0} nA, over gm1 B beta of {:.3} uS", spec.transient.rest_current * 1e9, sizes.sigma.rest_gm * FEEDBACK * 1e6),
+            None,
+        ),
     ];
     for (name, value, condition, limit) in terms {
         sigma.push(Figure::new(name, value * 1e3, "mV", condition, limit));
@@ -785,19 +901,6 @@ fn pick(found: Option<usize>, cases: &str) -> Result<usize, SizingError> {
 fn corner_text(tables: &CornerTables, index: usize) -> String {
     let corner = &tables.corners[index];
     format!("{}, {} C", corner.name, corner.celsius)
-}
-
-/// Gate capacitance on the bandgap mirror line: the three branches and
-/// every copy, all at the mirror's bias
-fn mirror_gate_capacitance(sizes: &Sizes, tables: &CornerTables, points: &[CornerPoint]) -> Result<Vec<f64>, SizingError> {
-    let copies: f64 = sizes.bias_copies.values().map(Mos::width).sum::<f64>();
-    let width = 3.0 * sizes.mirror.width() + copies;
-    let mut capacitances = Vec::new();
-    for point in points {
-        let bias = sizes.mirror.at(&tables.pmos[point.index], point.core.branch, MIRROR_VDS)?;
-        capacitances.push(bias.cgg / sizes.mirror.width() * width);
-    }
-    Ok(capacitances)
 }
 
 /// Current that the sink path's output device carries into G at a corner

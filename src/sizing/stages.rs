@@ -16,7 +16,9 @@ use crate::gmid::lookup::{in_femtofarads_per_micrometre, in_microamperes_per_mic
 use crate::gmid::{MosTable, NpnTable, Tables};
 use crate::limits::Corner;
 
-use super::equations::{combined, mirror_sigma, npn_pair_sigma, pair_sigma, width_for};
+use super::equations::{
+    charge_time, combined, degenerated_sigma, mirror_sigma, npn_pair_sigma, pair_sigma, release_fraction, release_slew_time, rest_sigma, width_for,
+};
 use super::kit::{self, fingers, HV_NMOS_BETA, HV_NMOS_VT, HV_PMOS_BETA, HV_PMOS_VT};
 use super::spec::{metres, DesignSpec, Limits};
 use super::SizingError;
@@ -31,6 +33,13 @@ const FINGERS_LARGEST: u32 = 60;
 pub const MIRROR_VDS:  f64 = 0.3;
 pub const STAGE_VDS:   f64 = 0.6;
 pub const CASCODE_VDS: f64 = 1.0;
+
+// Divider ratio from VOUT to FB
+pub const FEEDBACK: f64 = 0.5;
+
+// Degenerated mirrors on the first gate line: A, B, R2 and the copy that
+// feeds the second gate line
+const GATE_LINE_MIRRORS: u32 = 4;
 
 // ============================================================================
 // Devices
@@ -265,6 +274,134 @@ pub fn size_core(spec: &DesignSpec, tables: &CornerTables, units: u32) -> Result
 }
 
 // ============================================================================
+// Degeneration and the bandgap's start-up
+// ============================================================================
+
+/// Rs in the source of each degenerated mirror: a string of rppd units
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Degeneration {
+    pub units:  u32,
+    pub width:  i64,
+    pub length: i64,
+}
+
+impl Degeneration {
+    pub fn resistance(&self, spread: &str, celsius: f64) -> Result<f64, SizingError> {
+        let sheet = kit::rppd_sheet(spread).ok_or_else(|| SizingError::Input {
+            path:    "limits".to_string(),
+            message: format!("res spread {spread} is none of typ, bcs, wcs"),
+        })?;
+        Ok(self.units as f64 * kit::rppd_unit(sheet, self.width as f64 * 1e-9, self.length as f64 * 1e-9, celsius))
+    }
+
+    /// Relative σ of one string against another
+    pub fn sigma(&self) -> f64 {
+        2f64.sqrt() * kit::rppd_sigma(self.width as f64 * 1e-9, self.length as f64 * 1e-9) / (self.units as f64).sqrt()
+    }
+
+    pub fn area(&self) -> f64 {
+        self.units as f64 * self.width as f64 * self.length as f64 * 1e-18
+    }
+}
+
+/// The count of units nearest the drop the targets give at the core's
+/// branch current at 27 C, and at least one
+pub fn size_degeneration(spec: &DesignSpec, room: &CorePoint) -> Degeneration {
+    let bandgap = &spec.bandgap;
+    let (width, length) = (nanometres(metres(&bandgap.degeneration_w)), nanometres(metres(&bandgap.degeneration_l)));
+    let unit = kit::rppd_unit(kit::RPPD_SHEET_TYPICAL, width as f64 * 1e-9, length as f64 * 1e-9, 27.0);
+    let units = ((bandgap.degeneration_drop / (room.branch * unit)).round() as u32).max(1);
+    Degeneration { units, width, length }
+}
+
+/// The devices that the bandgap's start-up charges and slews
+#[derive(Clone, Copy, Debug)]
+pub struct StartDevices<'a> {
+    pub core:         Core,
+    pub mirror:       &'a Mos,
+    pub degeneration: Degeneration,
+    pub input:        &'a Mos,
+}
+
+/// The bandgap's start-up at one corner: the pull on the gate line until
+/// the release, the tail's slew from the release to full current, and VREF
+/// settling through R2 into the error amplifier's input
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct BandgapStart {
+    pub fraction:  f64,
+    pub pull:      f64,
+    pub release:   f64,
+    pub reference: f64,
+}
+
+impl BandgapStart {
+    pub fn total(&self) -> f64 {
+        self.pull + self.release + self.reference
+    }
+}
+
+/// Fraction of the branch current at which the start-up lets go at a corner
+pub fn release_fraction_at(npn: &NpnTable, core: Core, point: &CorePoint, share: f64, celsius: f64) -> Result<f64, SizingError> {
+    let n = core.units as f64;
+    let temperature = ThermodynamicTemperature::new::<degree_celsius>(celsius);
+    let vbe = |current: f64| {
+        npn.at(ElectricCurrent::new::<ampere>(current / n), temperature).map(|found| found.vbe_one.get::<volt>()).unwrap_or(f64::NAN)
+    };
+    let low = npn.currents[0] * n * (1.0 + 1e-9);
+    release_fraction(share, point.pair_current, point.branch, core.r1 as f64 * point.unit, vbe, low)
+        .filter(|fraction| fraction.is_finite())
+        .ok_or_else(|| SizingError::Target {
+            target:  "bandgap.release_share".to_string(),
+            best:    format!("a share of {share}"),
+            message: format!("no current of the npn13G2 table releases the start-up at {celsius} C"),
+        })
+}
+
+pub fn bandgap_start(spec: &DesignSpec, tables: &CornerTables, index: usize, room: &CorePoint, devices: &StartDevices, tail: &Mos) -> Result<BandgapStart, SizingError> {
+    let corner = &tables.corners[index];
+    let point = core_point(&tables.npn[index], devices.core, unit_resistance(spec, &corner.res, corner.celsius)?, corner.celsius)?;
+    let scale = point.branch / room.branch;
+    let fraction = release_fraction_at(&tables.npn[index], devices.core, &point, spec.bandgap.release_share, corner.celsius)?;
+    let pmos = &tables.pmos[index];
+    let full = devices.mirror.at(pmos, point.branch, MIRROR_VDS)?;
+    let released = devices.mirror.at(pmos, fraction * point.branch, MIRROR_VDS)?;
+    let drop = point.branch * devices.degeneration.resistance(&corner.res, corner.celsius)?;
+    let gates = GATE_LINE_MIRRORS as f64 * full.cgg;
+    let tail_current = point.branch * tail.width() / devices.mirror.width();
+    let half = spec.error_amplifier.tail_current * scale / 2.0;
+    let input = devices.input.at(pmos, half, STAGE_VDS)?;
+    Ok(BandgapStart {
+        fraction,
+        pull:      charge_time(gates, released.vgs + fraction * drop, spec.bandgap.startup_current * scale),
+        release:   release_slew_time(gates, full.gm_id, tail_current, fraction, drop),
+        reference: devices.core.r2 as f64 * point.unit * input.cgg * (1.0 / 0.02f64).ln(),
+    })
+}
+
+/// The least tail copy, in fingers at the mirror's length, whose slew after
+/// the release keeps the bandgap's start-up within its share at every corner
+fn size_tail(spec: &DesignSpec, tables: &CornerTables, room: &CorePoint, devices: &StartDevices) -> Result<Mos, SizingError> {
+    let mut slowest = f64::NAN;
+    for count in 1..=FINGERS_LARGEST {
+        let tail = Mos { device: PMOS, fingers: count, finger_width: kit::FINGER_TABLE, length: devices.mirror.length };
+        let mut times = Vec::new();
+        for index in 0..tables.corners.len() {
+            times.push(bandgap_start(spec, tables, index, room, devices, &tail)?.total());
+        }
+        let worst = super::equations::greatest(&times).map(|found| times[found]).unwrap_or(f64::NAN);
+        if worst <= spec.bandgap.startup_share {
+            return Ok(tail);
+        }
+        slowest = worst;
+    }
+    Err(SizingError::Target {
+        target:  "bandgap.startup_share".to_string(),
+        best:    format!("{:.3} us with a tail of {FINGERS_LARGEST} fingers", slowest * 1e6),
+        message: format!("no tail of up to {FINGERS_LARGEST} fingers brings the bandgap's start-up within {:.3} us at every corner", spec.bandgap.startup_share * 1e6),
+    })
+}
+
+// ============================================================================
 // Sizes
 // ============================================================================
 
@@ -276,6 +413,7 @@ pub struct Sizes {
     pub ratio:               f64,
     pub npn_dummies:         u32,
     pub mirror:              Mos,
+    pub degeneration:        Degeneration,
     pub cascode:             Mos,
     pub amplifier_input:     Mos,
     pub amplifier_load:      Mos,
@@ -314,20 +452,31 @@ pub struct Sizes {
     pub narrow:              Vec<&'static str>,
 }
 
-/// VOUT σ terms from mismatch, in volts
+impl Sizes {
+    pub fn start_devices(&self) -> StartDevices<'_> {
+        StartDevices { core: self.core, mirror: &self.mirror, degeneration: self.degeneration, input: &self.input }
+    }
+}
+
+/// VOUT σ terms from mismatch, in volts, with the figures their rows name
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct SigmaTerms {
-    pub npn:       f64,
-    pub bandgap:   f64,
-    pub mirror:    f64,
-    pub resistors: f64,
-    pub amplifier: f64,
-    pub divider:   f64,
+    pub npn:          f64,
+    pub bandgap:      f64,
+    pub mirror:       f64,
+    pub degeneration: f64,
+    pub resistors:    f64,
+    pub amplifier:    f64,
+    pub divider:      f64,
+    pub rest:         f64,
+    pub gm_rs:        f64,
+    pub strings:      f64,
+    pub rest_gm:      f64,
 }
 
 impl SigmaTerms {
     pub fn total(&self) -> f64 {
-        combined(&[self.npn, self.bandgap, self.mirror, self.resistors, self.amplifier, self.divider])
+        combined(&[self.npn, self.bandgap, self.mirror, self.degeneration, self.resistors, self.amplifier, self.divider, self.rest])
     }
 }
 
@@ -414,17 +563,25 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables) -> Result
     let (pmos, nmos, npn) = (&tables.pmos[typical], &tables.nmos[typical], &tables.npn[typical]);
     let branch = spec.reference.branch_current;
 
-    // Bandgap mirror and cascode
+    // The core at the chosen N, and the least N whose pair stays within its share
+    let units = spec.reference.q1_units;
+    let (core, ratio) = size_core(spec, tables, units)?;
+    let point = core_point(npn, core, unit_resistance(spec, "typ", 27.0)?, 27.0)?;
+    let multiplier = 2.0 * core.r2 as f64 / core.r0 as f64;
+    let mut least_units = None;
+    for candidate in 1..=units {
+        if npn_pair_sigma(candidate, 27.0) * multiplier <= spec.budget.npn_sigma {
+            least_units = Some(candidate);
+            break;
+        }
+    }
+    let npn_dummies = ArrayPlan::new(core.units).map_err(|message| SizingError::Input { path: "reference".to_string(), message })?.dummies();
+
+    // Bandgap mirror, its degeneration and cascode
     let bandgap = &spec.bandgap;
     let mirror = Mos::for_gm_id(PMOS, pmos, metres(&bandgap.mirror_l), branch, bandgap.mirror_gm_id, MIRROR_VDS)?;
-    let mirror_bias = mirror.at(pmos, branch, MIRROR_VDS)?;
+    let degeneration = size_degeneration(spec, &point);
     let cascode = Mos::for_gm_id(PMOS, pmos, metres(&bandgap.cascode_l), branch, bandgap.cascode_gm_id, CASCODE_VDS)?;
-
-    // Bandgap amplifier
-    let half = bandgap.amplifier_current / 2.0;
-    let (amplifier_input, amplifier_load, bandgap_offset, _) =
-        size_pair(pmos, nmos, half, metres(&bandgap.amplifier_input_l), metres(&bandgap.amplifier_load_l), 1, bandgap.offset_sigma)?;
-    let amplifier_tail = mirror.scaled(bandgap.amplifier_current / branch);
 
     // Error amplifier
     let amplifier = &spec.error_amplifier;
@@ -441,6 +598,14 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables) -> Result
     let boost_unit = Mos::new(NMOS, kit::FINGER_TABLE as f64, nanometres(metres(&amplifier.cascode_l)));
     let (_, boost_current) = boost_unit.at_vgs(nmos, load_bias.vgs, STAGE_VDS)?;
     let boost = boost_unit.scaled_up(amplifier.boost * stage_current / boost_current);
+
+    // Bandgap amplifier: the tail that slews the gate line within the
+    // start-up share, and the pair at half its current
+    let devices = StartDevices { core, mirror: &mirror, degeneration, input: &input };
+    let amplifier_tail = size_tail(spec, tables, &point, &devices)?;
+    let half = branch * amplifier_tail.width() / mirror.width() / 2.0;
+    let (amplifier_input, amplifier_load, bandgap_offset, _) =
+        size_pair(pmos, nmos, half, metres(&bandgap.amplifier_input_l), metres(&bandgap.amplifier_load_l), 1, bandgap.offset_sigma)?;
 
     // Start-up pull-down on the mirror gates
     let transient = &spec.transient;
@@ -498,21 +663,6 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables) -> Result
     bias_copies.insert("amplifier_tail", tail);
     bias_copies.insert("path_bias", mirror.scaled(transient.bias_current / branch));
 
-    // The core at the chosen N, and the least N whose pair stays within its share
-    let units = spec.reference.q1_units;
-    let (core, ratio) = size_core(spec, tables, units)?;
-    let point = core_point(npn, core, unit_resistance(spec, "typ", 27.0)?, 27.0)?;
-    let sigma = sigma_terms(spec, core, &point, &mirror, &mirror_bias, bandgap_offset, amplifier_offset, divider_units);
-    let multiplier = 2.0 * core.r2 as f64 / core.r0 as f64;
-    let mut least_units = None;
-    for candidate in 1..=units {
-        if npn_pair_sigma(candidate, 27.0) * multiplier <= spec.budget.npn_sigma {
-            least_units = Some(candidate);
-            break;
-        }
-    }
-    let npn_dummies = ArrayPlan::new(core.units).map_err(|message| SizingError::Input { path: "reference".to_string(), message })?.dummies();
-
     // The replica's cascode, and the comparison copy at a share of its current
     let replica_current = point.pair_current * bandgap.replica_units as f64 / core.units as f64;
     let replica_cascode = Mos::for_gm_id(NMOS, nmos, device_length, replica_current, bandgap.cascode_gm_id, STAGE_VDS)?;
@@ -520,11 +670,12 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables) -> Result
     bias_copies.insert("startup_compare", compare);
 
     // Cc comes from the loop cases, which the predictions solve.
-    let sizes = Sizes {
+    let mut sizes = Sizes {
         core,
         ratio,
         npn_dummies,
         mirror,
+        degeneration,
         cascode,
         amplifier_input,
         amplifier_load,
@@ -556,36 +707,61 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables) -> Result
         path_gate_source,
         output_sink,
         bias_copies,
-        sigma,
+        sigma: SigmaTerms::default(),
         least_units,
         bandgap_offset,
         amplifier_offset,
         narrow: Vec::new(),
     };
+    sizes.sigma = sigma_terms(spec, &sizes, tables, &point)?;
     Ok(sizes)
 }
 
-/// VOUT σ terms at 27 C
-pub fn sigma_terms(spec: &DesignSpec, core: Core, point: &CorePoint, mirror: &Mos, mirror_bias: &Bias, bandgap_offset: f64, amplifier_offset: f64, divider_units: u32) -> SigmaTerms {
+/// VOUT σ terms at tt and 27 C
+pub fn sigma_terms(spec: &DesignSpec, sizes: &Sizes, tables: &CornerTables, point: &CorePoint) -> Result<SigmaTerms, SizingError> {
     let room = 27.0;
+    let typical = tables.index("tt")?;
+    let (pmos, nmos) = (&tables.pmos[typical], &tables.nmos[typical]);
+    let core = sizes.core;
     let (r0, r1, r2) = (core.r0 as f64 * point.unit, core.r1 as f64 * point.unit, core.r2 as f64 * point.unit);
     let vout = 2.0 * point.vref;
     let unit_sigma = kit::rppd_sigma(metres(&spec.reference.resistor_w), metres(&spec.reference.resistor_l));
     let divider_sigma = kit::rppd_sigma(metres(&spec.output.divider_w), metres(&spec.output.divider_l));
-    let mirror_ratio = mirror_sigma(HV_PMOS_VT, HV_PMOS_BETA, mirror_bias.gm_id, mirror.width(), mirror.length_metres());
     let thermal = kit::thermal_voltage(room);
-    SigmaTerms {
-        npn:       npn_pair_sigma(core.units, room) * 2.0 * r2 / r0,
-        bandgap:   bandgap_offset * 2.0 * r2 * (1.0 / r0 + 1.0 / r1),
-        mirror:    combined(&[vout * mirror_ratio, thermal * mirror_ratio * point.branch / point.pair_current * 2.0 * r2 / r0]),
-        resistors: combined(&[
+
+    // Degenerated mirror: the R2 branch against A, and A against B
+    let mirror_bias = sizes.mirror.at(pmos, spec.reference.branch_current, MIRROR_VDS)?;
+    let mirror_ratio = mirror_sigma(HV_PMOS_VT, HV_PMOS_BETA, mirror_bias.gm_id, sizes.mirror.width(), sizes.mirror.length_metres());
+    let gm_rs = mirror_bias.gm * sizes.degeneration.resistance("typ", room)?;
+    let (mirror_part, resistor_part) = degenerated_sigma(mirror_ratio, sizes.degeneration.sigma(), gm_rs);
+    let at_vout = |ratio: f64| combined(&[vout * ratio, thermal * ratio * point.branch / point.pair_current * 2.0 * r2 / r0]);
+
+    // Net rest current of the two paths into G
+    let rest = spec.transient.rest_current;
+    let sink = sizes.path_gate_sink.at(nmos, rest, CASCODE_VDS)?;
+    let source = sizes.path_gate_source.at(pmos, rest, CASCODE_VDS)?;
+    let sink_sigma = rest * mirror_sigma(HV_NMOS_VT, HV_NMOS_BETA, sink.gm_id, sizes.path_gate_sink.width(), sizes.path_gate_sink.length_metres());
+    let source_sigma = rest * mirror_sigma(HV_PMOS_VT, HV_PMOS_BETA, source.gm_id, sizes.path_gate_source.width(), sizes.path_gate_source.length_metres());
+    let half_tail = spec.error_amplifier.tail_current / 2.0;
+    let transconductance = sizes.input.at(pmos, half_tail, STAGE_VDS)?.gm * sizes.output_units as f64 / sizes.load_units as f64;
+
+    Ok(SigmaTerms {
+        npn:          npn_pair_sigma(core.units, room) * 2.0 * r2 / r0,
+        bandgap:      sizes.bandgap_offset * 2.0 * r2 * (1.0 / r0 + 1.0 / r1),
+        mirror:       at_vout(mirror_part),
+        degeneration: at_vout(resistor_part),
+        resistors:    combined(&[
             vout * unit_sigma / (core.r2 as f64).sqrt(),
             2.0 * r2 * point.vbe / r1 * unit_sigma / (core.r1 as f64).sqrt(),
             2.0 * r2 * point.dvbe / r0 * unit_sigma / (core.r0 as f64).sqrt(),
         ]),
-        amplifier: 2.0 * amplifier_offset,
-        divider:   vout * 0.5 * divider_sigma * (2.0 / divider_units as f64).sqrt(),
-    }
+        amplifier:    2.0 * sizes.amplifier_offset,
+        divider:      vout * 0.5 * divider_sigma * (2.0 / sizes.divider_units as f64).sqrt(),
+        rest:         rest_sigma(sink_sigma, source_sigma, transconductance, FEEDBACK),
+        gm_rs,
+        strings:      sizes.degeneration.sigma(),
+        rest_gm:      transconductance,
+    })
 }
 
 /// Side of a square cap_cmim on the grid for a capacitance split in units

@@ -14,12 +14,19 @@ use super::stages::{CorePoint, Mos, Sizes};
 
 const KEY_WIDTH: usize = 16;
 
+// The bandgap section's longest key, degeneration_units
+const BANDGAP_KEY_WIDTH: usize = 18;
+
 fn ruled(title: &str) -> String {
     format!("# {}\n# {title}\n# {}\n\n", "=".repeat(76), "=".repeat(76))
 }
 
 fn entry(key: &str, value: String) -> String {
-    format!("{key:<KEY_WIDTH$} = {value}\n")
+    entry_of(KEY_WIDTH, key, value)
+}
+
+fn entry_of(width: usize, key: &str, value: String) -> String {
+    format!("{key:<width$} = {value}\n")
 }
 
 fn text(value: &str) -> String {
@@ -41,6 +48,12 @@ fn device(mos: &Mos) -> String {
 fn micro(value: f64) -> String {
     let rounded = (value * 1e9).round() / 1e3;
     format!("{rounded}u")
+}
+
+/// Nano-units with three decimals, in the record's form
+fn nano(value: f64) -> String {
+    let rounded = (value * 1e12).round() / 1e3;
+    format!("{rounded}n")
 }
 
 /// The sizing record as `kaldo size` writes it
@@ -73,19 +86,23 @@ pub fn record(spec: &DesignSpec, sizes: &Sizes, room: &CorePoint, spec_path: &st
     out.push('\n');
     out.push_str(&ruled("Bandgap mirrors, amplifier and start-up"));
     out.push_str("[bandgap]\n");
-    out.push_str(&entry("r2_units", sizes.core.r2.to_string()));
-    out.push_str(&entry("replica_units", sizes.replica_units.to_string()));
-    out.push_str(&entry("mirror", device(&sizes.mirror)));
-    out.push_str(&entry("cascode", device(&sizes.cascode)));
-    out.push_str(&entry("amplifier_input", device(&sizes.amplifier_input)));
-    out.push_str(&entry("amplifier_load", device(&sizes.amplifier_load)));
-    out.push_str(&entry("amplifier_tail", device(&sizes.amplifier_tail)));
-    out.push_str(&entry("replica_cascode", device(&sizes.replica_cascode)));
-    out.push_str(&entry("startup_compare", device(&sizes.compare)));
-    out.push_str(&entry("startup_pull", device(&sizes.startup_pull)));
+    let bandgap = |key: &str, value: String| entry_of(BANDGAP_KEY_WIDTH, key, value);
+    out.push_str(&bandgap("r2_units", sizes.core.r2.to_string()));
+    out.push_str(&bandgap("replica_units", sizes.replica_units.to_string()));
+    out.push_str(&bandgap("mirror", device(&sizes.mirror)));
+    out.push_str(&bandgap("degeneration_units", sizes.degeneration.units.to_string()));
+    out.push_str(&bandgap("degeneration_w", text(&format_nanometres(sizes.degeneration.width))));
+    out.push_str(&bandgap("degeneration_l", text(&format_nanometres(sizes.degeneration.length))));
+    out.push_str(&bandgap("cascode", device(&sizes.cascode)));
+    out.push_str(&bandgap("amplifier_input", device(&sizes.amplifier_input)));
+    out.push_str(&bandgap("amplifier_load", device(&sizes.amplifier_load)));
+    out.push_str(&bandgap("amplifier_tail", device(&sizes.amplifier_tail)));
+    out.push_str(&bandgap("replica_cascode", device(&sizes.replica_cascode)));
+    out.push_str(&bandgap("startup_compare", device(&sizes.compare)));
+    out.push_str(&bandgap("startup_pull", device(&sizes.startup_pull)));
     for (name, copy) in &sizes.bias_copies {
         if *name == "path_bias" {
-            out.push_str(&entry(name, device(copy)));
+            out.push_str(&bandgap(name, device(copy)));
         }
     }
 
@@ -126,6 +143,7 @@ pub fn record(spec: &DesignSpec, sizes: &Sizes, room: &CorePoint, spec_path: &st
     out.push_str(&entry("release_input", device(&sizes.release_input)));
     out.push_str(&entry("gate_source", device(&sizes.path_gate_source)));
     out.push_str(&entry("output_sink", device(&sizes.output_sink)));
+    out.push_str(&entry("rest_current", format!("{}     # each path into G at rest", text(&nano(spec.transient.rest_current)))));
     out
 }
 
