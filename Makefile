@@ -20,7 +20,7 @@ SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables size views test guard-ring signoff predictions clean study-low-current study-ratio study-kit study-startup-offset mc cases-gmid bench-tables
+.PHONY: all tables size views test guard-ring signoff predictions second-figures clean study-low-current study-ratio study-kit study-startup-offset mc cases-gmid bench-tables
 
 # ============================================================================
 # Tables, sizing and views
@@ -85,6 +85,24 @@ predictions: size
 	done < build/predictions/runs.txt
 	$(KALDO) predictions collect build/predictions/runs.txt --config $(CONFIG) --out build/predictions/simulated.csv
 	$(KALDO) predictions compare $(PREDICTED) build/predictions/simulated.csv --pending $(PENDING)
+
+# The bandgap's second figures: VREF at tt against R2 times the core's
+# branch current from the ratio study, and the box coefficient against VREF
+# at the ends and at 27 C, each within 1 %. A row that misses makes signoff
+# sim exit 1, so its exit is printed and kaldo judges what it printed.
+second-figures: study-ratio build/studies/.spiceinit
+	cp studies/rppd_unit.sp build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b rppd_unit.sp > rppd_unit.out
+	rm -rf build/second-figures
+	mkdir -p build/second-figures
+	signoff sim $(CONFIG) bandgap_dc --corner tt --schematic --samples 0 --at vdd=2.5 -j $(SIM_CORES) \
+	    --out build/second-figures/dc > build/second-figures/dc.out; \
+	    echo "signoff sim bandgap_dc --corner tt --at vdd=2.5: exit $$?"
+	signoff sim $(CONFIG) bandgap_temp --corner tt --schematic --samples 0 -j $(SIM_CORES) \
+	    --out build/second-figures/temp > build/second-figures/temp.out; \
+	    echo "signoff sim bandgap_temp --corner tt: exit $$?"
+	$(KALDO) second-figures --dc build/second-figures/dc.out --temp build/second-figures/temp.out \
+	    --ratio build/studies/ratio.out --rppd build/studies/rppd_unit.out --record $(RECORD)
 
 clean:
 	rm -rf build

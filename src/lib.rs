@@ -10,5 +10,6 @@ pub mod limits;
 pub mod netlist;
 pub mod predictions;
 pub mod record;
+pub mod second_figures;
 pub mod sizing;
 pub mod spice;

@@ -15,6 +15,7 @@ use kaldo::limits::{self, Corner};
 use kaldo::netlist;
 use kaldo::predictions;
 use kaldo::record::Record;
+use kaldo::second_figures::{self, Inputs};
 use kaldo::sizing;
 use kaldo::spice::Runner;
 
@@ -52,6 +53,21 @@ enum Command {
     Predictions {
         #[command(subcommand)]
         step: Step,
+    },
+    /// Compares bandgap figures with hand figures from the studies and the record, each within 1 %
+    SecondFigures {
+        /// What signoff sim printed for bandgap_dc at tt, 2.5 V
+        #[arg(long)]
+        dc: PathBuf,
+        /// What signoff sim printed for bandgap_temp at tt
+        #[arg(long)]
+        temp: PathBuf,
+        #[arg(long, default_value = "build/studies/ratio.out")]
+        ratio: PathBuf,
+        #[arg(long, default_value = "build/studies/rppd_unit.out")]
+        rppd: PathBuf,
+        #[arg(long, default_value = "designs/ldo12.toml")]
+        record: PathBuf,
     },
     /// Sweeps the kit's devices at the corners of the limits and writes the gm/ID and npn13G2 tables
     Tables {
@@ -178,6 +194,16 @@ fn compare(listed: &Path, simulated: &Path, pending: &Path) -> Result<(), String
     Ok(())
 }
 
+fn second_figures(inputs: &Inputs) -> Result<(), String> {
+    let comparisons = second_figures::compare(inputs).map_err(|error| error.to_string())?;
+    print!("{}", second_figures::table(&comparisons));
+    let missed: Vec<&str> = comparisons.iter().filter(|comparison| !comparison.within()).map(|comparison| comparison.name.as_str()).collect();
+    if !missed.is_empty() {
+        return Err(format!("more than 1 % from the hand figure: {}", missed.join(", ")));
+    }
+    Ok(())
+}
+
 fn chosen_corners(limits: &Path, names: &[String]) -> Result<Vec<Corner>, String> {
     let corners = limits::corners(limits).map_err(|error| error.to_string())?;
     if let Some(unknown) = names.iter().find(|name| !corners.iter().any(|corner| &corner.name == *name)) {
@@ -235,6 +261,9 @@ fn main() -> ExitCode {
         Command::Predictions { step: Step::Runs { predictions } } => prediction_runs(&predictions),
         Command::Predictions { step: Step::Collect { runs, config, out } } => collect(&runs, &config, &out),
         Command::Predictions { step: Step::Compare { predictions, simulated, pending } } => compare(&predictions, &simulated, &pending),
+        Command::SecondFigures { dc, temp, ratio, rppd, record } => {
+            second_figures(&Inputs { dc: &dc, temp: &temp, ratio: &ratio, rppd: &rppd, record: &record })
+        }
         Command::Tables { limits, out, grid, corners, bench: true } => bench_tables(&limits, &out, grid, &corners),
         Command::Tables { limits, out, grid, corners, bench: false } => tables(&limits, &out, grid, &corners),
     };
