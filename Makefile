@@ -58,11 +58,16 @@ test: views tables
 	git diff --exit-code -- $(RECORD) || { echo "$(RECORD) differs from what kaldo size writes"; exit 1; }
 	$(CARGO) test --locked
 	cmp build/pcells/bgr_core.terminals.json tests/cases/pcells/bgr_core.terminals.json
+	cmp build/pcells/bandgap.terminals.json tests/cases/pcells/bandgap.terminals.json
 	$(KALDO) tables --grid small --corner tt --limits $(LIMITS) --out build/cases/gmid
 	diff -r --exclude=run build/cases/gmid $(CASES)
 
+# Both cells are checked even when the first fails, so a fault names each.
 guard-ring: views
-	$(PYTHON_EXE) rules/guard_ring.py build/gds/bgr_core.gds bgr_core
+	status=0; \
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/bgr_core.gds bgr_core || status=1; \
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/bandgap.gds bandgap || status=1; \
+	exit $$status
 
 signoff: views
 	signoff run signoff/ldo12.toml

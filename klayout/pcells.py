@@ -11,9 +11,13 @@ import pya
 # Inputs
 # ============================================================================
 
-LIBRARY   = "SG13_dev"
-PIN_TYPES = {2}
+LIBRARY     = "SG13_dev"
+PIN_TYPES   = {2}
 LABEL_LAYER = (63, 0)
+ACTIV       = (1, 0)
+METAL1      = 8
+GATPOLY     = 5
+MOS_KINDS   = ("pmos", "nmos", "pmosHV", "nmosHV")
 
 
 def fail(message):
@@ -80,10 +84,23 @@ def pins_of(cell):
     return pins
 
 
+def mos_terminals(cell, pins):
+    """Source and drain pins from left to right on Metal1, the gate on GatPoly."""
+    metal = sorted((item for item in pins if item[0][0] == METAL1), key=lambda item: item[1].left)
+    poly  = [item for item in pins if item[0][0] == GATPOLY]
+    if len(metal) != 2 or len(poly) != 1 or len(metal) + len(poly) != len(pins):
+        fail("%s: expected source, drain and gate pins, found %d on Metal1, %d on GatPoly of %d"
+             % (cell.name, len(metal), len(poly), len(pins)))
+    return [("S",) + metal[0], ("D",) + metal[1], ("G",) + poly[0]]
+
+
 def terminals_of(cell, kind):
     pins   = pins_of(cell)
     labels = labels_of(cell)
     named  = []
+    if kind in MOS_KINDS:
+        named = mos_terminals(cell, pins)
+        pins  = []
     for layer, box in pins:
         names = [text for text, point in labels if box.contains(point) and len(text) <= 2]
         named.append((names[0] if names else None, layer, box))
@@ -134,6 +151,11 @@ for device in device_list.get("devices", []):
         "bbox":      [bbox.left, bbox.bottom, bbox.right, bbox.top],
         "terminals": terminals_of(cell, kind),
     }
+
+    # Rows of MOS fingers are spaced by their diffusion, not by their wells.
+    if kind in MOS_KINDS:
+        active = cell.bbox_per_layer(layout.layer(*ACTIV))
+        records[name]["active"] = [active.left, active.bottom, active.right, active.top]
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
 
 # Plain geometry only, so that other readers see no PCell context.

@@ -8,9 +8,9 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 
-use kaldo::cells::{bgr_core, ldo12};
+use kaldo::cells::{bandgap, bgr_core, ldo12};
 use kaldo::gmid::{sweep, Plan};
-use kaldo::layout::{gds, lef, pcell};
+use kaldo::layout::{gds, lef, pcell, rows};
 use kaldo::limits::{self, Corner};
 use kaldo::netlist;
 use kaldo::predictions;
@@ -117,9 +117,27 @@ fn generate(record_path: &Path, build: &Path, pcells: &Path) -> Result<(), Strin
     let gds_path = folder(build, "gds")?.join(format!("{}.gds", list.cell));
     gds::write(&cell, &cells.library, &gds_path)?;
     let lef_path = folder(build, "lef")?.join(format!("{}.lef", list.cell));
-    lef::write(&cell, &list.ports, &["VSS"], record_path, &lef_path)?;
-
+    lef::write(&cell, &list.ports, &["VSS"], &cell.metals(), record_path, &lef_path)?;
     println!("kaldo: wrote {}, {} and {}", spice.display(), gds_path.display(), lef_path.display());
+
+    // Bandgap around the core, its device cells drawn with the core's in one run
+    let reference = bandgap::devices(&record, &list).map_err(|error| error.to_string())?;
+    let reference_spice = folder(build, "spice")?.join(format!("{}.spice", reference.cell));
+    write(&reference_spice, &netlist::hierarchy(&reference.cell, &[list.clone(), reference.clone()])?)?;
+    let mut kinds = rows::unit_kinds(&reference);
+    kinds.extend(list.devices.iter().map(|device| device.kind.clone()));
+    let reference_cells = pcell::draw_kinds(&reference.cell, &kinds, pcells, &folder(build, "pcells")?)?;
+    let drawn = bandgap::draw(&reference, &reference_cells.cells, &cell)?;
+    let core_library = gds::library(&cell, &reference_cells.library)?;
+    let reference_gds = folder(build, "gds")?.join(format!("{}.gds", reference.cell));
+    gds::write(&drawn, &core_library, &reference_gds)?;
+    let reference_lef = folder(build, "lef")?.join(format!("{}.lef", reference.cell));
+    let mut blocked = drawn.metals();
+    blocked.extend(cell.metals());
+    blocked.sort();
+    blocked.dedup();
+    lef::write(&drawn, &reference.ports, &["VSS"], &blocked, record_path, &reference_lef)?;
+    println!("kaldo: wrote {}, {} and {}", reference_spice.display(), reference_gds.display(), reference_lef.display());
 
     // Regulator netlist, schematic only
     let cells = ldo12::hierarchy(&record).map_err(|error| error.to_string())?;

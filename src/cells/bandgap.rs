@@ -2,8 +2,14 @@
 // cells/bandgap.rs    Banba reference around bgr_core, with its start-up
 // ----------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
+
 use super::{fixed, Fields, Schematic, NMOS, PMOS};
 use crate::devices::DeviceList;
+use crate::layout::block;
+use crate::layout::geometry::Cell;
+use crate::layout::pcell::DeviceCell;
+use crate::layout::rows::{Group, Placement};
 use crate::record::{Record, RecordError};
 
 // rppd units of the start-up pull, about 5 uA from the gate line
@@ -131,4 +137,28 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
         cell.mos(&format!("off_{}", net.to_lowercase()), &off_n, net, "DISABLE", "VSS", "VSS");
     }
     Ok(cell.finish())
+}
+
+// ============================================================================
+// Placement
+// ============================================================================
+
+/// The groups that must match; every other device is packed into rows by its kind.
+pub fn placement() -> Placement {
+    Placement {
+        ground: "VSS",
+        groups: vec![
+            Group::matched("mirror", &["xmirror_a", "xmirror_b", "xmirror_reference"]),
+            Group::matched("cascode", &["xcascode_a", "xcascode_b", "xcascode_reference"]),
+            Group::matched("input", &["xinput_a", "xinput_b"]),
+            Group::matched("sink", &["xsink_a", "xsink_b"]),
+            Group::string("r2", "xr2_"),
+        ],
+    }
+}
+
+/// The drawn cell, with bgr_core as its subcell.
+pub fn draw(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>, core: &Cell) -> Result<Cell, String> {
+    let subcells = BTreeMap::from([(core.name.clone(), core.clone())]);
+    block::draw(list, &placement(), cells, &subcells)
 }

@@ -4,7 +4,7 @@
 
 use std::path::Path;
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 use crate::layout::geometry::{Cell, Rect};
 
@@ -50,9 +50,11 @@ pub fn library(cell: &Cell, devices: &GdsLibrary) -> Result<GdsLibrary, String> 
         if !devices.structs.iter().any(|structure| structure.name == instance.cell) {
             return Err(format!("{}: no device cell {}", cell.name, instance.cell));
         }
+        let strans = instance.mirrored.then(|| GdsStrans { reflected: true, ..Default::default() });
         top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: instance.cell.clone(),
             xy:   point(instance.x, instance.y)?,
+            strans,
             ..Default::default()
         }));
     }

@@ -44,6 +44,16 @@ impl Rect {
     pub fn height(&self) -> i64 {
         self.y1 - self.y0
     }
+
+    /// Reflected about the x axis, then moved by (dx, dy).
+    pub fn mirrored(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, dy - self.y0, self.x1 + dx, dy - self.y1)
+    }
+
+    /// The gap between two rectangles along x and along y, zero where they overlap.
+    pub fn gaps(&self, other: &Rect) -> (i64, i64) {
+        ((other.x0 - self.x1).max(self.x0 - other.x1).max(0), (other.y0 - self.y1).max(self.y0 - other.y1).max(0))
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -53,11 +63,13 @@ pub struct Label {
     pub rect:  Rect,
 }
 
+/// A placed cell; a mirrored one is reflected about its x axis before it is moved.
 #[derive(Clone, Debug)]
 pub struct Instance {
-    pub cell: String,
-    pub x:    i64,
-    pub y:    i64,
+    pub cell:     String,
+    pub x:        i64,
+    pub y:        i64,
+    pub mirrored: bool,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -110,7 +122,18 @@ impl Cell {
     }
 
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
-        self.instances.push(Instance { cell: cell.to_string(), x, y });
+        self.instances.push(Instance { cell: cell.to_string(), x, y, mirrored: false });
+    }
+
+    pub fn place_mirrored(&mut self, cell: &str, x: i64, y: i64) {
+        self.instances.push(Instance { cell: cell.to_string(), x, y, mirrored: true });
+    }
+
+    /// Metals that carry a shape or a label of this cell.
+    pub fn metals(&self) -> Vec<Metal> {
+        Metal::ALL.iter().copied().filter(|metal| {
+            self.shapes.iter().any(|(layer, _)| *layer == metal.drawing()) || self.labels.iter().any(|label| label.metal == *metal)
+        }).collect()
     }
 
     /// Moves everything drawn and placed by (dx, dy).

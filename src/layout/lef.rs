@@ -24,8 +24,8 @@ fn rectangle(rect: &Rect, origin: &Rect) -> LefGeometry {
     ))
 }
 
-/// Ports on their labelled metal, and every metal layer blocked over the whole cell.
-pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<LefLibrary, String> {
+/// Ports on their labelled metal, and each of `blocked` over the whole cell.
+pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str], blocked: &[Metal]) -> Result<LefLibrary, String> {
     let boundary = cell.boundary.ok_or_else(|| format!("{} has no boundary", cell.name))?;
     let mut view = LefMacro::new(cell.name.clone());
     view.class  = Some(LefMacroClass::Block { tp: None });
@@ -53,7 +53,7 @@ pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<L
             ..Default::default()
         });
     }
-    for metal in Metal::ALL {
+    for metal in blocked {
         view.obs.push(LefLayerGeometries {
             layer_name: metal.lef_name().to_string(),
             geometries: vec![rectangle(&boundary, &boundary)],
@@ -68,8 +68,8 @@ pub fn abstract_view(cell: &Cell, ports: &[String], ground: &[&str]) -> Result<L
 }
 
 /// Writes the abstract with a first line that names its generator and its record.
-pub fn write(cell: &Cell, ports: &[String], ground: &[&str], record: &Path, path: &Path) -> Result<(), String> {
-    let text = abstract_view(cell, ports, ground)?.to_string().map_err(|error| format!("cannot write the {} abstract: {error:?}", cell.name))?;
+pub fn write(cell: &Cell, ports: &[String], ground: &[&str], blocked: &[Metal], record: &Path, path: &Path) -> Result<(), String> {
+    let text = abstract_view(cell, ports, ground, blocked)?.to_string().map_err(|error| format!("cannot write the {} abstract: {error:?}", cell.name))?;
     let header = format!("# {}.lef    Abstract of {}, written by kaldo generate from {}; not to be edited\n", cell.name, cell.name, record.display());
     fs::write(path, header + &text).map_err(|error| format!("cannot write {}: {error}", path.display()))
 }

@@ -11,7 +11,7 @@ use std::process::Command;
 use serde::Deserialize;
 use serde_json::json;
 
-use crate::devices::DeviceList;
+use crate::devices::{DeviceList, Kind};
 use crate::layout::geometry::Rect;
 use crate::layout::rules::Layer;
 
@@ -27,6 +27,7 @@ pub struct DeviceCell {
     pub name:      String,
     pub bbox:      Rect,
     pub terminals: Vec<Terminal>,
+    pub active:    Option<Rect>,
 }
 
 impl DeviceCell {
@@ -51,6 +52,7 @@ struct TerminalsFile {
 struct CellRecord {
     bbox:      [i64; 4],
     terminals: Vec<TerminalRecord>,
+    active:    Option<[i64; 4]>,
 }
 
 #[derive(Deserialize)]
@@ -67,18 +69,27 @@ fn kit_klayout() -> PathBuf {
 
 /// Draws one cell for each distinct device of the list and reads back its terminals.
 pub fn draw(list: &DeviceList, script: &Path, folder: &Path) -> Result<DeviceCells, String> {
+    let kinds: Vec<Kind> = list.devices.iter().map(|device| device.kind.clone()).collect();
+    draw_kinds(&list.cell, &kinds, script, folder)
+}
+
+/// Draws one cell for each distinct kind, in files named after `name`.
+pub fn draw_kinds(name: &str, kinds: &[Kind], script: &Path, folder: &Path) -> Result<DeviceCells, String> {
     fs::create_dir_all(folder).map_err(|error| format!("cannot create {}: {error}", folder.display()))?;
     let mut variants = BTreeMap::new();
-    for device in &list.devices {
-        variants.entry(device.kind.variant()).or_insert_with(|| json!({
-            "name":   device.kind.variant(),
-            "pcell":  device.kind.pcell(),
-            "params": device.kind.pcell_parameters(),
+    for kind in kinds {
+        if let Kind::Cell { name: cell, .. } = kind {
+            return Err(format!("{name}: cell {cell} is no PCell"));
+        }
+        variants.entry(kind.variant()).or_insert_with(|| json!({
+            "name":   kind.variant(),
+            "pcell":  kind.pcell(),
+            "params": kind.pcell_parameters(),
         }));
     }
-    let devices_path   = folder.join(format!("{}.devices.json", list.cell));
-    let gds_path       = folder.join(format!("{}.devices.gds", list.cell));
-    let terminals_path = folder.join(format!("{}.terminals.json", list.cell));
+    let devices_path   = folder.join(format!("{name}.devices.json"));
+    let gds_path       = folder.join(format!("{name}.devices.gds"));
+    let terminals_path = folder.join(format!("{name}.terminals.json"));
     let body = json!({ "devices": variants.values().collect::<Vec<_>>() });
     fs::write(&devices_path, serde_json::to_string_pretty(&body).map_err(|error| error.to_string())?)
         .map_err(|error| format!("cannot write {}: {error}", devices_path.display()))?;
@@ -135,7 +146,8 @@ pub fn read_terminals(terminals_path: &Path) -> Result<BTreeMap<String, DeviceCe
                 rect:  Rect::new(a, b, c, d),
             }
         }).collect();
-        cells.insert(name.clone(), DeviceCell { name, bbox: Rect::new(x0, y0, x1, y1), terminals });
+        let active = record.active.map(|[a, b, c, d]| Rect::new(a, b, c, d));
+        cells.insert(name.clone(), DeviceCell { name, bbox: Rect::new(x0, y0, x1, y1), terminals, active });
     }
     Ok(cells)
 }
