@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bandgap ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 627.24 BY 327.31 ;
+    SIZE 312.82 BY 226.95 ;
     PIN VIN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 281.93 323.38 282.23 325.53 ; 
+                RECT 194.39 221.07 194.69 223.22 ; 
         END 
     END VIN 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO bandgap ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 313.02 0.18 314.22 0.78 ; 
+                RECT 155.81 0.18 157.01 0.78 ; 
         END 
     END VSS 
     PIN EN 
@@ -25,7 +25,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 247.63 323.38 247.93 325.53 ; 
+                RECT 227.99 221.07 228.29 223.22 ; 
         END 
     END EN 
     PIN DISABLE 
@@ -33,7 +33,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 386.93 323.38 387.23 325.53 ; 
+                RECT 288.19 221.07 288.49 223.22 ; 
         END 
     END DISABLE 
     PIN VREF 
@@ -41,7 +41,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 13.83 323.38 14.13 325.53 ; 
+                RECT 235.69 221.07 235.99 223.22 ; 
         END 
     END VREF 
     PIN MIRROR 
@@ -49,7 +49,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 291.73 323.38 292.03 325.53 ; 
+                RECT 198.59 221.07 198.89 223.22 ; 
         END 
     END MIRROR 
     PIN CASCODE 
@@ -57,7 +57,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 64.23 323.38 64.53 325.53 ; 
+                RECT 270.69 221.07 270.99 223.22 ; 
         END 
     END CASCODE 
     PIN BIAS 
@@ -65,7 +65,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 268.63 323.38 268.93 325.53 ; 
+                RECT 218.89 221.07 219.19 223.22 ; 
         END 
     END BIAS 
     PIN CASCODE_N 
@@ -73,7 +73,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 312.03 323.38 312.33 325.53 ; 
+                RECT 212.59 221.07 212.89 223.22 ; 
         END 
     END CASCODE_N 
     PIN READY 
@@ -81,20 +81,20 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 292.43 323.38 292.73 325.53 ; 
+                RECT 292.39 221.07 292.69 223.22 ; 
         END 
     END READY 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 627.24 327.31 ; 
+            RECT 0 0 312.82 226.95 ; 
         LAYER Metal2 ;
-            RECT 0 0 627.24 327.31 ; 
+            RECT 0 0 312.82 226.95 ; 
         LAYER Metal3 ;
-            RECT 0 0 627.24 327.31 ; 
+            RECT 0 0 312.82 226.95 ; 
         LAYER Metal4 ;
-            RECT 0 0 627.24 327.31 ; 
+            RECT 0 0 312.82 226.95 ; 
         LAYER Metal5 ;
-            RECT 0 0 627.24 327.31 ; 
+            RECT 0 0 312.82 226.95 ; 
     END 
 END bandgap 
 END LIBRARY 

@@ -162,3 +162,199 @@ pub fn draw(list: &DeviceList, cells: &BTreeMap<String, DeviceCell>, core: &Cell
     let subcells = BTreeMap::from([(core.name.clone(), core.clone())]);
     block::draw(list, &placement(), cells, &subcells)
 }
+
+// ============================================================================
+// Tests
+// ============================================================================
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::bgr_core;
+    use crate::devices::Kind;
+    use crate::layout::pcell::read_terminals;
+    use crate::layout::rows::{self, Group, Row, DUMMY, TIE};
+    use crate::record::GRID_NM;
+    use std::path::Path;
+    use std::sync::OnceLock;
+
+    const RECORD:         &str = include_str!("../../designs/ldo12.toml");
+    const TERMINALS:      &str = "tests/cases/pcells/bandgap.terminals.json";
+    const CORE_TERMINALS: &str = "tests/cases/pcells/bgr_core.terminals.json";
+    const MATCHED:        [&[&str]; 4] = [
+        &["xmirror_a", "xmirror_b", "xmirror_reference"],
+        &["xcascode_a", "xcascode_b", "xcascode_reference"],
+        &["xinput_a", "xinput_b"],
+        &["xsink_a", "xsink_b"],
+    ];
+
+    fn lists() -> (DeviceList, DeviceList) {
+        let record = Record::parse("designs/ldo12.toml", RECORD).expect("record");
+        let core = bgr_core::devices(&record.bgr_core).expect("core devices");
+        let list = devices(&record, &core).expect("devices");
+        (core, list)
+    }
+
+    fn cells() -> BTreeMap<String, DeviceCell> {
+        read_terminals(Path::new(TERMINALS)).expect("terminals")
+    }
+
+    fn core_cell() -> Cell {
+        let (core, _) = lists();
+        bgr_core::draw(&core, &read_terminals(Path::new(CORE_TERMINALS)).expect("core terminals")).expect("core layout")
+    }
+
+    fn drawn() -> &'static Cell {
+        static CELL: OnceLock<Cell> = OnceLock::new();
+        CELL.get_or_init(|| draw(&lists().1, &cells(), &core_cell()).expect("layout"))
+    }
+
+    fn fingers(device: &crate::devices::Device) -> usize {
+        match device.kind {
+            Kind::Mos { fingers, .. } => fingers as usize,
+            _                         => 1,
+        }
+    }
+
+    /// Rows at a narrow width, which splits the long groups, and at a wide one.
+    fn plans() -> Vec<Vec<Row>> {
+        let list = lists().1;
+        [200_000, 700_000].iter().map(|width| rows::plan(&list, &placement(), &cells(), *width).expect("rows")).collect()
+    }
+
+    #[test]
+    fn every_shape_lies_on_the_grid() {
+        let cell = drawn();
+        for (layer, rect) in &cell.shapes {
+            for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
+                assert_eq!(value % GRID_NM, 0, "{layer:?} {rect:?}");
+            }
+        }
+        for label in &cell.labels {
+            assert_eq!(label.rect.x0 % GRID_NM + label.rect.y0 % GRID_NM + label.rect.x1 % GRID_NM + label.rect.y1 % GRID_NM, 0, "{}", label.text);
+        }
+        for instance in &cell.instances {
+            assert_eq!(instance.x % GRID_NM, 0);
+            assert_eq!(instance.y % GRID_NM, 0);
+        }
+    }
+
+    #[test]
+    fn ports_are_labelled_and_devices_lie_inside_the_boundary() {
+        let cell = drawn();
+        for port in PORTS {
+            assert!(cell.labels.iter().any(|label| label.text == port), "port {port} has no label");
+        }
+        let boundary = cell.boundary.expect("boundary");
+        assert_eq!((boundary.x0, boundary.y0), (0, 0));
+        let units: usize = lists().1.devices.iter().filter(|device| !matches!(device.kind, Kind::Cell { .. })).map(fingers).sum();
+        assert!(cell.instances.len() > units + 1, "{} instances for {units} units and the core", cell.instances.len());
+        assert_eq!(cell.instances.iter().filter(|instance| instance.cell == "bgr_core").count(), 1);
+        for instance in &cell.instances {
+            assert!(instance.x > boundary.x0 && instance.x < boundary.x1 && instance.y >= boundary.y0 && instance.y < boundary.y1, "{instance:?}");
+        }
+    }
+
+    #[test]
+    fn every_finger_is_drawn_once() {
+        let list = lists().1;
+        for plan in plans() {
+            let mut drawn: BTreeMap<&str, usize> = BTreeMap::new();
+            for unit in plan.iter().flat_map(|row| row.units.iter()) {
+                *drawn.entry(unit.unit.device.as_str()).or_insert(0) += 1;
+            }
+            for device in list.devices.iter().filter(|device| !matches!(device.kind, Kind::Cell { .. })) {
+                assert_eq!(drawn.get(device.name.as_str()).copied().unwrap_or(0), fingers(device), "{}", device.name);
+            }
+        }
+    }
+
+    #[test]
+    fn matched_groups_share_a_centre() {
+        for plan in plans() {
+            for group in MATCHED {
+                // Sums of the body centres and of the row numbers, with the unit count
+                let mut sums: BTreeMap<&str, (i64, i64, i64)> = BTreeMap::new();
+                for (index, row) in plan.iter().enumerate() {
+                    for unit in row.units.iter().filter(|unit| group.contains(&unit.unit.device.as_str())) {
+                        let entry = sums.entry(group.iter().find(|name| **name == unit.unit.device).expect("member")).or_insert((0, 0, 0));
+                        entry.0 += unit.body.x0 + unit.body.x1;
+                        entry.1 += index as i64;
+                        entry.2 += 1;
+                    }
+                }
+                let (x, y, count) = sums[group[0]];
+                for member in group.iter().skip(1) {
+                    let (other_x, other_y, other_count) = sums[member];
+                    assert_eq!(x * other_count, other_x * count, "{member} and {} along the row", group[0]);
+                    assert_eq!(y * other_count, other_y * count, "{member} and {} across rows", group[0]);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn input_pair_is_drawn_abba() {
+        for plan in plans() {
+            for row in &plan {
+                let order: Vec<&str> = row.units.iter().map(|unit| unit.unit.device.as_str()).filter(|name| name.starts_with("xinput_")).collect();
+                if !order.is_empty() {
+                    assert_eq!(&order[..4], &["xinput_a", "xinput_b", "xinput_b", "xinput_a"]);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn matched_rows_and_r2_end_in_dummies_on_the_bulk() {
+        let r2: Vec<String> = (1..=29).map(|index| format!("xr2_{index}")).collect();
+        let mut groups: Vec<Vec<&str>> = MATCHED.iter().map(|group| group.to_vec()).collect();
+        groups.push(r2.iter().map(String::as_str).collect());
+        for plan in plans() {
+            for row in &plan {
+                let units: Vec<&rows::Unit> = row.units.iter().map(|unit| &unit.unit).filter(|unit| unit.device != TIE).collect();
+                for group in &groups {
+                    let places: Vec<usize> = (0..units.len()).filter(|place| group.contains(&units[*place].device.as_str())).collect();
+                    let (Some(first), Some(last)) = (places.first(), places.last()) else { continue };
+                    let bulk = units[*first].nets.iter().find(|(terminal, _)| terminal == "B" || terminal == "BN").map(|(_, net)| net.clone()).unwrap_or_default();
+                    assert_eq!(places.len(), last - first + 1, "{} is not contiguous", group[0]);
+                    for end in [units[first - 1], units[last + 1]] {
+                        assert_eq!(end.device, DUMMY, "{}'s row", group[0]);
+                        assert!(end.nets.iter().all(|(_, net)| *net == bulk), "{}'s dummy {:?}", group[0], end.nets);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn missing_terminal_fails() {
+        let (_, list) = lists();
+        for (pcell, terminal) in [("pmosHV", "G"), ("nmosHV", "S"), ("rppd", "2"), ("npn13G2", "E")] {
+            let mut cells = cells();
+            for cell in cells.values_mut().filter(|cell| cell.name.starts_with(pcell)) {
+                cell.terminals.retain(|known| known.name != terminal);
+            }
+            assert!(block::attempt(&list, &placement(), &cells, &BTreeMap::from([("bgr_core".to_string(), core_cell())]), 300_000).is_err(), "{pcell} without {terminal}");
+        }
+    }
+
+    #[test]
+    fn a_group_of_a_missing_device_fails() {
+        let (_, list) = lists();
+        let mut plan = placement();
+        plan.groups.push(Group::matched("absent", &["xnothing"]));
+        let error = rows::plan(&list, &plan, &cells(), 300_000).expect_err("a group of no device must fail");
+        assert!(error.contains("xnothing"), "{error}");
+    }
+
+    #[test]
+    fn an_nmos_off_the_substrate_fails() {
+        let (_, mut list) = lists();
+        let device = list.devices.iter_mut().find(|device| device.name == "xkeeper").expect("xkeeper");
+        device.terminals.retain(|(terminal, _)| terminal != "B");
+        device.terminals.push(("B".to_string(), "VIN".to_string()));
+        let error = rows::plan(&list, &placement(), &cells(), 300_000).expect_err("an nmos bulk on VIN must fail");
+        assert!(error.contains("xkeeper"), "{error}");
+    }
+}

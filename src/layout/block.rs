@@ -12,7 +12,6 @@ use crate::layout::pcell::DeviceCell;
 use crate::layout::rows::{self, Placement, Row};
 use crate::layout::rules::*;
 
-const TRANSFER_RISE: i64 = 1500;  // subcell top to the level where its pins join their trunks
 const PORT_LENGTH:   i64 = 2000;  // labelled top end of a port's trunk
 const CLEARANCE:     i64 = 300;   // a via stack's pads from the subcell's own metal, over MN_E
 
@@ -22,10 +21,11 @@ const CLEARANCE:     i64 = 300;   // a via stack's pads from the subcell's own m
 
 /// A subcell pin brought up to Metal5 and along it to the transfer level.
 struct Transfer {
-    net:   String,
-    metal: Metal,
-    x:     i64,
-    y:     i64,
+    net:     String,
+    metal:   Metal,
+    x:       i64,
+    y:       i64,
+    along_x: bool,
 }
 
 fn distance(a: &Rect, b: &Rect) -> f64 {
@@ -34,7 +34,7 @@ fn distance(a: &Rect, b: &Rect) -> f64 {
 }
 
 /// The point of a pin nearest its centre where a via stack up to Metal5 clears the subcell's shapes.
-fn stack_point(core: &Cell, label: &Label) -> Result<(i64, i64), String> {
+fn stack_point(core: &Cell, label: &Label) -> Result<(i64, i64, bool), String> {
     let pin = label.rect;
     let along_x = pin.width() >= pin.height();
     let (centre_x, centre_y) = pin.centre();
@@ -73,32 +73,35 @@ fn stack_point(core: &Cell, label: &Label) -> Result<(i64, i64), String> {
                 continue 'candidate;
             }
         }
-        return Ok((x, y));
+        return Ok((x, y, along_x));
     }
     Err(format!("{}: no place on pin {} clears a via stack to Metal5", core.name, label.text))
 }
 
-fn draw_transfer(cell: &mut Cell, transfer: &Transfer, level_y: i64) {
+/// The via stack on the pin, Metal5 up to `y`, and Metal4 across to the trunk at `trunk_x`.
+fn draw_transfer(cell: &mut Cell, transfer: &Transfer, trunk_x: i64, y: i64) {
     let metals: Vec<Metal> = Metal::ALL.iter().copied().filter(|metal| *metal >= transfer.metal).collect();
     for metal in &metals {
         if let Some(via) = metal.via_up() {
             cell.add(via, Rect::centred(transfer.x, transfer.y, VN_A, VN_A));
         }
         if *metal != transfer.metal && *metal != Metal::Metal5 {
-            cell.wire(*metal, Rect::centred(transfer.x, transfer.y, PAD_LENGTH, WIRE));
+            let pad = if transfer.along_x { Rect::centred(transfer.x, transfer.y, PAD_LENGTH, WIRE) } else { Rect::centred(transfer.x, transfer.y, WIRE, PAD_LENGTH) };
+            cell.wire(*metal, pad);
         }
     }
-    cell.vertical(Metal::Metal5, transfer.x, transfer.y, level_y);
-    cell.add(VIA4, Rect::centred(transfer.x, level_y, VN_A, VN_A));
-    cell.wire(Metal::Metal4, Rect::centred(transfer.x, level_y, WIRE, PAD_LENGTH));
-    cell.add(VIA3, Rect::centred(transfer.x, level_y, VN_A, VN_A));
+    cell.vertical(Metal::Metal5, transfer.x, transfer.y, y);
+    cell.add(VIA4, Rect::centred(transfer.x, y, VN_A, VN_A));
+    cell.horizontal(Metal::Metal4, transfer.x, trunk_x, y);
+    cell.add(VIA3, Rect::centred(trunk_x, y, VN_A, VN_A));
 }
 
 // ============================================================================
 // Levels
 // ============================================================================
 
-/// Level 0 is the transfer level above the subcell, then the two channels of each row, then the port level.
+/// Level 2r + 1 is the bottom channel of row r and 2r + 2 its top channel; the level above
+/// the last row carries the port labels and the subcell pins.
 fn level(row: usize, side: Side) -> usize {
     1 + 2 * row + if side == Side::Top { 1 } else { 0 }
 }
@@ -115,15 +118,42 @@ impl Channel {
     }
 }
 
+/// The subcell, its name and its outline.
+type Core<'a> = (&'a Device, String, &'a Cell, Rect);
+
 // ============================================================================
 // Block
 // ============================================================================
 
-/// Draws the cell: its subcell at the bottom, the rows of every other device above, each
-/// terminal on a track of the channel beside its row, nets joined between channels by Metal3
-/// trunks, the ground on the guard ring around the whole, and each port labelled at the top
-/// of its trunk.
+const WIDEST:     i64 = 1_000_000; // widest row the search tries
+const WIDTH_STEP: i64 = 20_000;    // row width step of the search
+
+/// Draws the cell at each row width from the narrowest that holds a unit to WIDEST and keeps
+/// the smallest, the narrower of two equal ones.
 pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, DeviceCell>, subcells: &BTreeMap<String, Cell>) -> Result<Cell, String> {
+    let mut best: Option<(i64, Cell)> = None;
+    let mut refusal = String::new();
+    let mut width = WIDTH_STEP;
+    while width <= WIDEST {
+        match attempt(list, placement, cells, subcells, width) {
+            Ok(cell) => {
+                let area = cell.boundary.map_or(i64::MAX, |outline| outline.width() * outline.height());
+                if best.as_ref().is_none_or(|(known, _)| area < *known) {
+                    best = Some((area, cell));
+                }
+            }
+            Err(error) => refusal = error,
+        }
+        width += WIDTH_STEP;
+    }
+    best.map(|(_, cell)| cell).ok_or(refusal)
+}
+
+/// Draws the cell with rows of at most `width`: its subcell at the origin, the rows of every
+/// other device stacked beside it, each terminal on a track of the channel beside its row,
+/// nets joined between channels by Metal3 trunks, the ground on the guard ring around the
+/// whole, and each port labelled at the top of its trunk.
+pub fn attempt(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, DeviceCell>, subcells: &BTreeMap<String, Cell>, width: i64) -> Result<Cell, String> {
     let ground = placement.ground;
     let mut cell = Cell::new(&list.cell);
 
@@ -132,7 +162,7 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
     if instances.len() > 1 {
         return Err(format!("{} places one subcell, not {}", list.cell, instances.len()));
     }
-    let core = match instances.first() {
+    let core: Option<Core> = match instances.first() {
         Some(device) => {
             let Kind::Cell { name, .. } = &device.kind else { unreachable!() };
             let drawn = subcells.get(name).ok_or_else(|| format!("{}: no drawn cell {name}", device.name))?;
@@ -141,20 +171,20 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
         }
         None => None,
     };
-    let core_width = core.as_ref().map_or(0, |(_, _, _, boundary)| boundary.x1);
-    let rows = rows::plan(list, placement, cells, core_width)?;
+    let rows_x0 = core.as_ref().map_or(0, |(_, _, _, boundary)| boundary.x1 + BLOCK_GAP);
+    let rows: Vec<Row> = rows::plan(list, placement, cells, width)?.into_iter().map(|row| {
+        let dx = rows_x0 - row.extent.x0;
+        row.shifted(dx, 0)
+    }).collect();
 
     // Horizontal extent and the ring's sides
-    let mut span = core.as_ref().map(|(_, _, _, boundary)| *boundary);
-    for row in &rows {
-        span = Some(span.map_or(row.extent, |known| known.union(&row.extent)));
-    }
-    let span = span.ok_or_else(|| format!("{} has nothing to draw", list.cell))?;
-    let ring_x0 = span.x0 - RING_CLEAR;
-    let ring_x1 = span.x1 + RING_CLEAR;
-    let (ring_left, ring_right) = (ring_x0 - RING_WIDTH / 2, ring_x1 + RING_WIDTH / 2);
+    let rows_x1 = rows.iter().map(|row| row.extent.x1).max().unwrap_or(rows_x0);
+    let left = core.as_ref().map_or(rows_x0, |(_, _, _, boundary)| boundary.x0);
+    let ring_x0 = left - RING_CLEAR;
+    let ring_x1 = rows_x1.max(core.as_ref().map_or(rows_x1, |(_, _, _, boundary)| boundary.x1)) + RING_CLEAR;
+    let ring_right = ring_x1 + RING_WIDTH / 2;
 
-    // Subcell pins: ground straps, others up to the transfer level
+    // Subcell pins: ground straps, others up to Metal5
     let mut transfers: Vec<Transfer> = Vec::new();
     let mut straps: Vec<Rect> = Vec::new();
     if let Some((device, _, drawn, boundary)) = &core {
@@ -172,14 +202,14 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
                 if transfers.iter().any(|transfer| &transfer.net == net) {
                     return Err(format!("{}: two pins on {net}", drawn.name));
                 }
-                let (x, y) = stack_point(drawn, label)?;
-                transfers.push(Transfer { net: net.clone(), metal: label.metal, x, y });
+                let (x, y, along_x) = stack_point(drawn, label)?;
+                transfers.push(Transfer { net: net.clone(), metal: label.metal, x, y, along_x });
             }
         }
     }
 
     // Places of each net
-    let port_level = 1 + 2 * rows.len();
+    let top_level = 1 + 2 * rows.len();
     let mut places: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
     let mut preferred: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     for (index, row) in rows.iter().enumerate() {
@@ -188,15 +218,15 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
             preferred.entry(access.net.clone()).or_default().push(access.x);
         }
     }
-    for transfer in &transfers {
-        places.entry(transfer.net.clone()).or_default().insert(0);
-    }
     for port in list.ports.iter().filter(|port| *port != ground) {
-        let reached = places.get(port).is_some_and(|levels| !levels.is_empty());
+        let reached = places.contains_key(port) || transfers.iter().any(|transfer| &transfer.net == port);
         if !reached {
             return Err(format!("{}: port {port} reaches no device", list.cell));
         }
-        places.entry(port.clone()).or_default().insert(port_level);
+    }
+    let lifted: BTreeSet<&str> = list.ports.iter().map(String::as_str).chain(transfers.iter().map(|transfer| transfer.net.as_str())).collect();
+    for net in lifted.iter().filter(|net| **net != ground) {
+        places.entry(net.to_string()).or_default().insert(top_level);
     }
 
     // Trunks
@@ -205,19 +235,18 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
         if net == ground || levels.len() < 2 {
             continue;
         }
-        let transfer = transfers.iter().find(|transfer| &transfer.net == net);
         let xs = preferred.get(net).cloned().unwrap_or_default();
-        let mean = if xs.is_empty() { 0 } else { xs.iter().sum::<i64>() / xs.len() as i64 };
+        let mean = if xs.is_empty() { rows_x0 } else { xs.iter().sum::<i64>() / xs.len() as i64 };
         trunks.push(Trunk {
             net:       net.clone(),
             low:       *levels.first().unwrap_or(&0),
             high:      *levels.last().unwrap_or(&0),
             preferred: mean,
-            pinned:    transfer.is_some(),
-            x:         transfer.map_or(0, |transfer| transfer.x),
+            pinned:    false,
+            x:         0,
         });
     }
-    assign_columns(&mut trunks, span.x0 + WIRE, span.x1 - WIRE)?;
+    assign_columns(&mut trunks, rows_x0 + WIRE, rows_x1 - WIRE)?;
     let trunk_x: BTreeMap<&str, i64> = trunks.iter().map(|trunk| (trunk.net.as_str(), trunk.x)).collect();
 
     // Segments and tracks of each channel
@@ -233,7 +262,7 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
             let mut channel = Vec::new();
             for (net, mut xs) in points {
                 if net == ground {
-                    xs.extend([ring_left, ring_right]);
+                    xs.push(ring_right);
                 } else if let Some(x) = trunk_x.get(net) {
                     xs.push(*x);
                 }
@@ -245,29 +274,28 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
     }
     let tracks_of = |level: usize| segments[&level].iter().map(|segment| segment.track + 1).max().unwrap_or(0);
 
-    // Rows stacked above the subcell
-    let transfer_y = core.as_ref().map_or(0, |(_, _, _, boundary)| boundary.y1 + TRANSFER_RISE);
-    let mut floor = match &core {
-        Some(_) => transfer_y + PAD_LENGTH / 2 + BLOCK_GAP,
-        None    => 0,
-    };
+    // Rows stacked from the subcell's foot
+    let bottom = core.as_ref().map_or(0, |(_, _, _, boundary)| boundary.y0);
+    let mut floor = bottom;
     let mut channels: BTreeMap<usize, Channel> = BTreeMap::new();
     let mut placed: Vec<Row> = Vec::new();
     for (index, row) in rows.iter().enumerate() {
         let lowest = row.access.iter().filter(|access| access.side == Side::Bottom).map(|access| access.y).min().unwrap_or(row.extent.y0);
         let highest = row.access.iter().filter(|access| access.side == Side::Top).map(|access| access.y).max().unwrap_or(row.extent.y1);
         let (below, above) = (tracks_of(level(index, Side::Bottom)), tracks_of(level(index, Side::Top)));
-        let bottom = Channel { base: lowest - TRACK_OFFSET, step: -TRACK_PITCH };
-        let top = Channel { base: highest + TRACK_OFFSET, step: TRACK_PITCH };
-        let lower = row.extent.y0.min(if below > 0 { bottom.y(below - 1) - WIRE / 2 } else { row.extent.y0 });
-        let upper = row.extent.y1.max(if above > 0 { top.y(above - 1) + WIRE / 2 } else { row.extent.y1 });
+        let bottom_channel = Channel { base: lowest - TRACK_OFFSET, step: -TRACK_PITCH };
+        let top_channel = Channel { base: highest + TRACK_OFFSET, step: TRACK_PITCH };
+        let lower = row.extent.y0.min(if below > 0 { bottom_channel.y(below - 1) - WIRE / 2 } else { row.extent.y0 });
+        let upper = row.extent.y1.max(if above > 0 { top_channel.y(above - 1) + WIRE / 2 } else { row.extent.y1 });
         let baseline = floor - lower;
-        channels.insert(level(index, Side::Bottom), Channel { base: bottom.base + baseline, ..bottom });
-        channels.insert(level(index, Side::Top), Channel { base: top.base + baseline, ..top });
+        channels.insert(level(index, Side::Bottom), Channel { base: bottom_channel.base + baseline, ..bottom_channel });
+        channels.insert(level(index, Side::Top), Channel { base: top_channel.base + baseline, ..top_channel });
         placed.push(row.shifted(0, baseline));
         floor = upper + baseline + BLOCK_GAP;
     }
-    let port_y = floor + PORT_LENGTH;
+    let core_top = core.as_ref().map_or(floor, |(_, _, _, boundary)| boundary.y1 + BLOCK_GAP);
+    let port_y = floor.max(core_top) + PORT_LENGTH;
+    let transfer_y = |index: usize| port_y + (index as i64 + 1) * TRACK_PITCH;
 
     // Devices and row shapes
     if let Some((_, name, _, _)) = &core {
@@ -298,9 +326,7 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
                 let y = channel.y(segment.track);
                 cell.horizontal(Metal::Metal2, segment.x0, segment.x1, y);
                 if segment.net == ground {
-                    for x in [ring_left, ring_right] {
-                        cell.add(VIA1, Rect::centred(x, y, VN_A, VN_A));
-                    }
+                    cell.add(VIA1, Rect::centred(ring_right, y, VN_A, VN_A));
                 } else if let Some(x) = trunk_x.get(segment.net.as_str()) {
                     cell.add(VIA2, Rect::centred(*x, y, VN_A, VN_A));
                     trunk_ends.entry(segment.net.clone()).or_default().push(y);
@@ -315,36 +341,35 @@ pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
         }
     }
 
-    // Trunks, transfers and port ends
+    // Trunks, subcell pins and port ends
     for trunk in &trunks {
         let mut ends = trunk_ends.get(&trunk.net).cloned().unwrap_or_default();
-        if let Some(transfer) = transfers.iter().find(|transfer| transfer.net == trunk.net) {
-            draw_transfer(&mut cell, transfer, transfer_y);
-            ends.push(transfer_y);
+        if let Some((index, transfer)) = transfers.iter().enumerate().find(|(_, transfer)| transfer.net == trunk.net) {
+            let y = transfer_y(index);
+            draw_transfer(&mut cell, transfer, trunk.x, y);
+            ends.push(y);
         }
-        if trunk.high == port_level {
+        if list.ports.contains(&trunk.net) {
             ends.push(port_y);
             cell.label(Metal::Metal3, &trunk.net, Rect::new(trunk.x - WIRE / 2, port_y - PORT_LENGTH, trunk.x + WIRE / 2, port_y + WIRE / 2));
         }
         let (low, high) = (ends.iter().copied().min().unwrap_or(0), ends.iter().copied().max().unwrap_or(0));
         cell.vertical(Metal::Metal3, trunk.x, low, high);
     }
+    let top = transfer_y(transfers.len());
 
     // Guard ring, ground rails and straps
-    let bottom = core.as_ref().map_or(0, |(_, _, _, boundary)| boundary.y0.min(0));
-    let ring = guard_ring::draw(&mut cell, Rect::new(ring_x0, bottom - RING_CLEAR, ring_x1, port_y + WIRE / 2 + RING_CLEAR));
+    let ring = guard_ring::draw(&mut cell, Rect::new(ring_x0, bottom.min(0) - RING_CLEAR, ring_x1, top + RING_CLEAR));
     for row in &placed {
         for rail in &row.rails {
             if rail.net != ground {
                 return Err(format!("a rail on {} has no way to the ring", rail.net));
             }
-            cell.wire(Metal::Metal2, Rect::new(ring_left - WIRE / 2, rail.y0, ring_right + WIRE / 2, rail.y1));
-            for x in [ring_left, ring_right] {
-                let mut y = rail.y0 + VN_C1 + VN_A / 2;
-                while y + VN_A / 2 + VN_C1 <= rail.y1 {
-                    cell.add(VIA1, Rect::centred(x, y, VN_A, VN_A));
-                    y += VN_A + VN_B;
-                }
+            cell.wire(Metal::Metal2, Rect::new(row.extent.x0, rail.y0, ring_right + WIRE / 2, rail.y1));
+            let mut y = rail.y0 + VN_C1 + VN_A / 2;
+            while y + VN_A / 2 + VN_C1 <= rail.y1 {
+                cell.add(VIA1, Rect::centred(ring_right, y, VN_A, VN_A));
+                y += VN_A + VN_B;
             }
         }
     }

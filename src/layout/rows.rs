@@ -82,11 +82,17 @@ pub struct Placement {
 // ============================================================================
 
 /// An order of units, `counts[i]` of member i, whose members share one centre where the counts allow.
+pub fn interleave(counts: &[u32]) -> Vec<usize> {
+    let slots: Vec<i64> = (0..counts.iter().sum::<u32>() as i64).collect();
+    interleave_at(counts, &slots)
+}
+
+/// The same over slots at the given positions, which read the same from either end.
 ///
 /// Pairs go to both halves in turn, reversing the member order each round
 /// (ABBA for two members), odd units go to the middle, and swaps of
 /// neighbours outside the middle even out what the middle leaves.
-pub fn interleave(counts: &[u32]) -> Vec<usize> {
+pub fn interleave_at(counts: &[u32], slots: &[i64]) -> Vec<usize> {
     let mut pairs: Vec<u32> = counts.iter().map(|count| count / 2).collect();
     let mut half = Vec::new();
     let mut forward = true;
@@ -121,23 +127,26 @@ pub fn interleave(counts: &[u32]) -> Vec<usize> {
     order.extend(middle.into_iter().flatten());
     let middle_end = order.len();
     order.extend(half.iter().rev());
+    if slots.len() != order.len() {
+        return order;
+    }
 
-    // Neighbour swaps move a member one place and its neighbour back one
-    let twice_centre = order.len() as i64 - 1;
+    // A neighbour swap moves one member right and the other left by the slots' step
+    let twice_centre = slots[0] + slots[slots.len() - 1];
     let mut swapped = vec![false; order.len()];
     loop {
-        let offset = |member: usize, order: &[usize]| -> i64 {
-            order.iter().enumerate().filter(|(_, at)| **at == member).map(|(place, _)| 2 * place as i64 - twice_centre).sum()
-        };
-        let offsets: Vec<i64> = (0..counts.len()).map(|member| offset(member, &order)).collect();
-        let low = (0..counts.len()).filter(|member| offsets[*member] <= -2).min_by_key(|member| offsets[*member]);
-        let high = (0..counts.len()).filter(|member| offsets[*member] >= 2).max_by_key(|member| offsets[*member]);
+        let offsets: Vec<i64> = (0..counts.len()).map(|member| {
+            order.iter().enumerate().filter(|(_, at)| **at == member).map(|(place, _)| 2 * slots[place] - twice_centre).sum()
+        }).collect();
+        let low = (0..counts.len()).filter(|member| offsets[*member] < 0).min_by_key(|member| offsets[*member]);
+        let high = (0..counts.len()).filter(|member| offsets[*member] > 0).max_by_key(|member| offsets[*member]);
         let (Some(low), Some(high)) = (low, high) else { break };
-        let place = (0..order.len().saturating_sub(1)).find(|place| {
+        let need = (-offsets[low]).min(offsets[high]);
+        let swaps: Vec<(usize, i64)> = (0..order.len().saturating_sub(1)).filter(|place| {
             let outside = *place + 1 < middle_start || *place >= middle_end;
             outside && !swapped[*place] && !swapped[place + 1] && order[*place] == low && order[place + 1] == high
-        });
-        let Some(place) = place else { break };
+        }).map(|place| (place, 2 * (slots[place + 1] - slots[place]))).filter(|(_, step)| *step <= need).collect();
+        let Some((place, _)) = swaps.iter().find(|(_, step)| *step == need).or(swaps.first()).copied() else { break };
         order.swap(place, place + 1);
         swapped[place] = true;
         swapped[place + 1] = true;
@@ -166,6 +175,25 @@ pub fn symmetric_spans(units: usize, most: usize) -> Vec<usize> {
         }
         count += 1;
     }
+}
+
+/// Units between ties, so that every diffusion lies within the latch-up distance of one.
+fn span_units(width: i64, gap: i64) -> usize {
+    ((TIE_SPAN - gap) / (width + gap)).max(0) as usize
+}
+
+/// Left edges of `units` equal units of a symmetric segment, its ties included.
+fn symmetric_positions(units: usize, width: i64, gap: i64) -> Vec<i64> {
+    let mut positions = Vec::new();
+    let mut x = 0;
+    for span in symmetric_spans(units, span_units(width, gap)) {
+        for _ in 0..span {
+            positions.push(x);
+            x += width + gap;
+        }
+        x += TIE_WIDTH + gap;
+    }
+    positions
 }
 
 // ============================================================================
@@ -288,15 +316,22 @@ fn orient(units: &mut [Unit]) {
     }
 }
 
-/// Units that a row keeps together, and whether their ties must be symmetric.
+/// Units of one row, whether a row keeps them whole and whether their ties must be symmetric.
 #[derive(Clone, Debug)]
 struct Item {
     kind:      RowKind,
     units:     Vec<Unit>,
+    whole:     bool,
     symmetric: bool,
 }
 
-fn group_item(group: &Group, devices: &[&Device], ground: &str) -> Result<Item, String> {
+/// Each member's count shared over `parts` rows as evenly as it divides, larger shares first.
+fn shares(counts: &[u32], parts: u32) -> Vec<Vec<u32>> {
+    (0..parts).map(|part| counts.iter().map(|count| count / parts + u32::from(part < count % parts)).collect()).collect()
+}
+
+/// A group's items: one row for a string, as few rows as fit `width` for matched devices.
+fn group_items(group: &Group, devices: &[&Device], ground: &str, width: i64, cells: &BTreeMap<String, DeviceCell>) -> Result<Vec<Item>, String> {
     let kind = RowKind::of(devices[0], ground)?;
     for device in devices {
         if RowKind::of(device, ground)? != kind {
@@ -307,7 +342,6 @@ fn group_item(group: &Group, devices: &[&Device], ground: &str) -> Result<Item, 
     if devices.iter().any(|device| Unit::of(device).cell != first.cell) {
         return Err(format!("group {} mixes unit sizes", group.name));
     }
-    let mut units = Vec::new();
     match group.pattern {
         Pattern::Matched => {
             let bulk = kind.bulk().ok_or_else(|| format!("group {} matches MOS devices only", group.name))?.to_string();
@@ -315,25 +349,43 @@ fn group_item(group: &Group, devices: &[&Device], ground: &str) -> Result<Item, 
                 Kind::Mos { fingers, .. } => fingers,
                 _                         => 1,
             }).collect();
-            units.push(first.dummy(&bulk));
-            units.extend(interleave(&counts).into_iter().map(|member| Unit::of(devices[member])));
-            units.push(first.dummy(&bulk));
+            let most = counts.iter().copied().max().unwrap_or(1);
+            let unit_width = body(&first, &kind, cells)?.width();
+            let mut items = Vec::new();
+            for parts in 1..=most {
+                items = shares(&counts, parts).iter().map(|share| {
+                    let members = share.iter().sum::<u32>() as usize;
+                    let positions = symmetric_positions(members + 2, unit_width, kind.gap());
+                    let mut units = vec![first.dummy(&bulk)];
+                    units.extend(interleave_at(share, &positions[1..=members]).into_iter().map(|member| Unit::of(devices[member])));
+                    units.push(first.dummy(&bulk));
+                    Item { kind: kind.clone(), units, whole: true, symmetric: true }
+                }).collect();
+                let mut fits = true;
+                for item in &items {
+                    fits &= row_width(&kind, &with_ties(&kind, &[item], cells)?, cells)? <= width;
+                }
+                if fits {
+                    break;
+                }
+            }
+            Ok(items)
         }
         Pattern::String => {
             if kind != RowKind::Rppd {
                 return Err(format!("group {} strings resistors only", group.name));
             }
-            units.push(first.dummy(ground));
+            let mut units = vec![first.dummy(ground)];
             units.extend(devices.iter().map(|device| Unit::of(device)));
             units.push(first.dummy(ground));
             orient(&mut units);
+            Ok(vec![Item { kind, units, whole: true, symmetric: false }])
         }
     }
-    Ok(Item { kind, units, symmetric: group.pattern == Pattern::Matched })
 }
 
 /// Items for every group, then one for each remaining device, by row kind.
-fn items(list: &DeviceList, placement: &Placement) -> Result<Vec<Item>, String> {
+fn items(list: &DeviceList, placement: &Placement, width: i64, cells: &BTreeMap<String, DeviceCell>) -> Result<Vec<Item>, String> {
     let mut taken: BTreeMap<&str, &str> = BTreeMap::new();
     let mut items = Vec::new();
     for group in &placement.groups {
@@ -343,7 +395,7 @@ fn items(list: &DeviceList, placement: &Placement) -> Result<Vec<Item>, String> 
                 return Err(format!("{} is in groups {other} and {}", device.name, group.name));
             }
         }
-        items.push(group_item(group, &members, placement.ground)?);
+        items.extend(group_items(group, &members, placement.ground, width, cells)?);
     }
     for device in list.devices.iter().filter(|device| !taken.contains_key(device.name.as_str())) {
         if matches!(device.kind, Kind::Cell { .. }) {
@@ -354,7 +406,7 @@ fn items(list: &DeviceList, placement: &Placement) -> Result<Vec<Item>, String> 
             Kind::Mos { fingers, .. } => fingers,
             _                         => 1,
         };
-        items.push(Item { kind, units: vec![Unit::of(device); fingers as usize], symmetric: false });
+        items.push(Item { kind, units: vec![Unit::of(device); fingers as usize], whole: false, symmetric: false });
     }
     Ok(items)
 }
@@ -400,7 +452,7 @@ fn with_ties(kind: &RowKind, items: &[&Item], cells: &BTreeMap<String, DeviceCel
                 run = 0;
             }
             let width = body(&item.units[0], kind, cells)?.width();
-            let most = ((TIE_SPAN - gap) / (width + gap)).max(0) as usize;
+            let most = span_units(width, gap);
             if most == 0 {
                 return Err(format!("a {width} nm unit is too wide for the latch-up distance"));
             }
@@ -441,7 +493,7 @@ fn pack(items: &[Item], width: i64, cells: &BTreeMap<String, DeviceCell>) -> Res
         let mut current: Vec<&Item> = Vec::new();
         let mut pieces: Vec<Item> = Vec::new();
         for item in items.iter().filter(|item| item.kind == kind) {
-            if item.symmetric {
+            if item.whole {
                 pieces.push(item.clone());
                 continue;
             }
@@ -657,9 +709,10 @@ fn draw_row(kind: &RowKind, units: Vec<Unit>, cells: &BTreeMap<String, DeviceCel
     Ok(Row { kind: kind.clone(), units: placed, shapes, access, rails, extent })
 }
 
-/// The row units of every device but the subcells, packed into rows of at most `width`.
+/// The row units of every device but the subcells, packed into rows of at most `width`
+/// where no group is wider.
 pub fn plan(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, DeviceCell>, width: i64) -> Result<Vec<Row>, String> {
-    let items = items(list, placement)?;
+    let items = items(list, placement, width, cells)?;
     for device in &list.devices {
         if let Kind::Mos { finger_w, .. } = &device.kind {
             if finger_w.nanometres < 300 && finger_w.nanometres % 10 != 0 {
@@ -668,7 +721,7 @@ pub fn plan(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, D
         }
     }
     let mut widest = width;
-    for item in items.iter().filter(|item| item.symmetric) {
+    for item in items.iter().filter(|item| item.whole) {
         widest = widest.max(row_width(&item.kind, &with_ties(&item.kind, &[item], cells)?, cells)?);
     }
     pack(&items, widest, cells)?.into_iter().map(|(kind, units)| draw_row(&kind, units, cells)).collect()
@@ -727,6 +780,21 @@ mod tests {
         let offsets = offsets(&order, 2);
         assert_eq!(offsets[0] + offsets[1], 0);
         assert!(offsets[0].abs() <= 2, "{order:?}");
+    }
+
+    #[test]
+    fn members_share_the_centre_across_ties() {
+        for (counts, width) in [(vec![17, 17, 17], 10_680), (vec![3, 3, 3], 1_680), (vec![4, 4], 10_680), (vec![60, 60], 3_180)] {
+            let units = counts.iter().sum::<u32>() as usize;
+            let positions = symmetric_positions(units + 2, width, UNIT_GAP);
+            let slots = &positions[1..=units];
+            let order = interleave_at(&counts, slots);
+            let twice_centre = slots[0] + slots[units - 1];
+            for member in 0..counts.len() {
+                let offset: i64 = order.iter().enumerate().filter(|(_, at)| **at == member).map(|(place, _)| 2 * slots[place] - twice_centre).sum();
+                assert_eq!(offset, 0, "{counts:?}, member {member}: {order:?}");
+            }
+        }
     }
 
     #[test]
