@@ -19,7 +19,7 @@ const CLEARANCE:     i64 = 300;   // a via stack's pads from the subcell's own m
 // Subcell pins
 // ============================================================================
 
-/// A subcell pin brought up to Metal5 and along it to the transfer level.
+/// A subcell pin and the place of its via stack up to Metal5.
 struct Transfer {
     net:     String,
     metal:   Metal,
@@ -31,6 +31,22 @@ struct Transfer {
 fn distance(a: &Rect, b: &Rect) -> f64 {
     let (dx, dy) = a.gaps(b);
     ((dx * dx + dy * dy) as f64).sqrt()
+}
+
+/// Vias from `metal` up to Metal5 at (x, y), with pads along the pin between them, and the
+/// clearance each keeps from the subcell's shapes on its layer.
+fn stack_shapes(metal: Metal, x: i64, y: i64, along_x: bool) -> Vec<(Layer, Rect, i64)> {
+    let mut shapes = Vec::new();
+    for upper in Metal::ALL.iter().copied().filter(|upper| *upper >= metal) {
+        if let Some(via) = upper.via_up() {
+            shapes.push((via, Rect::centred(x, y, VN_A, VN_A), VN_B + CLEARANCE));
+        }
+        if upper != metal && upper != Metal::Metal5 {
+            let pad = if along_x { Rect::centred(x, y, PAD_LENGTH, WIRE) } else { Rect::centred(x, y, WIRE, PAD_LENGTH) };
+            shapes.push((upper.drawing(), pad, MN_E + CLEARANCE));
+        }
+    }
+    shapes
 }
 
 /// The point of a pin nearest its centre where a via stack up to Metal5 clears the subcell's shapes.
@@ -53,19 +69,9 @@ fn stack_point(core: &Cell, label: &Label) -> Result<(i64, i64, bool), String> {
         offset += step;
     }
     let across = if along_x { centre_y } else { centre_x } / GRID * GRID;
-    let metals: Vec<Metal> = Metal::ALL.iter().copied().filter(|metal| *metal >= label.metal).collect();
     'candidate: for position in candidates {
         let (x, y) = if along_x { (position, across) } else { (across, position) };
-        let mut wanted: Vec<(crate::layout::rules::Layer, Rect, i64)> = Vec::new();
-        for metal in &metals {
-            if let Some(via) = metal.via_up() {
-                wanted.push((via, Rect::centred(x, y, VN_A, VN_A), VN_B + CLEARANCE));
-            }
-            if *metal != label.metal && *metal != Metal::Metal5 {
-                let pad = if along_x { Rect::centred(x, y, PAD_LENGTH, WIRE) } else { Rect::centred(x, y, WIRE, PAD_LENGTH) };
-                wanted.push((metal.drawing(), pad, MN_E + CLEARANCE));
-            }
-        }
+        let mut wanted = stack_shapes(label.metal, x, y, along_x);
         let top = core.boundary.map_or(y, |boundary| boundary.y1);
         wanted.push((Metal::Metal5.drawing(), Rect::new(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, top), MN_E + CLEARANCE));
         for (layer, rect, clearance) in &wanted {
@@ -80,15 +86,8 @@ fn stack_point(core: &Cell, label: &Label) -> Result<(i64, i64, bool), String> {
 
 /// The via stack on the pin, Metal5 up to `y`, and Metal4 across to the trunk at `trunk_x`.
 fn draw_transfer(cell: &mut Cell, transfer: &Transfer, trunk_x: i64, y: i64) {
-    let metals: Vec<Metal> = Metal::ALL.iter().copied().filter(|metal| *metal >= transfer.metal).collect();
-    for metal in &metals {
-        if let Some(via) = metal.via_up() {
-            cell.add(via, Rect::centred(transfer.x, transfer.y, VN_A, VN_A));
-        }
-        if *metal != transfer.metal && *metal != Metal::Metal5 {
-            let pad = if transfer.along_x { Rect::centred(transfer.x, transfer.y, PAD_LENGTH, WIRE) } else { Rect::centred(transfer.x, transfer.y, WIRE, PAD_LENGTH) };
-            cell.wire(*metal, pad);
-        }
+    for (layer, rect, _) in stack_shapes(transfer.metal, transfer.x, transfer.y, transfer.along_x) {
+        cell.add(layer, rect);
     }
     cell.vertical(Metal::Metal5, transfer.x, transfer.y, y);
     cell.add(VIA4, Rect::centred(transfer.x, y, VN_A, VN_A));
@@ -100,10 +99,10 @@ fn draw_transfer(cell: &mut Cell, transfer: &Transfer, trunk_x: i64, y: i64) {
 // Levels
 // ============================================================================
 
-/// Level 2r + 1 is the bottom channel of row r and 2r + 2 its top channel; the level above
-/// the last row carries the port labels and the subcell pins.
+/// Level 2r is the bottom channel of row r and 2r + 1 its top channel; the level above the
+/// last row carries the port labels and the subcell pins.
 fn level(row: usize, side: Side) -> usize {
-    1 + 2 * row + if side == Side::Top { 1 } else { 0 }
+    2 * row + if side == Side::Top { 1 } else { 0 }
 }
 
 /// Track centres of one level, by track number.
@@ -128,8 +127,8 @@ type Core<'a> = (&'a Device, String, &'a Cell, Rect);
 const WIDEST:     i64 = 1_000_000; // widest row the search tries
 const WIDTH_STEP: i64 = 20_000;    // row width step of the search
 
-/// Draws the cell at each row width from the narrowest that holds a unit to WIDEST and keeps
-/// the smallest, the narrower of two equal ones.
+/// Draws the cell at each row width in steps of WIDTH_STEP up to WIDEST and keeps the
+/// smallest, the narrower of two equal ones.
 pub fn draw(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String, DeviceCell>, subcells: &BTreeMap<String, Cell>) -> Result<Cell, String> {
     let mut best: Option<(i64, Cell)> = None;
     let mut refusal = String::new();
@@ -209,7 +208,7 @@ pub fn attempt(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String
     }
 
     // Places of each net
-    let top_level = 1 + 2 * rows.len();
+    let top_level = 2 * rows.len();
     let mut places: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
     let mut preferred: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     for (index, row) in rows.iter().enumerate() {
@@ -230,9 +229,15 @@ pub fn attempt(list: &DeviceList, placement: &Placement, cells: &BTreeMap<String
     }
 
     // Trunks
+    for transfer in &transfers {
+        if places.get(&transfer.net).is_some_and(|levels| levels.len() < 2) && !list.ports.contains(&transfer.net) {
+            return Err(format!("{}: subcell pin net {} reaches nothing else", list.cell, transfer.net));
+        }
+    }
     let mut trunks: Vec<Trunk> = Vec::new();
     for (net, levels) in &places {
-        if net == ground || levels.len() < 2 {
+        let lifted = transfers.iter().any(|transfer| &transfer.net == net);
+        if net == ground || (levels.len() < 2 && !lifted) {
             continue;
         }
         let xs = preferred.get(net).cloned().unwrap_or_default();

@@ -24,7 +24,7 @@ The other targets are listed below.
 | `make size`                 | sizes `ldo12` from the design targets into designs/ldo12.toml and prints the predictions ("ldo12 equation sizer") |
 | `make signoff`              | runs `signoff run signoff/ldo12.toml` on what `make` built |
 | `make predictions`          | runs each prediction's bench at its corner and condition on the schematic and rewrites the predictions' section of signoff/pending ("ldo12 equation sizer", section 4) |
-| `make guard-ring`           | runs the project's guard-ring rule on the bandgap core |
+| `make guard-ring`           | runs the project's guard-ring rule on the bandgap core and on the bandgap |
 | `make cases-gmid`           | writes the small tables of tests/cases/gmid again |
 | `make bench-tables`         | times the table build against one ngspice process for each device length |
 | `make study-low-current`    | repeats the low-current study of the "bgr_core" notes |
@@ -45,8 +45,9 @@ from the one just written ("ldo12 equation sizer").
 `kaldo generate` writes the whole regulator as a hierarchical netlist,
 build/spice/ldo12.spice, one subcircuit for each cell of src/cells. The ten
 benches run on that schematic in signoff, because only the bandgap core,
-`bgr_core`, is drawn; it passes DRC, LVS, extraction and the LEF check, and
-its own rows hold at tt, ss and ff on the extracted netlist. Every row,
+`bgr_core`, and the bandgap around it, `bandgap`, are drawn. Both pass DRC,
+LVS, extraction and the LEF check, and the core's own rows hold at tt, ss
+and ff on its extracted netlist. Every row,
 cell, fault and variant not built or not met stands on signoff/pending
 ("ldo12 schematic", "ldo12 design review").
 
@@ -84,7 +85,7 @@ their newest releases that are not pre-releases.
 | src/devices.rs | device types shared by the netlist and the layout |
 | src/cells | each drawn cell's device list, count rules, placement and routing |
 | src/netlist.rs | SPICE writer |
-| src/layout | PCell bridge, rules, geometry, guard ring, GDS and LEF writers |
+| src/layout | PCell bridge, rules, geometry, rows of units, channel routing, guard ring, GDS and LEF writers |
 | src/spice | ngspice runner and result reader |
 | src/gmid | sweep deck, table files, interpolated lookups |
 | src/limits.rs | corners of the locked limits |
