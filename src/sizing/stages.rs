@@ -75,6 +75,18 @@ impl Mos {
         self.fingers as f64 * self.finger_width as f64 * 1e-9
     }
 
+    /// The same width in a multiple of four fingers, so that four matched
+    /// devices interleaved over one or two rows share one centre
+    pub fn in_fours(&self) -> Mos {
+        if self.fingers % 4 == 0 {
+            return *self;
+        }
+        let fingers = self.fingers.div_ceil(4) * 4;
+        let total = self.fingers as i64 * self.finger_width;
+        let finger_width = (total / fingers as i64 + kit::FINGER_GRID / 2) / kit::FINGER_GRID * kit::FINGER_GRID;
+        Mos { device: self.device, fingers, finger_width, length: self.length }
+    }
+
     pub fn length_metres(&self) -> f64 {
         self.length as f64 * 1e-9
     }
@@ -378,12 +390,13 @@ pub fn bandgap_start(spec: &DesignSpec, tables: &CornerTables, index: usize, roo
     })
 }
 
-/// The least tail copy, in fingers at the mirror's length, whose slew after
-/// the release keeps the bandgap's start-up within its share at every corner
+/// The least tail copy, in fingers at the tail's length on a line of its
+/// own, whose slew after the release keeps the bandgap's start-up within its
+/// share at every corner
 fn size_tail(spec: &DesignSpec, tables: &CornerTables, room: &CorePoint, devices: &StartDevices) -> Result<Mos, SizingError> {
     let mut slowest = f64::NAN;
     for count in 1..=FINGERS_LARGEST {
-        let tail = Mos { device: PMOS, fingers: count, finger_width: kit::FINGER_TABLE, length: devices.mirror.length };
+        let tail = Mos { device: PMOS, fingers: count, finger_width: kit::FINGER_TABLE, length: nanometres(metres(&spec.bandgap.amplifier_tail_l)) };
         let mut times = Vec::new();
         for index in 0..tables.corners.len() {
             times.push(bandgap_start(spec, tables, index, room, devices, &tail)?.total());
@@ -579,9 +592,9 @@ pub fn size(spec: &DesignSpec, limits: &Limits, tables: &CornerTables) -> Result
 
     // Bandgap mirror, its degeneration and cascode
     let bandgap = &spec.bandgap;
-    let mirror = Mos::for_gm_id(PMOS, pmos, metres(&bandgap.mirror_l), branch, bandgap.mirror_gm_id, MIRROR_VDS)?;
+    let mirror = Mos::for_gm_id(PMOS, pmos, metres(&bandgap.mirror_l), branch, bandgap.mirror_gm_id, MIRROR_VDS)?.in_fours();
     let degeneration = size_degeneration(spec, &point);
-    let cascode = Mos::for_gm_id(PMOS, pmos, metres(&bandgap.cascode_l), branch, bandgap.cascode_gm_id, CASCODE_VDS)?;
+    let cascode = Mos::for_gm_id(PMOS, pmos, metres(&bandgap.cascode_l), branch, bandgap.cascode_gm_id, CASCODE_VDS)?.in_fours();
 
     // Error amplifier
     let amplifier = &spec.error_amplifier;
