@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bandgap ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 312.82 BY 226.95 ;
+    SIZE 315.3 BY 226.55 ;
     PIN VIN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 194.39 221.07 194.69 223.22 ; 
+                RECT 189.49 220.67 189.79 222.82 ; 
         END 
     END VIN 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO bandgap ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 155.81 0.18 157.01 0.78 ; 
+                RECT 157.05 0.18 158.25 0.78 ; 
         END 
     END VSS 
     PIN EN 
@@ -25,76 +25,52 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 227.99 221.07 228.29 223.22 ; 
+                RECT 211.89 220.67 212.19 222.82 ; 
         END 
     END EN 
-    PIN DISABLE 
-        DIRECTION INOUT ; 
-        USE ANALOG ; 
-        PORT 
-            LAYER Metal3 ;
-                RECT 288.19 221.07 288.49 223.22 ; 
-        END 
-    END DISABLE 
     PIN VREF 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 235.69 221.07 235.99 223.22 ; 
+                RECT 120.19 220.67 120.49 222.82 ; 
         END 
     END VREF 
-    PIN MIRROR 
+    PIN IBIAS_AMPLIFIER 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 198.59 221.07 198.89 223.22 ; 
+                RECT 161.49 220.67 161.79 222.82 ; 
         END 
-    END MIRROR 
-    PIN CASCODE 
+    END IBIAS_AMPLIFIER 
+    PIN IBIAS_PATHS 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 270.69 221.07 270.99 223.22 ; 
+                RECT 172.69 220.67 172.99 222.82 ; 
         END 
-    END CASCODE 
-    PIN BIAS 
-        DIRECTION INOUT ; 
-        USE ANALOG ; 
-        PORT 
-            LAYER Metal3 ;
-                RECT 218.89 221.07 219.19 223.22 ; 
-        END 
-    END BIAS 
-    PIN CASCODE_N 
-        DIRECTION INOUT ; 
-        USE ANALOG ; 
-        PORT 
-            LAYER Metal3 ;
-                RECT 212.59 221.07 212.89 223.22 ; 
-        END 
-    END CASCODE_N 
+    END IBIAS_PATHS 
     PIN READY 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 292.39 221.07 292.69 223.22 ; 
+                RECT 242.69 220.67 242.99 222.82 ; 
         END 
     END READY 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 312.82 226.95 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal2 ;
-            RECT 0 0 312.82 226.95 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal3 ;
-            RECT 0 0 312.82 226.95 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal4 ;
-            RECT 0 0 312.82 226.95 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal5 ;
-            RECT 0 0 312.82 226.95 ; 
+            RECT 0 0 315.3 226.55 ; 
     END 
 END bandgap 
 END LIBRARY 

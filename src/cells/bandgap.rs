@@ -12,14 +12,13 @@ use crate::layout::pcell::DeviceCell;
 use crate::layout::rows::{Group, Placement};
 use crate::record::{format_nanometres, MosSize, Record, RecordError, Size};
 
-// rppd units of the start-up pull, about 25 uA from the gate line
-const PULL_UNITS: u32 = 3;
+// rppd units of the start-up pull, about 30 uA from the gate line
+const PULL_UNITS: u32 = 2;
 
 // Diode-connected devices of the weak default across VIN
 const DEFAULT_STACK: u32 = 3;
 
-// The start-up diode is this many mirrors wide, on a degeneration string
-// this many times shorter
+// The start-up diode is this many mirrors wide
 const START_RATIO: u32 = 14;
 const START_LENGTH_NM: i64 = 2_000;
 const START_FINGER_NM: i64 = 5_000;
@@ -30,7 +29,7 @@ const LINE_SHARE: i64 = 4;
 
 pub const PORTS: [&str; 7] = ["VIN", "VSS", "EN", "VREF", "IBIAS_AMPLIFIER", "IBIAS_PATHS", "READY"];
 
-/// Degenerated mirrors on the gate line, and the nets their cascodes feed
+/// Mirrors on the gate line, and the nets their cascodes feed
 pub const MIRRORED: [(&str, &str); 4] = [("a", "A"), ("b", "B"), ("reference", "VREF"), ("line", "line_drain")];
 
 pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordError> {
@@ -40,24 +39,16 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     let cascode = fields.device("cascode")?;
     let input = fields.device("amplifier_input")?;
     let tail = fields.device("amplifier_tail")?;
-    let degeneration_units = fields.count("degeneration_units")?;
-    let degeneration_w = fields.length("degeneration_w")?;
-    let degeneration_l = fields.length("degeneration_l")?;
     let mut cell = Schematic::new("bandgap", "Banba reference with mirrors, amplifier, start-up and R2", &PORTS);
 
     // Enable inverter
     cell.mos("disable_p", &fixed(PMOS, "1u", "0.4u", 1), "disable", "EN", "VIN", "VIN");
     cell.mos("disable_n", &fixed(NMOS, "0.5u", "0.45u", 1), "disable", "EN", "VSS", "VSS");
 
-    // Core and its degenerated mirrors, the fourth feeding the second gate line
+    // Core and its mirrors, the fourth feeding the second gate line
     cell.instance("core", core, &["A", "B", "VSS"]);
     for (branch, node) in MIRRORED {
-        for index in 1..=degeneration_units {
-            let top = if index == 1 { "VIN".to_string() } else { format!("degeneration_{branch}_{}", index - 1) };
-            let bottom = if index == degeneration_units { format!("source_{branch}") } else { format!("degeneration_{branch}_{index}") };
-            cell.rppd(&format!("degeneration_{branch}_{index}"), degeneration_w, degeneration_l, &unit.resistor_ps, &top, &bottom);
-        }
-        cell.mos(&format!("mirror_{branch}"), mirror, &format!("cascode_{branch}"), "MIRROR", &format!("source_{branch}"), "VIN");
+        cell.mos(&format!("mirror_{branch}"), mirror, &format!("cascode_{branch}"), "MIRROR", "VIN", "VIN");
         cell.mos(&format!("cascode_{branch}"), cascode, node, "CASCODE", &format!("cascode_{branch}"), "VIN");
     }
 
@@ -141,39 +132,27 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // Pull on the gate line until released
     let inverter_p = fixed(PMOS, "0.5u", "0.4u", 1);
     let inverter_n = fixed(NMOS, "0.3u", "0.45u", 1);
-    cell.mos("start_p", &inverter_p, "start", "released", "VIN", "VIN");
+    cell.mos("start_p", &fixed(PMOS, "0.3u", "4u", 1), "start", "released", "VIN", "VIN");
     cell.mos("start_n", &inverter_n, "start", "released", "VSS", "VSS");
 
     // Two diodes hold the pull's gate, so that its current is one VGS over
-    // its rppd string whatever VIN is.
-    let clamp = fixed(NMOS, "1u", "1u", 1);
+    // its rppd string whatever VIN is. The inverter's weak pmos feeds them
+    // about a microampere, and EN opens their path to VSS in power-down.
+    let clamp = fixed(NMOS, "2u", "1u", 1);
     cell.mos("pull_clamp_upper", &clamp, "start", "start", "pull_clamp", "VSS");
-    cell.mos("pull_clamp_lower", &clamp, "pull_clamp", "pull_clamp", "VSS", "VSS");
+    cell.mos("pull_clamp_lower", &clamp, "pull_clamp", "pull_clamp", "clamp_enable", "VSS");
+    cell.mos("clamp_enable", &fixed(NMOS, "1u", "0.45u", 1), "clamp_enable", "EN", "VSS", "VSS");
     cell.mos("pull", fields.device("startup_pull")?, "start_diode", "start", "pull_source", "VSS");
-    cell.mos("pull_enable", &fixed(NMOS, "1u", "0.45u", 1), "pull_source", "EN", "pull_1", "VSS");
+    cell.mos("pull_enable", &fixed(NMOS, "5u", "0.45u", 1), "pull_source", "EN", "pull_1", "VSS");
     for index in 1..=PULL_UNITS {
         let bottom = if index == PULL_UNITS { "VSS".to_string() } else { format!("pull_{}", index + 1) };
         cell.rppd(&format!("pull_{index}"), &unit.resistor_w, &unit.resistor_l, &unit.resistor_ps, &format!("pull_{index}"), &bottom);
     }
 
-    // The pull sets the gate line through a degenerated diode START_RATIO
-    // mirrors wide, and its rppd string fixes its current within the supply
-    // range, so the core starts below its operating current instead of
-    // slewing past it.
-    if degeneration_units % START_RATIO != 0 {
-        return Err(RecordError::Size {
-            field:   "bandgap.degeneration_units".to_string(),
-            value:   degeneration_units.to_string(),
-            message: format!("must be a multiple of {START_RATIO}, the start-up diode's share"),
-        });
-    }
-    let start_units = degeneration_units / START_RATIO;
-    for index in 1..=start_units {
-        let top = if index == 1 { "VIN".to_string() } else { format!("degeneration_start_{}", index - 1) };
-        let bottom = if index == start_units { "source_start".to_string() } else { format!("degeneration_start_{index}") };
-        cell.rppd(&format!("degeneration_start_{index}"), degeneration_w, degeneration_l, &unit.resistor_ps, &top, &bottom);
-    }
-    cell.mos("start_diode", &start_diode(mirror), "start_diode", "start_diode", "source_start", "VIN");
+    // The pull sets the gate line through a diode START_RATIO mirrors wide,
+    // and its rppd string fixes its current within the supply range, so the
+    // core starts near its operating current instead of slewing past it.
+    cell.mos("start_diode", &start_diode(mirror), "start_diode", "start_diode", "VIN", "VIN");
     cell.mos("start_switch", &fixed(PMOS, "10u", "0.4u", 2), "MIRROR", "released", "start_diode", "VIN");
 
     // Released signal

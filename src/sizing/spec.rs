@@ -39,6 +39,7 @@ pub struct Bandgap {
     pub amplifier_input_l: String,
     pub amplifier_load_l:  String,
     pub amplifier_tail_l:  String,
+    pub amplifier_current: f64,
     pub offset_sigma:      f64,
     pub replica_units:     u32,
     pub release_share:     f64,
@@ -132,7 +133,7 @@ impl DesignSpec {
         Ok(spec)
     }
 
-    /// Every number positive and finite, every length on the grid
+    /// Every number positive and finite, the Rs drop zero or more, every length on the grid
     fn check(&self, path: &str) -> Result<(), SizingError> {
         let numbers = [
             ("reference.vref", self.reference.vref),
@@ -144,7 +145,7 @@ impl DesignSpec {
             ("bandgap.startup_current", self.bandgap.startup_current),
             ("bandgap.startup_gm_id", self.bandgap.startup_gm_id),
             ("bandgap.startup_share", self.bandgap.startup_share),
-            ("bandgap.degeneration_drop", self.bandgap.degeneration_drop),
+            ("bandgap.amplifier_current", self.bandgap.amplifier_current),
             ("bandgap.slow_cold_margin", self.bandgap.slow_cold_margin),
             ("error_amplifier.tail_current", self.error_amplifier.tail_current),
             ("error_amplifier.mirror_gm_id", self.error_amplifier.mirror_gm_id),
@@ -177,6 +178,10 @@ impl DesignSpec {
             if !(value.is_finite() && value > 0.0) {
                 return Err(SizingError::Input { path: path.to_string(), message: format!("{name} = {value} must be a positive number") });
             }
+        }
+        let drop = self.bandgap.degeneration_drop;
+        if !(drop.is_finite() && drop >= 0.0) {
+            return Err(SizingError::Input { path: path.to_string(), message: format!("bandgap.degeneration_drop = {drop} must be zero or a positive number") });
         }
         let counts = [
             ("reference.q1_units", self.reference.q1_units),

@@ -308,6 +308,9 @@ impl Degeneration {
 
     /// Relative σ of one string against another
     pub fn sigma(&self) -> f64 {
+        if self.units == 0 {
+            return 0.0;
+        }
         2f64.sqrt() * kit::rppd_sigma(self.width as f64 * 1e-9, self.length as f64 * 1e-9) / (self.units as f64).sqrt()
     }
 
@@ -317,12 +320,12 @@ impl Degeneration {
 }
 
 /// The count of units nearest the drop the targets give at the core's
-/// branch current at 27 C, and at least one
+/// branch current at 27 C, at least one, and none for no drop
 pub fn size_degeneration(spec: &DesignSpec, room: &CorePoint) -> Degeneration {
     let bandgap = &spec.bandgap;
     let (width, length) = (nanometres(metres(&bandgap.degeneration_w)), nanometres(metres(&bandgap.degeneration_l)));
     let unit = kit::rppd_unit(kit::RPPD_SHEET_TYPICAL, width as f64 * 1e-9, length as f64 * 1e-9, 27.0);
-    let units = ((bandgap.degeneration_drop / (room.branch * unit)).round() as u32).max(1);
+    let units = if bandgap.degeneration_drop == 0.0 { 0 } else { ((bandgap.degeneration_drop / (room.branch * unit)).round() as u32).max(1) };
     Degeneration { units, width, length }
 }
 
@@ -391,11 +394,14 @@ pub fn bandgap_start(spec: &DesignSpec, tables: &CornerTables, index: usize, roo
 }
 
 /// The least tail copy, in fingers at the tail's length on a line of its
-/// own, whose slew after the release keeps the bandgap's start-up within its
-/// share at every corner
+/// own, that carries at least the targets' amplifier current and whose slew
+/// after the release keeps the bandgap's start-up within its share at every
+/// corner
 fn size_tail(spec: &DesignSpec, tables: &CornerTables, room: &CorePoint, devices: &StartDevices) -> Result<Mos, SizingError> {
     let mut slowest = f64::NAN;
-    for count in 1..=FINGERS_LARGEST {
+    let finger = Mos { device: PMOS, fingers: 1, finger_width: kit::FINGER_TABLE, length: devices.mirror.length };
+    let least = (spec.bandgap.amplifier_current / (room.branch * finger.width() / devices.mirror.width())).ceil().max(1.0) as u32;
+    for count in least..=FINGERS_LARGEST {
         let tail = Mos { device: PMOS, fingers: count, finger_width: kit::FINGER_TABLE, length: nanometres(metres(&spec.bandgap.amplifier_tail_l)) };
         let mut times = Vec::new();
         for index in 0..tables.corners.len() {
