@@ -414,6 +414,13 @@ Total                        7.858 mV    7.150 mV    budget 7 mV, unmet
 5.1 Attempt: degenerated bandgap mirrors
 ----------------------------------------
 
+The attempt below was built and left out of the drawn bandgap: with Rs in
+the mirrors, no operating point of the bandgap or of ldo12 converged in
+ngspice from the benches' nodesets, and removing the mirrors' Rs from the
+netlist alone made them converge. The design targets now set the drop to
+zero, and the record's VOUT σ is 7.86 mV. The figures below are those of
+the attempt.
+
 The first recorded attempt at the VOUT σ budget degenerates the mirrors
 of A, B and R2 with 0.15 V across Rs, the plan's figure. The column
 "Before" above was printed by ``make size`` at the record of commit
