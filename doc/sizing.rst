@@ -152,8 +152,9 @@ sizer prints the least N whose npn13G2 term stays within its share of the
 ------------------------------------------
 
 The mirror is sg13_hv_pmos at the branch current, sized from its gm/ID and
-length, and its cascode likewise. The mirrors of branches A, B and R2
-carry source degeneration Rs, and so does one more copy that feeds the
+length in a multiple of four fingers, and its cascode likewise. The
+design targets set the Rs drop to zero (section 5.1), so the mirrors of
+branches A, B and R2 carry no Rs, and one more copy feeds the
 diode-connected device of a second gate line; the bias copies and the
 start-up comparison hang from that line without Rs, so they stay copies of
 the branch current. Every bias current is a copy of the mirror at the same

@@ -238,8 +238,7 @@ fn degeneration_takes_the_count_nearest_its_drop() {
     let typical = tables.index("tt").expect("tt");
     let room = core_point(&tables.npn[typical], core, unit_resistance(&spec, "typ", 27.0).expect("unit"), 27.0).expect("point");
     let per_unit = room.branch * kit::rppd_unit(kit::RPPD_SHEET_TYPICAL, 2e-6, 20e-6, 27.0);
-    assert_eq!(size_degeneration(&spec, &room).units, 28);
-    for (drop, units) in [(28.5 * per_unit * (1.0 - 1e-6), 28), (28.5 * per_unit * (1.0 + 1e-6), 29), (0.1 * per_unit, 1)] {
+    for (drop, units) in [(28.5 * per_unit * (1.0 - 1e-6), 28), (28.5 * per_unit * (1.0 + 1e-6), 29), (0.1 * per_unit, 1), (0.0, 0)] {
         let mut edited = spec.clone();
         edited.bandgap.degeneration_drop = drop;
         assert_eq!(size_degeneration(&edited, &room).units, units, "{drop}");
