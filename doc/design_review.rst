@@ -392,3 +392,101 @@ the bandgap and transient-path cells are drawn and signed off.
        undershoot to 260 mV to 380 mV in single step runs at tt, ss and ff,
        but slowed the start-up at ss past 20 µs, and were not kept
      - own row release_peak and stretch row undershoot on the schematic
+
+8 Findings 17 to 21 on the bandgap cell
+=======================================
+
+The rows below take findings 17 to 21 of "Design review of the ldo12
+plan" and give the state of the drawn bandgap cell ("bandgap"). The
+figures are those of the run named in "bandgap", section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in the cell
+     - Test or run
+   * - 29
+     - finding 17: Rs in the mirrors of A, B and R2 starves or floods the
+       copies on the same gate line
+     - high
+     - no mirror carries Rs (row 34); a fourth mirror feeds the diode of a
+       second gate line, and the bias outputs, the sinks, the tail feed
+       and the start-up comparison copy the branch current from it
+     - bandgap rows on bandgap_dc.ibias_amplifier_ua,
+       bandgap_dc.ibias_paths_ua and bandgap_dc.iq_ua at tt, ss and ff,
+       both VIN ends
+   * - 30
+     - finding 18: the mismatch of Rs takes back most of its gain, and the
+       headroom corner was ff where VSG is highest at ss and −40 °C
+     - medium
+     - the sizer adds the Rs term to the mirror's σ and bounds I·Rs by the
+       headroom at 2.2 V at the slow and cold crossing; the design targets
+       set the drop to zero, so both terms are zero in the record and the
+       mirror's VT term stays 3.56 mV of the 7.86 mV VOUT σ
+     - degeneration_takes_the_count_nearest_its_drop and
+       mirror_headroom_just_past_zero_stops_the_sizer in tests/sizing.rs;
+       stretch row bandgap_vref_sigma; kaldo:sizing:vout_sigma
+   * - 31
+     - finding 19: the rest currents of the two transient paths offset
+       VOUT
+     - medium
+     - the sizer counts the σ of the net rest current into G, 0.536 mV at
+       VOUT for two output mirrors at 50 nA; the rest currents measured
+       2 nA and near zero in single schematic runs, below the 50 nA of the
+       finding, so the output mirrors were not scaled
+     - the sizer's term in "ldo12 equation sizer", section 5; stretch row
+       vout_spread on the schematic
+   * - 32
+     - finding 20: the start-up lets go early when hot and leaves a starved
+       amplifier to finish
+     - high
+     - the tail is 95 µm by 1 µm, 2.235 µA at the 2.014 µA branch, sized
+       by the sizer for the slew after the release at each corner; the
+       sizer's bandgap start-up adds the pull, the release slew and the
+       reference settling
+     - the_start_up_lets_go_earliest_when_hot in tests/sizing.rs; the
+       bandgap_startup row at every corner and both VIN ends
+   * - 33
+     - finding 21: the CI budget left out the bandgap's transient runs
+     - medium
+     - each bandgap start-up transient on the extraction is timed at one
+       core ("bandgap", section 7.4); the bandgap's 30-sample row stays in
+       CI while ldo12 has no extraction of its own
+     - the stage times that .ci/run prints on 2 cores
+
+9 Findings while drawing the bandgap
+====================================
+
+The findings below came from ngspice runs of the bandgap netlist and of
+its extraction while the cell was built. None is in a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 34
+     - with rppd Rs in the mirrors of A, B and R2, no operating point of
+       the bandgap or of ldo12 converged in ngspice from the benches'
+       nodesets, also with ideal resistors in place of the rppd units;
+       removing only the mirrors' Rs made them converge
+     - high
+     - Rs left out; the attempt and its sizer figures are recorded in
+       "ldo12 equation sizer", section 5.1
+     - kaldo:case:bandgap_degeneration on signoff/pending
+   * - 35
+     - the bandgap's operating points reach its other states from
+       ngspice's stepping, and from nodesets at the bench's own {vdd} one
+       corner failed at 2.2 V and one at 2.7 V
+     - medium
+     - the benches set nodesets of VREF, the released start-up and READY
+       at a fixed 2.45 V
+     - kaldo:case:operating_point_nodesets on signoff/pending

@@ -158,11 +158,12 @@ branches A, B and R2 carry no Rs, and one more copy feeds the
 diode-connected device of a second gate line; the bias copies and the
 start-up comparison hang from that line without Rs, so they stay copies of
 the branch current. Every bias current is a copy of the mirror at the same
-length, scaled in width. Each Rs is a string of rppd units of 2 µm by
-20 µm, wide so that its own mismatch stays small, and the sizer takes the
-count whose drop at the core's branch current at 27 °C lies nearest the
-0.15 V of the design targets: 28 units, 73.35 kΩ, 0.148 V and 1,120 µm²
-a string.
+length, scaled in width. For a drop above zero, each Rs is a string of
+rppd units of 2 µm by 20 µm, wide so that its own mismatch stays small,
+and the sizer takes the count whose drop at the core's branch current at
+27 °C lies nearest the drop of the design targets. The attempt's 0.15 V
+gave 28 units, 73.35 kΩ, 0.148 V and 1,120 µm² a string. A zero drop
+gives no units.
 
 The drop is bounded by the headroom at the lowest VIN, 2.2 V:
 VIN − I·Rs − VSG(mirror) − VSD,sat(cascode) must leave the highest of
@@ -177,7 +178,7 @@ margin. The headroom is a binding requirement of at least 0 V.
 The bandgap amplifier is a pmos pair on an nmos mirror load whose tail is
 a copy of the branch current on the second gate line. Its tail is sized
 for start-up (section 3.7): the least count of 5 µm fingers at the
-mirror's length whose bandgap start-up stays within its share of 4 µs at
+design targets' length of 1 µm whose bandgap start-up stays within its share of 4 µs at
 every corner; this record takes 19 fingers, 95 µm, 2.235 µA at the 2 µA
 branch. The pair carries half the tail. The sizer tries every pair of
 finger counts from 1 to 60 and keeps the least area whose offset σ meets
@@ -187,7 +188,7 @@ pair at L 2.5 µm, because at L 10 µm its gate capacitance held nodes A and
 B for about 5 µs after the start-up's release ("ldo12 design review",
 row 26). At 60 fingers the offset σ is 0.308 mV against the 0.25 mV
 target. The netlist draws the amplifier as a folded cascode whose sinks
-are not the record's load ("ldo12 schematic", section 3), so the load's
+are not the record's load ("bandgap", section 3.1), so the load's
 term here is the sizer's model, not the drawn circuit. The start-up
 comparison carries a quarter of the replica's share of the pair current,
 as a scaled mirror copy.
@@ -291,15 +292,15 @@ Quiescent current         47.64       µA      ff, −40 °C                    
 VOUT                      1.203       V       tt, 27 °C                           1.164 to 1.236
 VOUT                      1.212       V       ss, 125 °C                          1.164 to 1.236
 VOUT                      1.200       V       ff, −40 °C                          1.164 to 1.236
-Start-up time             9.443       µs      ss, 2.2 V, 10 mA, 100 pF added      ≤ 10
+Start-up time             7.703       µs      ss, 2.2 V, 10 mA, 100 pF added      ≤ 10
 Undershoot                20          mV      the path's threshold at every case  ≤ 120
 PSRR at 1 MHz             −2.608      dB      ff, 2.7 V, 0                        ≤ −20
-3σ VOUT spread            1.783       %       tt, mismatch                        ≤ 2
+3σ VOUT spread            1.960       %       tt, mismatch                        ≤ 2
 Load regulation           0.02642     mV/mA   ss, 2.2 V                           ≤ 1
 Line regulation           0.01199     mV/V    ss, 125 °C                          ≤ 5
 ========================  ==========  ======  ==================================  ===============
 
-The start-up time at its worst case is 3.99 µs for the bandgap, 1.09 µs of
+The start-up time at its worst case is 2.25 µs for the bandgap, 1.09 µs of
 slew and 4.36 µs of settling. The quiescent current counts five branches
 of the core current (A, B, R2, the feed of the second gate line and its
 diode), the bandgap tail, and each transient path at its 0.5 µA input
@@ -364,16 +365,16 @@ Minimum load                   25.17         µA      the divider current
 UGF at the binding case        195.3         kHz     0.4 of the output pole, 544 kHz at ff
 Cc                             5.458         pF      one cap_cmim of 60.27 µm
 Pass W                         285           µm      57 fingers of 5 µm, l 0.4 µm
-VOUT σ from mismatch           7.150         mV      ≤ 7, unmet
+VOUT σ from mismatch           7.859         mV      ≤ 7, unmet
 Bandgap amplifier offset σ     0.3081        mV      ≤ 0.25, unmet
 Error amplifier offset σ       0.9458        mV      ≤ 0.95
 Transient path into G          119.4         µA      ≥ 100 at ss
 VOUT peak on load release      1.232         V       ≤ 1.32
-Bandgap start-up, tt           3.377         µs      ≤ 4; release at 57 % of the branch
-Bandgap start-up, ss           3.994         µs      ≤ 4; release at 38 %
-Bandgap start-up, ff           3.088         µs      ≤ 4; release at 68 %
-Bandgap mirror Rs              73.35         kΩ      28 units, 0.148 V at 2.014 µA
-Bandgap mirror headroom        0.3694        V       ≥ 0 at 2.2 V, least at the ss, −40 °C
+Bandgap start-up, tt           1.739         µs      ≤ 4; release at 57 % of the branch
+Bandgap start-up, ss           2.254         µs      ≤ 4; release at 38 %
+Bandgap start-up, ff           1.549         µs      ≤ 4; release at 68 %
+Bandgap mirror Rs              0             kΩ      no units, the design targets' zero drop
+Bandgap mirror headroom        0.5178        V       ≥ 0 at 2.2 V, least at the ss, −40 °C
                                                      crossing (ff table plus 0.12 V)
 =============================  ============  ======  =====================================
 
@@ -383,54 +384,62 @@ The bandgap start-up at each corner, in µs:
 Corner  Release  Pull      Release    Reference  Total
         at       to it     slew       settling
 ======  =======  ========  =========  =========  ======
-tt      57 %     1.56      0.63       1.19       3.377
-ss      38 %     1.33      1.41       1.26       3.994
-ff      68 %     1.59      0.37       1.13       3.088
+tt      57 %     0.28      0.27       1.19       1.739
+ss      38 %     0.24      0.75       1.26       2.254
+ff      68 %     0.28      0.14       1.13       1.549
 ======  =======  ========  =========  =========  ======
 
 The VOUT σ is the root sum of the terms below. The bandgap mirror's terms
 are the R2 branch against branch A, at VOUT directly, with the A against B
 mismatch, which moves the pair's currents. Each takes the relative σ of a
 degenerated mirror: the VT term over 1 + gm·Rs, and the σ of one Rs string
-against another, √2 times the unit's rppd σ over √28, at
-gm·Rs/(1 + gm·Rs). The transient paths' term is the σ of the net rest
-current into G, from the two output mirrors at their 50 nA rest current
-(mirror_sigma of gate_sink and gate_source at their gm/ID there), over
-gm1·B·β.
+against another, √2 times the unit's rppd σ over the square root of its
+units, at gm·Rs/(1 + gm·Rs). With the record's zero drop, 1 + gm·Rs is 1
+and the Rs term is zero. The transient paths' term is the σ of the net
+rest current into G, from the two output mirrors at their 50 nA rest
+current (mirror_sigma of gate_sink and gate_source at their gm/ID there),
+over gm1·B·β.
 
-===========================  ==========  ==========  ==========================================
-Term                         Before      This        Multiplier or note
-===========================  ==========  ==========  ==========================================
-npn13G2 pair                 5.413 mV    5.413 mV    2·R2/R0 = 9.67 on 0.560 mV
-Bandgap amplifier offset     3.375 mV    3.336 mV    2·R2·(1/R0 + 1/R1) = 10.83
-Bandgap mirror VT            3.556 mV    1.284 mV    L 10 µm at gm/ID 12, over 1 + gm·Rs = 2.770
-Bandgap mirror Rs            none        0.590 mV    strings 0.0695 % apart, times 0.639
-rppd strings                 2.070 mV    2.070 mV    R0, R1 and R2
-Error amplifier offset       1.892 mV    1.892 mV    1/β = 2
-Divider                      0.734 mV    0.734 mV    18 units a string
-Transient path rest          none        0.536 mV    3.0 nA over gm1·B·β = 5.635 µS
-Total                        7.858 mV    7.150 mV    budget 7 mV, unmet
-===========================  ==========  ==========  ==========================================
+The column "Before" was printed by ``make size`` at the record of commit
+9534d70, before Rs, the rest term and the sized tail were in the sizer,
+the column "Attempt" by ``make size`` with the drop of 0.15 V of section
+5.1, and the column "Record" by ``make size`` at this record,
+build/sizing/predictions.txt.
+
+===========================  ==========  ==========  ==========  ==========================================
+Term                         Before      Attempt     Record      Multiplier or note
+===========================  ==========  ==========  ==========  ==========================================
+npn13G2 pair                 5.413 mV    5.413 mV    5.413 mV    2·R2/R0 = 9.67 on 0.560 mV
+Bandgap amplifier offset     3.375 mV    3.336 mV    3.336 mV    2·R2·(1/R0 + 1/R1) = 10.83
+Bandgap mirror VT            3.556 mV    1.284 mV    3.556 mV    L 10 µm at gm/ID 12; the attempt over
+                                                                 1 + gm·Rs = 2.770
+Bandgap mirror Rs            none        0.590 mV    0           the attempt's strings 0.0695 % apart,
+                                                                 times 0.639
+rppd strings                 2.070 mV    2.070 mV    2.070 mV    R0, R1 and R2
+Error amplifier offset       1.892 mV    1.892 mV    1.892 mV    1/β = 2
+Divider                      0.734 mV    0.734 mV    0.734 mV    18 units a string
+Transient path rest          none        0.536 mV    0.536 mV    3.0 nA over gm1·B·β = 5.635 µS
+Total                        7.858 mV    7.150 mV    7.859 mV    budget 7 mV, unmet
+===========================  ==========  ==========  ==========  ==========================================
 
 5.1 Attempt: degenerated bandgap mirrors
 ----------------------------------------
 
-The attempt below was built and left out of the drawn bandgap: with Rs in
-the mirrors, no operating point of the bandgap or of ldo12 converged in
-ngspice from the benches' nodesets, and removing the mirrors' Rs from the
-netlist alone made them converge. The design targets now set the drop to
-zero, and the record's VOUT σ is 7.86 mV. The figures below are those of
-the attempt.
-
 The first recorded attempt at the VOUT σ budget degenerates the mirrors
-of A, B and R2 with 0.15 V across Rs, the plan's figure. The column
-"Before" above was printed by ``make size`` at the record of commit
-9534d70, before Rs, the rest term and the sized tail were in the sizer;
-the column "This" by ``make size`` at this record, build/sizing/
-predictions.txt. The mirror term falls from 3.556 mV to 1.41 mV (its two
-rows together), and the rest current of the paths adds 0.536 mV, so VOUT σ
-is 7.150 mV against its 7 mV budget: unmet, by 0.15 mV. The 3σ spread is
-1.78 % against the stretch row's 2 %.
+of A, B and R2 with 0.15 V across Rs, the plan's figure. Its sizer figures
+are the column "Attempt" of section 5, printed by ``make size`` at the
+record of commit c17af63, whose design targets held the drop at 0.15 V.
+The mirror term falls from 3.556 mV to 1.41 mV (its two rows together),
+and the rest current of the paths adds 0.536 mV, so VOUT σ is 7.150 mV
+against its 7 mV budget: unmet, by 0.15 mV. The 3σ spread is 1.78 %
+against the stretch row's 2 %.
+
+The attempt was built and left out of the drawn bandgap. With Rs in the
+mirrors, no operating point of the bandgap or of ldo12 converged in
+ngspice from the benches' nodesets, also with ideal resistors in place of
+the rppd units, and removing the mirrors' Rs from the netlist alone made
+them converge. The design targets now set the drop to zero, and the
+record's VOUT σ is 7.859 mV.
 
 Copies of the design targets with other drops were run through
 ``kaldo size`` on the same tables:
@@ -447,9 +456,9 @@ Drop        Units  Mirror VT    Mirror Rs   VOUT σ      Tail       Headroom
 Even twice the drop leaves VOUT σ above 7 mV, because the npn13G2 pair
 (5.41 mV) and the bandgap amplifier (3.34 mV, its pair at the search's
 60 fingers) remain, and a larger drop slows the release slew, so the tail
-grows to hold the 4 µs share. The record keeps the plan's 0.15 V, and the
-figure stands on signoff/pending. The start-up time, 9.44 µs against the
-binding 10 µs, is met at every drop tried.
+grows to hold the 4 µs share. The regulator's predicted start-up time,
+9.44 µs against the binding 10 µs, was met at every drop tried. The VOUT σ
+stands on signoff/pending with the record's figure.
 
 6 Checks
 ========

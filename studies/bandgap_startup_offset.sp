@@ -32,13 +32,18 @@ foreach case $cases
   circbyline .lib $res_library res_$passive
   circbyline .lib $cap_library cap_$passive
   circbyline .lib $hbt_library hbt_$passive
-  circbyline .include ../spice/ldo12.spice
+  circbyline .include ../spice/bandgap.spice
   circbyline .option rshunt=1e12
-  circbyline xbg vin 0 en disable vref mirror cascode bias cascode_n ready bandgap
+  circbyline xbg vin 0 en vref ibias_amplifier ibias_paths ready bandgap
   circbyline vin vin 0 $supply
   * op and dc take the dc values, EN high; tran starts from the pwl at 0, EN low.
   circbyline ven en 0 dc $supply pwl(0 0 1u 0 1.01u $supply)
-  circbyline vdisable disable 0 dc 0 pwl(0 $supply 1u $supply 1.01u 0)
+  * loads of the bandgap benches, on their own supply
+  circbyline vload vload 0 $supply
+  circbyline xamplifier ibias_amplifier ibias_amplifier vload vload sg13_hv_pmos w=20u l=10u ng=4
+  circbyline xpaths ibias_paths ibias_paths vload vload sg13_hv_pmos w=20u l=10u ng=4
+  circbyline xinput vload vref vload vload sg13_hv_pmos w=35u l=10u ng=7
+  circbyline xhold vload ready vload vload sg13_hv_pmos w=5u l=0.4u ng=1
   circbyline ioffset_a 0 xbg.a 0
   circbyline ioffset_b 0 xbg.b 0
   circbyline .end
