@@ -92,9 +92,10 @@ predictions: size
 	$(KALDO) predictions compare $(PREDICTED) build/predictions/simulated.csv --pending $(PENDING)
 
 # The bandgap's second figures: VREF at tt against R2 times the core's
-# branch current from the ratio study, and the box coefficient against VREF
-# at the ends and at 27 C, each within 1 %. A row that misses makes signoff
-# sim exit 1, so its exit is printed and kaldo judges what it printed.
+# branch current from the ratio study, and the box coefficient against the
+# box of R2/R1 VBE + R2/R0 delta VBE over the study's blocks, each within
+# 1 %. A row that misses makes signoff sim exit 1, so its exit is printed
+# and kaldo judges what it printed.
 second-figures: study-ratio build/studies/.spiceinit
 	cp studies/rppd_unit.sp build/studies/
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b rppd_unit.sp > rppd_unit.out
@@ -151,6 +152,7 @@ study-ratio: views build/studies/.spiceinit
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b bgr_core_ratio.sp > ratio.out
 	grep -E '^(temp_c|branch_ua|vbe_v|dvbe_v|r1_over_r0) =' build/studies/ratio.out
 	grep -qE '^r1_over_r0 = [0-9]' build/studies/ratio.out
+	test $$(grep -cE '^dvbe_v = [0-9]' build/studies/ratio.out) -eq 35
 
 study-kit: build/studies/.spiceinit
 	cp studies/kit_mismatch.sp studies/rppd_unit.sp build/studies/

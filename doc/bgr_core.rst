@@ -56,7 +56,8 @@ The ratio makes VBE + (R1/R0)·ΔVBE, to which VREF is proportional, equal
 at −40 °C and 125 °C. ``make study-ratio`` runs
 ``studies/bgr_core_ratio.sp`` on the schematic with hbt_typ and res_typ,
 holds A equal to B under equal branch currents, and reads VBE and ΔVBE at
-the operating point.
+the operating point every 5 °C from −40 °C to 125 °C and at 27 °C; three of
+its blocks are shown here.
 
 =======  ===========  ==========  ==========
 Temp     Branch       VBE         ΔVBE
