@@ -14,8 +14,8 @@ ldo12 schematic
 2.2 V to 2.7 V at loads of 0 to 10 mA. ``kaldo generate`` writes its
 netlist, build/spice/ldo12.spice, from the sizing record. The netlist is
 hierarchical, one subcircuit for each cell of src/cells, and holds kit
-devices only. No cell is drawn yet apart from ``bgr_core``, so every row of
-the regulator runs on this schematic.
+devices only. Of its cells only ``bgr_core`` and ``bandgap`` are drawn, so
+every row of the regulator runs on this schematic, the bandgap's included.
 
 2 Ports and cells
 =================
@@ -38,9 +38,10 @@ The cells of the hierarchy are listed below with the nets they share.
 Cell              Contents
 ================  ==========================================================
 bgr_core          Q1 and Q2 arrays, R0 and R1 strings
-bandgap           cascoded mirrors of A, B and R2; R2; folded-cascode
-                  amplifier; bias lines BIAS, CASCODE, CASCODE_N; start-up
-                  pull, its release by four Q1 units on node A; READY
+bandgap           bgr_core; cascoded mirrors of A, B, R2 and a second gate
+                  line; R2; folded-cascode amplifier; start-up pull, its
+                  release by four Q1 units on node A; READY; two bias
+                  outputs
 error_amplifier   pmos pair on diode loads, mirrored stage 2 with cascodes
                   into G, start-up boost
 pass_device       sg13_hv_pmos, 285 µm by 0.4 µm in 57 fingers
@@ -55,29 +56,11 @@ enable            EN inverter, G pull-up with EN low, hold of G until READY
 3 Design
 ========
 
-The bandgap amplifier is a folded cascode, because the mirror gate line
-sits at VIN − 0.75 V, above the output range of a pmos pair on an nmos
-mirror. The folded cascodes take node A as their gate. With a separate
-bias line instead, the cascode gate rose with the current, the pair lost
-its drain voltage and the bandgap held a second operating point near VIN
-on R2, which ngspice's source stepping found at ss.
-
-The cascode gate line follows the mirror gate line one nmos VGS below it,
-through a source follower loaded by two long nmos devices on EN, so the
-cascodes conduct as soon as the mirrors do. The folded cascode's sinks are
-20 µm by 10 µm devices on a gate line of their own, fed by a mirror copy,
-so the amplifier works within a few hundred nanoseconds of the release.
-The record's amplifier load of 300 µm by 10 µm held that line for 2 µs.
-
-The start-up branch pulls the mirror gate line down through two
-diode-connected mirror copies and a string of 30 rppd units while the core
-is not released. The string sets the pull current to about 5 µA over the
-supply range, so the core starts near its operating current instead of
-slewing past it. The release node is driven up by a pmos mirror of the
-replica's collector current and down by an nmos copy of the bias line. A
-copy of the current of three diode-connected nmos devices in series across
-VIN, in weak inversion, holds it low while the core carries no current,
-also while VIN ramps.
+The bandgap is drawn and signed off as a cell of its own, and its design
+is given in "bandgap", section 3. It hands on VREF, two bias currents of a
+quarter of its branch current and READY. The error amplifier and the
+transient paths each sink their bias current through a diode-connected
+pmos and build their own bias lines from it.
 
 Both transient paths rest off. Each has a common-gate input biased at
 0.47 µA and a load of 1.5 times its bias, so only a coupled current above
