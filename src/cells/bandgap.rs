@@ -19,7 +19,7 @@ const PULL_UNITS: u32 = 2;
 const DEFAULT_STACK: u32 = 3;
 
 // The start-up diode is this many mirrors wide
-const START_RATIO: u32 = 12;
+const START_RATIO: u32 = 11;
 const START_LENGTH_NM: i64 = 2_000;
 const START_FINGER_NM: i64 = 5_000;
 
@@ -52,9 +52,13 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("cascode_line", &half(cascode), "fold_gate", "CASCODE", "cascode_line", "VIN");
 
     // Until READY a copy as strong again doubles the line, so that it comes
-    // up with the core and each sink carries more than the whole tail.
+    // up with the core and each sink carries more than the whole tail. An
+    // nmos on fold_top ends the doubling by itself once the fold draws
+    // current, so the fold settles while the pull still holds the line and
+    // the release finds it in place.
     cell.mos("line_start", &short_copy(mirror, 1, 2), "line_start", "MIRROR", "VIN", "VIN");
-    cell.mos("line_start_switch", &fixed(PMOS, "1u", "0.4u", 1), "fold_gate", "READY", "line_start", "VIN");
+    cell.mos("line_start_switch", &fixed(PMOS, "1u", "0.4u", 1), "line_start_limit", "READY", "line_start", "VIN");
+    cell.mos("line_start_limit", &fixed(NMOS, "2u", "1u", 1), "line_start_limit", "fold_top", "fold_gate", "VSS");
 
     // R2 string
     let units = fields.count("r2_units")?;
@@ -135,12 +139,13 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // Pull on the gate line until READY, which also opens the start switch
     let inverter_p = fixed(PMOS, "0.5u", "0.4u", 1);
     let inverter_n = fixed(NMOS, "0.3u", "0.45u", 1);
-    cell.mos("start_p", &fixed(PMOS, "0.3u", "4u", 1), "start", "READY", "VIN", "VIN");
+    cell.mos("start_p", &fixed(PMOS, "0.3u", "20u", 1), "start", "READY", "VIN", "VIN");
     cell.mos("start_n", &fixed(NMOS, "0.3u", "4u", 1), "start", "READY", "VSS", "VSS");
 
     // Two diodes hold the pull's gate, so that its current is one VGS over
-    // its rppd string whatever VIN is. The inverter's weak pmos feeds them
-    // about a microampere, and EN opens their path to VSS in power-down.
+    // its rppd string. A copy of the start-up diode feeds them about a
+    // microampere whatever VIN is, the inverter's weak pmos only kicks the
+    // pull on, and EN opens their path to VSS in power-down.
     let clamp = fixed(NMOS, "2u", "1u", 1);
     cell.mos("pull_clamp_upper", &clamp, "start", "start", "pull_clamp", "VSS");
     cell.mos("pull_clamp_lower", &clamp, "pull_clamp", "pull_clamp", "clamp_enable", "VSS");
@@ -156,12 +161,15 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // and its rppd string fixes its current within the supply range, so the
     // core starts near its operating current instead of slewing past it.
     cell.mos("start_diode", &short_copy(mirror, START_RATIO as i64, 1), "start_diode", "start_diode", "VIN", "VIN");
+    cell.mos("clamp_feed", &short_copy(mirror, 2, 5), "start", "start_diode", "VIN", "VIN");
     cell.mos("start_switch", &fixed(PMOS, "10u", "0.4u", 2), "MIRROR", "READY", "start_diode", "VIN");
 
-    // Released signal
+    // Released signal. A long pmos raises READY over about a tenth of a
+    // microsecond, so that the pull lets go gradually and a transient's
+    // steps follow the release.
     cell.mos("ready_1p", &inverter_p, "not_ready", "released", "VIN", "VIN");
     cell.mos("ready_1n", &inverter_n, "not_ready", "released", "VSS", "VSS");
-    cell.mos("ready_2p", &inverter_p, "READY", "not_ready", "VIN", "VIN");
+    cell.mos("ready_2p", &fixed(PMOS, "0.3u", "10u", 1), "READY", "not_ready", "VIN", "VIN");
     cell.mos("ready_2n", &inverter_n, "READY", "not_ready", "VSS", "VSS");
 
     // Power-down switches
