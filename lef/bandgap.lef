@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bandgap ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 280.16 BY 230.28 ;
+    SIZE 280.16 BY 239.91 ;
     PIN VIN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 179.69 224.4 179.99 226.55 ; 
+                RECT 179.69 234.03 179.99 236.18 ; 
         END 
     END VIN 
     PIN VSS 
@@ -25,7 +25,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 193.69 224.4 193.99 226.55 ; 
+                RECT 150.99 234.03 151.29 236.18 ; 
         END 
     END EN 
     PIN VREF 
@@ -33,7 +33,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 115.99 224.4 116.29 226.55 ; 
+                RECT 115.99 234.03 116.29 236.18 ; 
         END 
     END VREF 
     PIN IBIAS_AMPLIFIER 
@@ -41,7 +41,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 137.69 224.4 137.99 226.55 ; 
+                RECT 141.19 234.03 141.49 236.18 ; 
         END 
     END IBIAS_AMPLIFIER 
     PIN IBIAS_PATHS 
@@ -49,7 +49,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 150.29 224.4 150.59 226.55 ; 
+                RECT 152.39 234.03 152.69 236.18 ; 
         END 
     END IBIAS_PATHS 
     PIN READY 
@@ -57,20 +57,20 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 218.89 224.4 219.19 226.55 ; 
+                RECT 202.09 234.03 202.39 236.18 ; 
         END 
     END READY 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 280.16 230.28 ; 
+            RECT 0 0 280.16 239.91 ; 
         LAYER Metal2 ;
-            RECT 0 0 280.16 230.28 ; 
+            RECT 0 0 280.16 239.91 ; 
         LAYER Metal3 ;
-            RECT 0 0 280.16 230.28 ; 
+            RECT 0 0 280.16 239.91 ; 
         LAYER Metal4 ;
-            RECT 0 0 280.16 230.28 ; 
+            RECT 0 0 280.16 239.91 ; 
         LAYER Metal5 ;
-            RECT 0 0 280.16 230.28 ; 
+            RECT 0 0 280.16 239.91 ; 
     END 
 END bandgap 
 END LIBRARY 
