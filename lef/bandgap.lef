@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bandgap ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 280.16 BY 239.91 ;
+    SIZE 315.3 BY 226.55 ;
     PIN VIN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 179.69 234.03 179.99 236.18 ; 
+                RECT 189.49 220.67 189.79 222.82 ; 
         END 
     END VIN 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO bandgap ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 139.48 0.18 140.68 0.78 ; 
+                RECT 157.05 0.18 158.25 0.78 ; 
         END 
     END VSS 
     PIN EN 
@@ -25,7 +25,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 150.99 234.03 151.29 236.18 ; 
+                RECT 211.89 220.67 212.19 222.82 ; 
         END 
     END EN 
     PIN VREF 
@@ -33,7 +33,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 115.99 234.03 116.29 236.18 ; 
+                RECT 120.19 220.67 120.49 222.82 ; 
         END 
     END VREF 
     PIN IBIAS_AMPLIFIER 
@@ -41,7 +41,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 141.19 234.03 141.49 236.18 ; 
+                RECT 161.49 220.67 161.79 222.82 ; 
         END 
     END IBIAS_AMPLIFIER 
     PIN IBIAS_PATHS 
@@ -49,7 +49,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 152.39 234.03 152.69 236.18 ; 
+                RECT 172.69 220.67 172.99 222.82 ; 
         END 
     END IBIAS_PATHS 
     PIN READY 
@@ -57,20 +57,20 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 202.09 234.03 202.39 236.18 ; 
+                RECT 242.69 220.67 242.99 222.82 ; 
         END 
     END READY 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 280.16 239.91 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal2 ;
-            RECT 0 0 280.16 239.91 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal3 ;
-            RECT 0 0 280.16 239.91 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal4 ;
-            RECT 0 0 280.16 239.91 ; 
+            RECT 0 0 315.3 226.55 ; 
         LAYER Metal5 ;
-            RECT 0 0 280.16 239.91 ; 
+            RECT 0 0 315.3 226.55 ; 
     END 
 END bandgap 
 END LIBRARY 

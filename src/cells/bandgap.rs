@@ -19,14 +19,18 @@ const PULL_UNITS: u32 = 2;
 const DEFAULT_STACK: u32 = 3;
 
 // The start-up diode is this many mirrors wide
-const START_RATIO: u32 = 11;
+const START_RATIO: u32 = 14;
 const START_LENGTH_NM: i64 = 2_000;
 const START_FINGER_NM: i64 = 5_000;
 
+// The line copies that feed the tail line and the bias outputs each carry
+// this fraction of the branch current
+const LINE_SHARE: i64 = 4;
+
 pub const PORTS: [&str; 7] = ["VIN", "VSS", "EN", "VREF", "IBIAS_AMPLIFIER", "IBIAS_PATHS", "READY"];
 
-/// Matched mirrors on the gate line, and the nets their cascodes feed
-pub const MIRRORED: [(&str, &str); 3] = [("a", "A"), ("b", "B"), ("reference", "VREF")];
+/// Mirrors on the gate line, and the nets their cascodes feed
+pub const MIRRORED: [(&str, &str); 4] = [("a", "A"), ("b", "B"), ("reference", "VREF"), ("line", "line_drain")];
 
 pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordError> {
     let fields = Fields::of(record, "bandgap")?;
@@ -41,24 +45,12 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("disable_p", &fixed(PMOS, "1u", "0.4u", 1), "disable", "EN", "VIN", "VIN");
     cell.mos("disable_n", &fixed(NMOS, "0.5u", "0.45u", 1), "disable", "EN", "VSS", "VSS");
 
-    // Core and its mirrors. A half mirror feeds the second gate line, which
-    // sets only bias currents.
+    // Core and its mirrors, the fourth feeding the second gate line
     cell.instance("core", core, &["A", "B", "VSS"]);
     for (branch, node) in MIRRORED {
         cell.mos(&format!("mirror_{branch}"), mirror, &format!("cascode_{branch}"), "MIRROR", "VIN", "VIN");
         cell.mos(&format!("cascode_{branch}"), cascode, node, "CASCODE", &format!("cascode_{branch}"), "VIN");
     }
-    cell.mos("mirror_line", &half(mirror), "cascode_line", "MIRROR", "VIN", "VIN");
-    cell.mos("cascode_line", &half(cascode), "fold_gate", "CASCODE", "cascode_line", "VIN");
-
-    // Until READY a copy as strong again doubles the line, so that it comes
-    // up with the core and each sink carries more than the whole tail. An
-    // nmos on fold_top ends the doubling by itself once the fold draws
-    // current, so the fold settles while the pull still holds the line and
-    // the release finds it in place.
-    cell.mos("line_start", &short_copy(mirror, 1, 2), "line_start", "MIRROR", "VIN", "VIN");
-    cell.mos("line_start_switch", &fixed(PMOS, "1u", "0.4u", 1), "line_start_limit", "READY", "line_start", "VIN");
-    cell.mos("line_start_limit", &fixed(NMOS, "2u", "1u", 1), "line_start_limit", "fold_top", "fold_gate", "VSS");
 
     // R2 string
     let units = fields.count("r2_units")?;
@@ -71,28 +63,32 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // Second gate line: the bias outputs, the amplifier's sinks and the
     // start-up comparison copy the branch current without Rs.
     let line_copy = fixed(NMOS, "5u", "10u", 1);
-    cell.mos("line_diode", &fixed(NMOS, "10u", "10u", 2), "line_drain", "line_drain", "VSS", "VSS");
+    cell.mos("line_diode", &fixed(NMOS, "20u", "10u", 4), "line_drain", "line_drain", "VSS", "VSS");
     cell.mos("bias_amplifier", &line_copy, "IBIAS_AMPLIFIER", "line_drain", "VSS", "VSS");
     cell.mos("bias_paths", &line_copy, "IBIAS_PATHS", "line_drain", "VSS", "VSS");
+    cell.mos("tail_feed", &line_copy, "tail_gate", "line_drain", "VSS", "VSS");
 
-    // Folded-cascode amplifier, B on the first input. The tail is a copy on
-    // the mirror gates, so it runs from the first pull on.
-    cell.mos("tail", tail, "tail", "MIRROR", "VIN", "VIN");
+    // The tail line is drawn at the tail's short length, so that it follows
+    // the core within a few hundred nanoseconds of the release.
+    cell.mos("tail_diode", &tail_diode(mirror, tail), "tail_gate", "tail_gate", "VIN", "VIN");
+
+    // Folded-cascode amplifier, B on the first input
+    cell.mos("tail", tail, "tail", "tail_gate", "VIN", "VIN");
     cell.mos("input_b", input, "fold_b", "B", "tail", "VIN");
     cell.mos("input_a", input, "fold_a", "A", "tail", "VIN");
 
-    // Each sink on the line carries a little more than the whole tail, so
-    // neither fold node leaves the cascodes' reach while A and B differ.
-    let sink = fixed(NMOS, "13u", "10u", 4);
+    // The sinks hang on the line with the tail's own feed, so that neither
+    // side of the fold outruns the other while the core starts.
+    let sink = fixed(NMOS, "16u", "10u", 4);
     cell.mos("sink_b", &sink, "fold_b", "line_drain", "VSS", "VSS");
     cell.mos("sink_a", &sink, "fold_a", "line_drain", "VSS", "VSS");
 
-    // The line branch flows through a diode the size of a fold cascode on
-    // its way to the line, so the cascodes' gate stands one VGS above the
-    // line and comes up with the core's current.
+    // The folded cascodes take a gate line of their own one nmos VGS above
+    // their source, which keeps the fold nodes clear of the sinks' triode.
     let fold_cascode = fixed(NMOS, "20u", "1u", 4);
     let fold_mirror = fixed(PMOS, "10u", "10u", 2);
-    cell.mos("fold_gate_diode", &fold_cascode, "fold_gate", "fold_gate", "line_drain", "VSS");
+    cell.mos("fold_gate_feed", &copy_of(tail, 1, 20), "fold_gate", "tail_gate", "VIN", "VIN");
+    cell.mos("fold_gate_diode", &fixed(NMOS, "0.5u", "20u", 1), "fold_gate", "fold_gate", "VSS", "VSS");
     cell.mos("fold_cascode_b", &fold_cascode, "fold_top", "fold_gate", "fold_b", "VSS");
     cell.mos("fold_cascode_a", &fold_cascode, "MIRROR", "fold_gate", "fold_a", "VSS");
     cell.mos("fold_diode", &fold_mirror, "fold_top", "fold_top", "VIN", "VIN");
@@ -108,17 +104,14 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("cascode_start_1", &start_load, "CASCODE", "EN", "cascode_start", "VSS");
     cell.mos("cascode_start_2", &start_load, "cascode_start", "start", "VSS", "VSS");
 
-    // Start-up release: Q1 replica on A, its cascode and mirror. The
-    // cascode's gate line is fed from the fold's diode, so it rises only
-    // once the sinks and the comparison copy run, and the charge it puts on
-    // the replica's collector cannot release the start-up early.
-    for index in 1..=fields.count("replica_units")? {
-        cell.npn(&format!("replica_{index}"), &unit.npn_le, &unit.npn_we, "replica_collector", "A");
-    }
-    cell.mos("replica_gate_feed", &fixed(PMOS, "2u", "10u", 1), "replica_gate", "fold_top", "VIN", "VIN");
+    // Start-up release: Q1 replica on A, its cascode and mirror
+    cell.mos("replica_gate_feed", &copy_of(tail, 1, 20), "replica_gate", "tail_gate", "VIN", "VIN");
     let stack = fixed(NMOS, "2u", "2u", 1);
     cell.mos("replica_gate_upper", &stack, "replica_gate", "replica_gate", "replica_stack", "VSS");
     cell.mos("replica_gate_lower", &stack, "replica_stack", "replica_stack", "VSS", "VSS");
+    for index in 1..=fields.count("replica_units")? {
+        cell.npn(&format!("replica_{index}"), &unit.npn_le, &unit.npn_we, "replica_collector", "A");
+    }
     cell.mos("replica_cascode", fields.device("replica_cascode")?, "replica_top", "replica_gate", "replica_collector", "VSS");
     cell.mos("replica_diode", &fixed(PMOS, "1u", "2u", 1), "replica_top", "replica_top", "VIN", "VIN");
     cell.mos("replica_copy", &fixed(PMOS, "8u", "2u", 1), "released", "replica_top", "VIN", "VIN");
@@ -136,16 +129,15 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     }
     cell.mos("default_pull", &weak, "released", &format!("default_{}", DEFAULT_STACK - 1), "VSS", "VSS");
 
-    // Pull on the gate line until READY, which also opens the start switch
+    // Pull on the gate line until released
     let inverter_p = fixed(PMOS, "0.5u", "0.4u", 1);
     let inverter_n = fixed(NMOS, "0.3u", "0.45u", 1);
-    cell.mos("start_p", &fixed(PMOS, "0.3u", "20u", 1), "start", "READY", "VIN", "VIN");
-    cell.mos("start_n", &fixed(NMOS, "0.3u", "4u", 1), "start", "READY", "VSS", "VSS");
+    cell.mos("start_p", &fixed(PMOS, "0.3u", "4u", 1), "start", "released", "VIN", "VIN");
+    cell.mos("start_n", &inverter_n, "start", "released", "VSS", "VSS");
 
     // Two diodes hold the pull's gate, so that its current is one VGS over
-    // its rppd string. A copy of the start-up diode feeds them about a
-    // microampere whatever VIN is, the inverter's weak pmos only kicks the
-    // pull on, and EN opens their path to VSS in power-down.
+    // its rppd string whatever VIN is. The inverter's weak pmos feeds them
+    // about a microampere, and EN opens their path to VSS in power-down.
     let clamp = fixed(NMOS, "2u", "1u", 1);
     cell.mos("pull_clamp_upper", &clamp, "start", "start", "pull_clamp", "VSS");
     cell.mos("pull_clamp_lower", &clamp, "pull_clamp", "pull_clamp", "clamp_enable", "VSS");
@@ -160,22 +152,19 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // The pull sets the gate line through a diode START_RATIO mirrors wide,
     // and its rppd string fixes its current within the supply range, so the
     // core starts near its operating current instead of slewing past it.
-    cell.mos("start_diode", &short_copy(mirror, START_RATIO as i64, 1), "start_diode", "start_diode", "VIN", "VIN");
-    cell.mos("clamp_feed", &short_copy(mirror, 2, 5), "start", "start_diode", "VIN", "VIN");
-    cell.mos("start_switch", &fixed(PMOS, "10u", "0.4u", 2), "MIRROR", "READY", "start_diode", "VIN");
+    cell.mos("start_diode", &start_diode(mirror), "start_diode", "start_diode", "VIN", "VIN");
+    cell.mos("start_switch", &fixed(PMOS, "10u", "0.4u", 2), "MIRROR", "released", "start_diode", "VIN");
 
-    // Released signal. A long pmos raises READY over about a tenth of a
-    // microsecond, so that the pull lets go gradually and a transient's
-    // steps follow the release.
+    // Released signal
     cell.mos("ready_1p", &inverter_p, "not_ready", "released", "VIN", "VIN");
     cell.mos("ready_1n", &inverter_n, "not_ready", "released", "VSS", "VSS");
-    cell.mos("ready_2p", &fixed(PMOS, "0.3u", "10u", 1), "READY", "not_ready", "VIN", "VIN");
+    cell.mos("ready_2p", &inverter_p, "READY", "not_ready", "VIN", "VIN");
     cell.mos("ready_2n", &inverter_n, "READY", "not_ready", "VSS", "VSS");
 
     // Power-down switches
     let off_p = fixed(PMOS, "1u", "0.4u", 1);
     let off_n = fixed(NMOS, "1u", "0.45u", 1);
-    for net in ["MIRROR", "CASCODE"] {
+    for net in ["MIRROR", "CASCODE", "tail_gate"] {
         cell.mos(&format!("off_{}", net.to_lowercase()), &off_p, net, "EN", "VIN", "VIN");
     }
     for net in ["line_drain", "fold_gate", "replica_gate", "released", "tail", "fold_a", "fold_b"] {
@@ -184,21 +173,36 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     Ok(cell.finish())
 }
 
-/// A device at half its width, in half its fingers
-fn half(device: &MosSize) -> MosSize {
-    let width = device.w.nanometres / 2;
-    MosSize { w: Size { text: format_nanometres(width), nanometres: width }, ng: device.ng / 2, ..device.clone() }
-}
-
-/// A copy of a mirror, numerator/denominator as wide in W/L, drawn at the start-up diode's length
-fn short_copy(mirror: &MosSize, numerator: i64, denominator: i64) -> MosSize {
-    let width = mirror.w.nanometres * numerator * START_LENGTH_NM / (denominator * mirror.l.nanometres);
+/// START_RATIO mirrors in parallel, drawn at a shorter length with the same W/L
+fn start_diode(mirror: &MosSize) -> MosSize {
+    let width = mirror.w.nanometres * START_RATIO as i64 * START_LENGTH_NM / mirror.l.nanometres;
     let fingers = (width + START_FINGER_NM - 1) / START_FINGER_NM;
     let finger = (width / fingers + 5) / 10 * 10;
     MosSize {
         device: PMOS.to_string(),
         w:      Size { text: format_nanometres(finger * fingers), nanometres: finger * fingers },
         l:      Size { text: format_nanometres(START_LENGTH_NM), nanometres: START_LENGTH_NM },
+        ng:     fingers as u32,
+    }
+}
+
+/// The tail line's diode: a quarter of a mirror, the line copy's share of
+/// the branch current, at the tail's length, so that the tail carries the
+/// branch current times its width over the mirror's
+fn tail_diode(mirror: &MosSize, tail: &MosSize) -> MosSize {
+    let quarter = MosSize { device: mirror.device.clone(), w: mirror.w.clone(), l: tail.l.clone(), ng: mirror.ng };
+    copy_of(&quarter, 1, LINE_SHARE)
+}
+
+/// A copy of a device at its length, numerator/denominator as wide, in fingers of 5 um at most
+fn copy_of(device: &MosSize, numerator: i64, denominator: i64) -> MosSize {
+    let width = device.w.nanometres * numerator / denominator;
+    let fingers = (width + START_FINGER_NM - 1) / START_FINGER_NM;
+    let finger = (width / fingers + 5) / 10 * 10;
+    MosSize {
+        device: device.device.clone(),
+        w:      Size { text: format_nanometres(finger * fingers), nanometres: finger * fingers },
+        l:      device.l.clone(),
         ng:     fingers as u32,
     }
 }
@@ -212,8 +216,8 @@ pub fn placement() -> Placement {
     Placement {
         ground: "VSS",
         groups: vec![
-            Group::matched("mirror", &["xmirror_a", "xmirror_b", "xmirror_reference"]),
-            Group::matched("cascode", &["xcascode_a", "xcascode_b", "xcascode_reference"]),
+            Group::matched("mirror", &["xmirror_a", "xmirror_b", "xmirror_reference", "xmirror_line"]),
+            Group::matched("cascode", &["xcascode_a", "xcascode_b", "xcascode_reference", "xcascode_line"]),
             Group::matched("input", &["xinput_a", "xinput_b"]),
             Group::matched("sink", &["xsink_a", "xsink_b"]),
             Group::string("r2", "xr2_"),
@@ -246,8 +250,8 @@ mod tests {
     const TERMINALS:      &str = "tests/cases/pcells/bandgap.terminals.json";
     const CORE_TERMINALS: &str = "tests/cases/pcells/bgr_core.terminals.json";
     const MATCHED:        [&[&str]; 4] = [
-        &["xmirror_a", "xmirror_b", "xmirror_reference"],
-        &["xcascode_a", "xcascode_b", "xcascode_reference"],
+        &["xmirror_a", "xmirror_b", "xmirror_reference", "xmirror_line"],
+        &["xcascode_a", "xcascode_b", "xcascode_reference", "xcascode_line"],
         &["xinput_a", "xinput_b"],
         &["xsink_a", "xsink_b"],
     ];
