@@ -44,21 +44,20 @@ READY            output     high once the start-up has let go
 3.1 Core loop
 -------------
 
-Three equal sg13_hv_pmos mirrors share the gate line MIRROR and feed, each
-through a cascode on the gate line CASCODE, node A and node B of the core
-and R2 at VREF. The amplifier holds A equal to B, so each branch carries
-I = VBE/R1 + Vt·ln 8/R0, 2.014 µA at 27 °C, and VREF = I·R2 with R2 of 29
-rppd units. The mirrors carry no source degeneration ("ldo12 equation
-sizer", section 5.1).
+Four equal sg13_hv_pmos mirrors share the gate line MIRROR. Each feeds its
+branch through a cascode on the gate line CASCODE: node A and node B of the
+core, R2 at VREF, and the diode of a second gate line. The amplifier holds
+A equal to B, so each branch carries I = VBE/R1 + Vt·ln 8/R0, 2.014 µA at
+27 °C, and VREF = I·R2 with R2 of 29 rppd units. The mirrors carry no
+source degeneration ("ldo12 equation sizer", section 5.1).
 
 The amplifier is a folded cascode. Its pmos pair of 300 µm by 2.5 µm takes
-B and A, its tail of 50 µm by 10 µm is a copy on MIRROR, nmos sinks on the
-second gate line take the fold nodes, nmos fold cascodes carry the
-difference up to a pmos mirror, and that mirror's output drives MIRROR.
-Because the tail is a copy of the mirrors, the amplifier runs from the
-first moment of the start-up pull. Each sink carries 0.65 I, a little more
-than the whole tail of about 0.59 I, so neither fold node leaves the
-cascodes' reach while A and B differ.
+B and A, its tail of 95 µm by 1 µm hangs on a tail line of its own, nmos
+sinks on the second gate line take the fold nodes, nmos fold cascodes
+carry the difference up to a pmos mirror, and that mirror's output drives
+MIRROR. The fold cascodes' gate line is fed from the tail line into a long
+nmos diode, one nmos VGS above the fold nodes, which keeps the sinks out of
+triode.
 
 The cascode gate follows the mirror gate one nmos VGS below it through a
 source follower, so the cascodes conduct as soon as the mirrors do.
@@ -66,23 +65,19 @@ source follower, so the cascodes conduct as soon as the mirrors do.
 3.2 Second gate line and bias outputs
 -------------------------------------
 
-A fourth mirror of half the width, with a cascode of half the width,
-carries I/2 through ``fold_gate_diode``, an nmos the size of a fold
-cascode, into ``line_diode``, an nmos diode of 10 µm by 10 µm. The gate of
-``line_diode`` is the second gate line. The fold cascodes' gate is the
-drain of ``fold_gate_diode``, one VGS above the line, so it comes up with
-the core's current. Copies on the second gate line give the two bias
-outputs, the amplifier's sinks, the start-up comparison and the load of
-the cascode follower. Each bias output is 5 µm by 10 µm, half of the
-diode, so it sinks I/4, 0.504 µA at 27 °C, from the diode of the block it
-biases. Until READY a copy on MIRROR, switched by READY, doubles the line's
-current so that the sinks come up with the core.
+The fourth mirror feeds ``line_diode``, an nmos diode of 20 µm by 10 µm.
+Copies on its gate give the two bias outputs, the feed of the tail line,
+the amplifier's sinks, the start-up comparison and the load of the cascode
+follower. Each bias output is 5 µm by 10 µm, a quarter of the diode, so it
+sinks I/4, 0.504 µA at 27 °C, from the diode of the block it biases. The
+tail line's diode is a quarter of a mirror drawn at the tail's length, so
+the tail carries I times its width over the mirror's, 2.235 µA at 27 °C.
 
 3.3 Start-up and release
 ------------------------
 
 At EN high the core holds no current. A pull device on a string of two
-rppd units draws current through ``start_diode``, twelve mirrors wide at
+rppd units draws current through ``start_diode``, fourteen mirrors wide at
 the mirror's W/L, whose drain the start switch joins to MIRROR. Two
 diode-connected nmos hold the pull's gate, so its current is one VGS over
 its string, and the core starts near its operating current instead of
@@ -91,22 +86,18 @@ slewing past it.
 The release watches the core itself. Four Q1 units on node A, under an nmos
 cascode, draw a collector current that a pmos mirror copies eight times
 onto the node ``released``. A copy of the second gate line pulls that node
-down. The replica cascode's gate line is fed from the fold's pmos diode,
-so it rises only once the sinks and the comparison copy run, and the
-charge it puts on the replica's collector cannot release the start-up
-early. Once the npn13G2 replica conducts more than the copy, ``released``
-rises and two inverters raise READY, which stops the pull and opens the
-start switch together. A stack of three weak nmos diodes across VIN keeps
-``released`` low while the core carries no current, also during a slow VIN
-ramp.
+down. Once the npn13G2 replica conducts more than the copy, ``released``
+rises, the start switch opens, the pull stops, and two inverters raise
+READY. A stack of three weak nmos diodes across VIN keeps ``released`` low
+while the core carries no current, also during a slow VIN ramp.
 
 3.4 Power-down
 --------------
 
-With EN low, pmos switches pull MIRROR and CASCODE to VIN, nmos switches
-on the inverted EN pull the second gate line, the fold cascodes' gate, the
-fold nodes, the tail, the replica's cascode gate and ``released`` to VSS,
-and the pull and its clamp lose their path to VSS.
+With EN low, pmos switches pull MIRROR, CASCODE and the tail line to VIN,
+nmos switches on the inverted EN pull the second gate line, the fold
+cascodes' gate line, the fold nodes, the tail, the replica's cascode gate
+and ``released`` to VSS, and the pull and its clamp lose their path to VSS.
 
 4 Devices
 =========
@@ -115,15 +106,64 @@ The table below lists the devices of build/spice/bandgap.spice as
 ``kaldo generate`` writes them from the committed record. Widths are
 totals over the fingers.
 
+===========================================  =====  ==================================
+Devices                                      Count  Size
+===========================================  =====  ==================================
+bgr_core                                     1      the signed-off core ("bgr_core")
+mirror_a, _b, _reference, _line              4      pmos 85 µm by 10 µm, 20 fingers
+cascode_a, _b, _reference, _line             4      pmos 15 µm by 1 µm, 4 fingers
+r2                                           29     rppd 0.5 µm by 20 µm
+line_diode                                   1      nmos 20 µm by 10 µm, 4 fingers
+bias_amplifier, bias_paths, tail_feed        3      nmos 5 µm by 10 µm
+tail_diode                                   1      pmos 21.25 µm by 1 µm, 5 fingers
+tail                                         1      pmos 95 µm by 1 µm, 19 fingers
+input_a, input_b                             2      pmos 300 µm by 2.5 µm, 60 fingers
+sink_a, sink_b                               2      nmos 16 µm by 10 µm, 4 fingers
+fold_gate_feed, replica_gate_feed            2      pmos 4.75 µm by 1 µm
+fold_gate_diode                              1      nmos 0.5 µm by 20 µm
+fold_cascode_a, _b                           2      nmos 20 µm by 1 µm, 4 fingers
+fold_diode, fold_mirror                      2      pmos 10 µm by 10 µm, 2 fingers
+cascode_follower                             1      nmos 2 µm by 1 µm
+cascode_load                                 1      nmos 1 µm by 10 µm
+cascode_start                                2      nmos 0.3 µm by 20 µm
+replica                                      4      npn13G2, Nx 1, 0.07 µm by 0.9 µm
+replica_cascode                              1      nmos 0.31 µm by 1 µm
+replica_gate_upper, _lower                   2      nmos 2 µm by 2 µm
+replica_diode                                1      pmos 1 µm by 2 µm
+replica_copy                                 1      pmos 8 µm by 2 µm
+compare                                      1      nmos 1 µm by 10 µm
+keeper                                       1      nmos 5 µm by 0.45 µm
+default, default_pull                        4      nmos 0.3 µm by 20 µm
+start_p                                      1      pmos 0.3 µm by 4 µm
+start_n                                      1      nmos 0.3 µm by 0.45 µm
+pull_clamp_upper, _lower                     2      nmos 2 µm by 1 µm
+clamp_enable                                 1      nmos 1 µm by 0.45 µm
+pull                                         1      nmos 10 µm by 1 µm, 2 fingers
+pull_enable                                  1      nmos 5 µm by 0.45 µm
+pull string                                  2      rppd 0.5 µm by 20 µm
+start_diode                                  1      pmos 238.08 µm by 2 µm, 48 fingers
+start_switch                                 1      pmos 10 µm by 0.4 µm, 2 fingers
+ready_1p, ready_2p                           2      pmos 0.5 µm by 0.4 µm
+ready_1n, ready_2n                           2      nmos 0.3 µm by 0.45 µm
+disable_p                                    1      pmos 1 µm by 0.4 µm
+disable_n                                    1      nmos 0.5 µm by 0.45 µm
+off_mirror, _cascode, _tail_gate             3      pmos 1 µm by 0.4 µm
+off_line_drain, _fold_gate, _released        3      nmos 1 µm by 0.45 µm
+off_replica_gate, _tail, _fold_a, _fold_b    4      nmos 1 µm by 0.45 µm
+===========================================  =====  ==================================
+
+Every pmos is sg13_hv_pmos and every nmos sg13_hv_nmos. A device without a
+finger count has one finger.
+
 5 Layout
 ========
 
 The layout places ``bgr_core`` at the origin and stacks rows of device
 units beside it. Every MOS finger is one unit. Matched groups keep a row
-to themselves: the three mirrors and the three cascodes of A, B and R2
-are each interleaved finger by finger with a dummy at each row end, the
-input pair is drawn ABBA, the sinks side by side, and the 29 units of R2
-in a row with a dummy at each end. Every other device is packed into rows by its kind. Each terminal
+to themselves: the four mirrors and the four cascodes are each
+interleaved finger by finger in a common-centroid order with a dummy at
+each row end, the input pair is drawn ABBA, the sinks side by side, and the
+29 units of R2 in a row with a dummy at each end. Every other device is packed into rows by its kind. Each terminal
 lands on a track of the channel beside its row, Metal3 trunks join a net
 between channels, and each port is labelled at the top of its trunk. A
 closed p+ ring tied to VSS surrounds the whole cell, and the core keeps its
@@ -133,9 +173,11 @@ The cell measures 315.3 µm by 226.55 µm, 71,431 µm², as lef/bandgap.lef and
 the area figure of ``signoff run signoff/ldo12.toml`` give it.
 
 The cell is extracted with parasitics = "c". Magic's resistance extraction
-runs on it, but a start-up transient on that netlist took 98 s at one core
-against the 15 s that each bandgap transient may take (section 6.4), so
-the cell keeps the capacitive extraction.
+runs on it and gives 5,257 resistors, but one start-up transient at tt and
+2.2 V on that netlist took 49 s at one core, against 11.2 s on the
+capacitive one and the 15 s that each bandgap transient may take (section
+7.4). Its settle_us was 4.657 µs against 4.672 µs, so the cell keeps the
+capacitive extraction.
 
 6 Benches
 =========
@@ -178,6 +220,85 @@ temperature coefficient.
 
 7 Figures
 =========
+
+7.1 Rows on the extraction
+--------------------------
+
+ROWS
+
+7.2 Start-up with amplifier offset
+----------------------------------
+
+``make study-startup-offset`` runs ``studies/bandgap_startup_offset.sp``
+on the bandgap's schematic with the bench loads of section 6.1. It starts
+the bandgap from the EN-low operating point with a bench current into A or
+B that moves VREF as far as a ±3σ input offset of the amplifier (±0.93 mV)
+does at tt: 35.00 nA into A moves VREF by +5.70 mV and 12.16 nA into B by
+−5.72 mV. The study calls a case hung, with the whole 9 µs window after EN
+as its settle time, when READY is low at the end or VREF ends outside
+0.591 V to 0.609 V. Its run on this netlist printed the figures below.
+
+=============  ==========  ==========  =====
+Case           VREF, V     Settle, µs  Hung
+=============  ==========  ==========  =====
+tt, A          0.607141    3.054       0
+tt, B          0.595726    3.074       0
+ss cold, A     0.610140    9           1
+ss cold, B     0.597809    3.755       0
+ss, A          0.612098    9           1
+ss, B          0.599367    3.424       0
+ff, A          0.605152    2.611       0
+ff, B          0.594976    2.606       0
+=============  ==========  ==========  =====
+
+No case stays in the resistor-only state: READY is high at the end of
+every case, read from a copy of the deck that also prints it. The two
+hung cases are those where VREF with +3σ of offset ends above 0.609 V at
+ss, which is the offset's share of the VREF spread, not a start-up fault.
+
+7.3 Second figures
+------------------
+
+``make second-figures`` compares two figures of the bandgap's schematic at
+tt with figures that other runs give by hand. VREF from ``bandgap_dc`` at
+2.5 V is compared with R2 times the branch current of ``make study-ratio``
+at 27 °C, with one rppd unit of 10,296 Ω from ``studies/rppd_unit.sp``.
+The box coefficient of ``bandgap_temp`` is compared with the box of
+(R2/R1)·VBE + (R2/R0)·ΔVBE over the ratio study's blocks, every 5 °C from
+−40 °C to 125 °C, over its value at 27 °C and 165 K. Its run on this
+netlist printed the figures below.
+
+========================  ============  ============  ======  ======
+Figure                    Bench         By hand       Ratio   Within
+                                                              1 %
+========================  ============  ============  ======  ======
+VREF at tt                0.6014 V      0.6014 V      1.000   yes
+Temperature coefficient   15.95 ppm/K   15.00 ppm/K   1.063   no
+========================  ============  ============  ======  ======
+
+The hand curve peaks at 0.601622 V at −15 °C and falls to 0.600133 V at
+105 °C, as the bench's does, and its ends lie within 0.1 mV of the
+bench's. The bench's box is 1.58 mV against 1.49 mV by hand. The ratio
+study holds A equal to B with ideal equal currents, and the bench's
+amplifier, mirrors and leakage add the rest, so the comparison catches a
+factor of two or a wrong sign but not 1 %. It stands as a listed miss on
+signoff/pending.
+
+7.4 Bench times
+---------------
+
+Each start-up transient on the capacitive extraction took the time below
+at one core, one run after another with ``ngspice -b`` on the decks that
+``signoff sim signoff/ldo12.toml bandgap_startup --samples 0`` wrote,
+against 15 s.
+
+======  ========  ========
+Corner  2.2 V     2.7 V
+======  ========  ========
+tt      11.2 s    8.4 s
+ss      10.3 s    10.3 s
+ff      8.5 s     9.3 s
+======  ========  ========
 
 8 Start-up attempts
 ===================
@@ -229,5 +350,51 @@ No.   Change                                            Start-up, µs           
                                                         2.51/2.37, peaks at 0.74 V    11.21
 ====  ================================================  ============================  =============
 
-8 Open items
+Attempt 9 was merged as commit 979de7e. Its extraction met the supply
+current at every corner, 9.14 µA to 11.21 µA, but missed the start-up at
+ss and 2.2 V with 4.20 µs, and one of the 30 mismatch samples at tt
+stopped on a time step too small at the release. Inside ldo12 the same
+netlist stopped five of the twelve start-up runs and five of the 30
+mismatch samples of the regulator on a time step too small about 0.15 µs
+after EN, and the operating point of one dc run did not converge.
+
+Two more attempts followed, each run the same way.
+
+====  ================================================  ============================
+No.   Change                                            Start-up, µs
+====  ================================================  ============================
+11    READY rises over about 0.1 µs through a weak      2.84/2.46, 2.57/3.39,
+      pmos, an nmos on the fold's diode ends the        2.44/2.66; 30 mismatch
+      doubling of the line by itself, the pull's        samples at tt 2.2 V in
+      clamp fed from a copy of the start-up diode,      2.74 µs to 2.91 µs; VREF
+      START_RATIO 11                                    peaks at up to 0.673 V
+12    and an nmos beside the doubling switch passes     3.03/2.68, 2.86/2.58,
+      the low levels that the pmos cannot               2.61/2.28
+====  ================================================  ============================
+
+Attempt 12, commit c861283 with that nmos, met every row of the bandgap on
+its extraction. In ldo12 on the schematic, however, six of the eighteen
+operating points of ``benches/ldo12_dc.sp`` at 2.2 V and 2.7 V did not
+converge, where the cell of commit 5a2c475 converges in all of them. The
+first Newton step of every dc run of the regulator meets a NaN in the
+npn13G2 self-heating model and gmin stepping rescues it or not, depending
+on small changes of the netlist. Raising itl1 to 1000 and gminsteps and
+srcsteps to 100 rescued none of six failing runs tried. A row of the regulator met before would then
+fail, so the cell stays at commit 5a2c475, and the attempts stand as a
+record for the next one.
+
+9 Open items
 ============
+
+The items below stand on signoff/pending with their figures.
+
+- The start-up misses its 4 µs at every corner and in every mismatch
+  sample, and the fault ``bandgap_startup_removed`` cannot be judged while
+  its row misses.
+- The supply current misses its 12 µA at ff.
+- VREF σ misses the stretch row of 3.35 mV.
+- The temperature coefficient lies 6.3 % from its hand figure, past the
+  1 % of ``make second-figures`` (section 7.3).
+- Rs degeneration of the mirrors is left out (section 3.1).
+- The operating points need nodesets (row 35 of "ldo12 design review").
+- The cell keeps the capacitive extraction (section 5).

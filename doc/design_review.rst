@@ -490,3 +490,29 @@ its extraction while the cell was built. None is in a review.
      - the benches set nodesets of VREF, the released start-up and READY
        at a fixed 2.45 V
      - kaldo:case:operating_point_nodesets on signoff/pending
+   * - 36
+     - on the extraction the bandgap started 1.5 µs slower than on the
+       schematic, 4.0 µs to 4.9 µs against 4 µs: the replica cascode's
+       gate and the fold cascodes' gate were fed about 0.11 µA each from
+       a tail line that came on late, and the pull landed the core about
+       11 % below its current
+     - high
+     - the start-up attempts of "bandgap", section 8
+     - bandgap_startup and bandgap_startup_mismatch on the extraction
+   * - 37
+     - the supply current of the bandgap reached 13.68 µA at ff and 2.7 V
+       against 12 µA, with a fourth full mirror feeding the second gate
+       line and sinks of 0.8 I
+     - high
+     - the attempts of "bandgap", section 8, which give the line half a
+       mirror
+     - bandgap_supply_current at tt, ss and ff, both VIN ends
+   * - 38
+     - the second figure of the temperature coefficient took VREF at
+       −40 °C, 27 °C and 125 °C by hand, which cannot see the curvature
+       that sets the bench's box between the ends
+     - low
+     - the ratio study runs every 5 °C, and the hand box is that of
+       (R2/R1)·VBE + (R2/R0)·ΔVBE over its blocks
+     - ``make second-figures``; the unit tests of src/second_figures.rs
+       and tests/second_figures.rs

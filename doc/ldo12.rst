@@ -119,36 +119,16 @@ three minutes, so a run that still wanders fails its item.
 5 Start-up with amplifier offset
 ================================
 
-``make study-startup-offset`` runs the bandgap alone from the EN-low
-operating point with a bench current into A or B that moves VREF as far
-as a ±3σ input offset (±0.93 mV) does at tt: 34.84 nA into A and 12.18 nA
-into B. Its run on this netlist printed the figures below. A settle time
-of 9 µs with hung = 1 is the whole window after EN.
-
-=============  ==========  ==========  =====
-Case           VREF, V     Settle, µs  Hung
-=============  ==========  ==========  =====
-tt, A          0.610607    9           1
-tt, B          0.599889    7.293       0
-ss cold, A     0.611708    9           1
-ss cold, B     0.599553    6.838       0
-ss, A          0.632917    9           1
-ss, B          0.634206    9           1
-ff, A          0.607914    3.221       0
-ff, B          0.597846    3.284       0
-=============  ==========  ==========  =====
-
-No case stays in the resistor-only state: READY is high at the end of the
-window in every case, read from a copy of the deck that also prints it. At tt and ss cold the +3σ case settles above
-0.609 V, and at ss neither case has settled within 1 % in the 10 µs window.
-These are findings for the bandgap cell and stand on signoff/pending.
+``make study-startup-offset`` now starts the bandgap cell alone, with the
+loads of its own benches; its figures are in "bandgap", section 7.2.
 
 6 Predictions against ngspice
 =============================
 
 ``make predictions`` ran every prediction of the sizer through
-``signoff sim`` on this netlist at the corner and condition that the
-prediction names. Fourteen lie within 25 %; the six below do not, and
+``signoff sim`` at the corner and condition that the prediction names, on
+the netlist of commit 9763717, before the bandgap became a cell of its
+own. It has not been run on this netlist. Fourteen lie within 25 %; the six below do not, and
 stand on signoff/pending.
 
 ==================  ===============  ===============  ==================

@@ -29,9 +29,9 @@ The other targets are listed below.
 | `make bench-tables`         | times the table build against one ngspice process for each device length |
 | `make study-low-current`    | repeats the low-current study of the "bgr_core" notes |
 | `make study-ratio`          | repeats the R1/R0 study of the "bgr_core" notes, every 5 °C from −40 °C to 125 °C |
-| `make second-figures`       | compares VREF and its temperature coefficient on the bandgap's schematic with hand figures from the ratio study ("bandgap", section 7) |
+| `make second-figures`       | compares VREF and its temperature coefficient on the bandgap's schematic with hand figures from the ratio study ("bandgap", section 7.3) |
 | `make study-kit`            | runs the rppd and MOS pair figures that the sizer's kit values are compared with |
-| `make study-startup-offset` | starts the bandgap from EN low with a bench current that stands for a 3σ amplifier offset either way, at tt, ss, ff and ss at −40 °C ("bandgap", section 7) |
+| `make study-startup-offset` | starts the bandgap from EN low with a bench current that stands for a 3σ amplifier offset either way, at tt, ss, ff and ss at −40 °C ("bandgap", section 7.2) |
 | `make mc`                   | runs the Monte Carlo rows with 100 samples, outside CI |
 
 `bash .ci/run` is the continuous-integration job: it installs what it uses,
