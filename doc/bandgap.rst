@@ -224,7 +224,38 @@ temperature coefficient.
 7.1 Rows on the extraction
 --------------------------
 
-ROWS
+The figures below are those of ``signoff run signoff/ldo12.toml`` in the
+CI run of commit 1bd9cab on a clean clone, two cores, on the capacitive
+extraction. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V where the
+row names VIN; the start-up mismatch row takes 30 samples at tt and
+2.2 V, and VREF σ 30 samples at tt.
+
+=========================  =====================  ====================  ================  ========
+Row                        Figures                Worst at              Limit             Result
+=========================  =====================  ====================  ================  ========
+VREF                       0.60012 V to           ss, 2.7 V             0.591 V to        met
+                           0.60577 V                                    0.609 V
+Line sensitivity           0.0075 mV/V to         ss                    ≤ 0.5 mV/V        met
+                           0.0185 mV/V
+Start-up                   4.43 µs to 4.89 µs     ss, 2.2 V             ≤ 4 µs            missed
+Start-up over mismatch     4.14 µs to 4.80 µs     sample 7              ≤ 4 µs            missed
+Supply current             11.12 µA to 13.68 µA   ff, 2.7 V             ≤ 12 µA           missed
+Bias output, amplifier     0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
+                                                                        0.629 µA
+Bias output, paths         0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
+                                                                        0.629 µA
+VREF σ, stretch            5.04 mV                tt, 30 samples        ≤ 3.35 mV         missed
+Temperature coefficient    15.80 ppm/K            tt                    printed           printed
+=========================  =====================  ====================  ================  ========
+
+The start-up misses at every corner and VIN end, by 0.43 µs to 0.89 µs,
+while the schematic takes 2.62 µs to 3.41 µs in single runs of
+``signoff sim signoff/ldo12.toml bandgap_startup --schematic``. VREF
+peaks at 0.638 V to 0.660 V during the start-up. The supply current
+misses at tt and ff at both VIN ends and is met at ss. Both bias outputs
+carry the same current, as their devices are equal copies. The fault
+``bandgap_startup_removed`` passes through the same start-up row, so it
+stays on pending while the row misses.
 
 7.2 Start-up with amplifier offset
 ----------------------------------

@@ -353,17 +353,20 @@ the bandgap and transient-path cells are drawn and signed off.
        the bandgap holds a second operating point with VREF near VIN, which
        ngspice's source stepping reaches at every corner
      - high
-     - the folded cascodes take node A as their gate; the benches with EN
-       high start from a nodeset on the schematic's net names
-     - kaldo:case:bandgap_high_current_state; spec:vout at ss and 2.7 V
+     - in the bandgap cell the folded cascodes take a gate line of their
+       own, a long nmos diode fed from a copy of the tail line, which does
+       not follow the pair; the benches with EN high start from nodesets
+       of a released start-up (row 35)
+     - kaldo:case:operating_point_nodesets; spec:vout at every corner
    * - 25
      - node A then leaves the fold nodes near 40 mV, the sinks below them
        work as resistors, and the mismatch of the fold cascodes reaches
        the current; the amplifier offset reads ±2 mV to ±4 mV in single
        Monte Carlo samples against the sizer's 0.31 mV σ
      - high
-     - not mended; the bandgap cell takes it up
-     - stretch row vout_spread; kaldo:prediction:vout_spread
+     - mended in the bandgap cell: the fold cascodes' own gate line holds
+       the fold nodes near 0.3 V
+     - stretch rows bandgap_vref_sigma and vout_spread
    * - 26
      - the record's bandgap amplifier input of 275 µm by 10 µm holds nodes
        A and B for about 5 µs after the release at −40 °C, and the core
@@ -377,10 +380,10 @@ the bandgap and transient-path cells are drawn and signed off.
        error amplifier, let go by READY, lifts VOUT past 1.32 V during
        start-up
      - high
-     - the start-up pull now runs through a string of 30 rppd units and
-       two diode-connected mirror copies, and the cascode gate follows the
-       mirror gate; VREF still peaks at 0.92 V at tt and 1.17 V at ff, and
-       VOUT at 2.09 V and 2.40 V, in single start-up runs at 10 mA
+     - in the bandgap cell the pull sets the gate line through a diode
+       fourteen mirrors wide on a clamped pull of two rppd units; VREF
+       peaks at 0.638 V to 0.660 V in the bandgap_startup runs on the
+       extraction
      - spec:startup_time and own row startup_mismatch on the schematic
    * - 28
      - the output mirrors of both transient paths are driven by the full
@@ -497,16 +500,22 @@ its extraction while the cell was built. None is in a review.
        a tail line that came on late, and the pull landed the core about
        11 % below its current
      - high
-     - the start-up attempts of "bandgap", section 8
-     - bandgap_startup and bandgap_startup_mismatch on the extraction
+     - not mended; twelve attempts are recorded in "bandgap", section 8,
+       and the last met the row at 2.28 µs to 3.03 µs but left six of the
+       regulator's eighteen operating points unconverged, so it was left
+       out
+     - bandgap_startup and bandgap_startup_mismatch on the extraction;
+       ldo12:spec:bandgap_startup on signoff/pending
    * - 37
      - the supply current of the bandgap reached 13.68 µA at ff and 2.7 V
        against 12 µA, with a fourth full mirror feeding the second gate
        line and sinks of 0.8 I
      - high
-     - the attempts of "bandgap", section 8, which give the line half a
-       mirror
-     - bandgap_supply_current at tt, ss and ff, both VIN ends
+     - not mended; the attempts of "bandgap", section 8, that give the
+       line branch half a mirror met the row at 9.14 µA to 11.21 µA and
+       were left out with the start-up attempt
+     - bandgap_supply_current at tt, ss and ff, both VIN ends;
+       ldo12:spec:bandgap_supply_current on signoff/pending
    * - 38
      - the second figure of the temperature coefficient took VREF at
        −40 °C, 27 °C and 125 °C by hand, which cannot see the curvature

@@ -72,47 +72,50 @@ while VIN ramps with EN tied to it.
 4 Results on the schematic
 ==========================
 
-The figures below are the worst of each row in one run of
-``signoff run signoff/ldo12.toml --only spec`` on the netlist and benches
-of this change, on 2026-12-22, with the corners and conditions of each row.
-The stretch rows are printed and gate nothing.
+The figures below are the worst of each row in the CI run of commit
+1bd9cab, ``signoff run signoff/ldo12.toml`` on a clean clone, with the
+corners and conditions of each row. The bandgap inside is the schematic
+of the bandgap cell ("bandgap"). The stretch rows are printed and gate
+nothing.
 
 ===============================  ============  =============================  ===========  ======
 Row                              Worst figure  Condition                      Limit        Result
 ===============================  ============  =============================  ===========  ======
-vout                             1.1989 V to   tt, ss, ff; 2.2 V and 2.7 V;   1.164 V to   met
-                                 1.2022 V      0, 100 µA, 10 mA               1.236 V
-line_regulation                  2.51 mV/V     ff, 10 mA                      5 mV/V       met
-load_regulation                  0.059 mV/mA   ss, 2.2 V                      1 mV/mA      met
-phase_margin                     59.5°         ff, 2.7 V, 0 A                 45°          met
-quiescent_current                50.6 µA       ff, 2.7 V                      60 µA        met
-startup_time                     16.9 µs       ss, 2.7 V, 10 mA; 9 of 12      10 µs        missed
-                                               runs above 10 µs
-phase_margin_load_capacitance    50.6°         ff, 2.7 V, 0 A, 100 pF         45°          met
+vout                             1.1951 V to   tt, ss, ff; 2.2 V and 2.7 V;   1.164 V to   met
+                                 1.2069 V      0, 100 µA, 10 mA               1.236 V
+line_regulation                  1.80 mV/V     ff, 10 mA                      5 mV/V       met
+load_regulation                  0.056 mV/mA   ss, 2.2 V                      1 mV/mA      met
+phase_margin                     58.5°         ff, 2.7 V, 0 A                 45°          met
+quiescent_current                55.0 µA       ff, 2.7 V                      60 µA        met
+startup_time                     12.9 µs       ss, 2.2 V, 0 A; 7 of 12 runs   10 µs        missed
+                                               above 10 µs
+phase_margin_load_capacitance    49.3°         ff, 2.7 V, 0 A, 100 pF         45°          met
 startup_load_capacitance         25 µs         ff, 0 A, 100 pF: VOUT not      10 µs        missed
-                                               settled in the window
-release_peak                     2.687 V       ff, 10 mA to 0                 1.32 V       missed
-ramp_peak                        2.699 V       ff, 1 µs ramp                  1.32 V       missed
-ramp_settling                    15 µs         tt, 1 µs ramp: not settled     10 µs        missed
-startup_mismatch                 11.2 µs to    tt, 10 mA, 30 samples          10 µs        missed
-                                 25 µs
-undershoot, stretch              477 mV        ss                             120 mV       missed
-psrr_1mhz, stretch               +1.2 dB       ff, 10 mA                      −20 dB       missed
-powerdown_current, stretch       17.9 nA       ss                             100 nA       met
-vout_spread, stretch             0.0224        tt, σ/mean of 30 samples       0.0067       missed
-undershoot, 100 pF, stretch      527 mV        ss                             120 mV       missed
-overshoot, 100 pF, printed       843 mV        tt                             none         printed
+                                               settled in the window; 9 of
+                                               12 runs above 10 µs
+release_peak                     2.527 V       ff, 100 pF, 10 mA to 0         1.32 V       missed
+ramp_peak                        2.301 V       ff, 100 pF, 50 µs ramp         1.32 V       missed
+ramp_settling                    15 µs         tt, 1 µs ramp: not settled;    10 µs        missed
+                                               11 of 12 runs above 10 µs
+startup_mismatch                 9.81 µs to    tt, 10 mA, 30 samples; 19      10 µs        missed
+                                 10.20 µs      above 10 µs
+undershoot, stretch              474 mV        ss                             120 mV       missed
+psrr_1mhz, stretch               +4.9 dB       ff, 10 mA                      −20 dB       missed
+powerdown_current, stretch       18.5 nA       ss                             100 nA       met
+vout_spread, stretch             not measured  tt sample 3's dc run did not   0.0067       not
+                                               finish in 2 min                             measured
+undershoot, 100 pF, stretch      1056 mV       ss                             120 mV       missed
+overshoot, 100 pF, printed       902 mV        tt                             none         printed
 ===============================  ============  =============================  ===========  ======
 
-The start-up rows miss mainly at zero load and at ss with 2.7 V. In the
-start-up runs looked at while building, VREF overshot after the release
-and VOUT followed it to about 2.1 V at tt, and at zero load only the
-divider brings VOUT back. At 10 mA the start-up takes 8.1 µs to 9.4 µs at
-ss 2.2 V and ff, and 11.3 µs to 11.9 µs at tt.
+The start-up rows miss mainly at zero load and at ss. With 10 mA the
+start-up takes 8.2 µs to 11.8 µs over the corners, and at zero load
+9.8 µs to 12.9 µs, of which the bandgap takes 4.4 µs to 4.9 µs on its
+extraction.
 
-Operating points of the regulator can reach the bandgap's high-current
-state or an active start-up pull in ngspice's stepping. The benches with EN
-high therefore start from a nodeset of VREF and the released start-up on
+Operating points of the regulator can reach the bandgap's other states
+or an active start-up pull in ngspice's stepping. The benches with EN high
+therefore start from nodesets of VREF, the released start-up and READY on
 the schematic's net names, and the operating-point benches stop at two or
 three minutes, so a run that still wanders fails its item.
 
@@ -126,26 +129,28 @@ loads of its own benches; its figures are in "bandgap", section 7.2.
 =============================
 
 ``make predictions`` ran every prediction of the sizer through
-``signoff sim`` at the corner and condition that the prediction names, on
-the netlist of commit 9763717, before the bandgap became a cell of its
-own. It has not been run on this netlist. Fourteen lie within 25 %; the six below do not, and
+``signoff sim`` on this netlist at the corner and condition that the
+prediction names. Thirteen lie within 25 %; the seven below do not, and
 stand on signoff/pending.
 
 ==================  ===============  ===============  ==================
 Prediction          Sizer            ngspice          Condition
 ==================  ===============  ===============  ==================
-UGF at 10 mA        58.8 kHz         95.8 kHz         ss, 2.2 V, 100 pF
-Undershoot          20 mV            no figure        tt, 2.2 V; the
-                                                      step run did not
-                                                      finish in 4 min
-PSRR at 1 MHz       −2.61 dB         −1.96 dB         ff, 2.7 V, 0 A
-3σ VOUT spread      1.96 %           6.71 %           tt, 30 samples
-Load regulation     0.026 mV/mA      0.059 mV/mA      ss, 2.2 V
-Line regulation     0.012 mV/V       0.100 mV/V       ss, 2.2 V, 0 A
+UGF at 10 mA        58.8 kHz         100.6 kHz        ss, 2.2 V, 100 pF
+Start-up time       7.70 µs          11.81 µs         ss, 2.2 V, 10 mA,
+                                                      100 pF
+Undershoot          20 mV            376.8 mV         tt, 2.2 V
+PSRR at 1 MHz       −2.61 dB         +1.73 dB         ff, 2.7 V, 0 A
+3σ VOUT spread      1.96 %           no figure        tt, 30 samples;
+                                                      sample 3's dc run
+                                                      did not finish in
+                                                      its 2 min
+Load regulation     0.026 mV/mA      0.056 mV/mA      ss, 2.2 V
+Line regulation     0.012 mV/V       1.337 mV/V       ss, 2.2 V, 0 A
 ==================  ===============  ===============  ==================
 
-The spread is three times the prediction because the bandgap amplifier's
-fold nodes sit near 40 mV, where the sinks work as resistors and the
-mismatch of the folded cascodes reaches the current ("ldo12 design
-review", row 25). The start-up time at ss, 2.2 V, 10 mA with 100 pF
-added is 8.09 µs against the predicted 8.37 µs.
+The undershoot prediction is a floor that gives the transient path its
+full current from the start of the edge ("ldo12 equation sizer",
+section 4). The start-up prediction counts 2.25 µs for the bandgap, where
+the bandgap's schematic takes 3.41 µs at ss and 2.2 V ("bandgap",
+section 7.1).
