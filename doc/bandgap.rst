@@ -71,7 +71,7 @@ the amplifier's sinks, the start-up comparison and the load of the cascode
 follower. Each bias output is 5 µm by 10 µm, a quarter of the diode, so it
 sinks I/4, 0.504 µA at 27 °C, from the diode of the block it biases. The
 tail line's diode is a quarter of a mirror drawn at the tail's length, so
-the tail carries I times its width over the mirror's, 2.235 µA at 27 °C.
+the tail carries I times its width over the mirror's, 2.25 µA at 27 °C.
 
 3.3 Start-up and release
 ------------------------
@@ -160,14 +160,14 @@ finger count has one finger.
 
 The layout places ``bgr_core`` at the origin and stacks rows of device
 units beside it. Every MOS finger is one unit. Matched groups keep a row
-to themselves: the four mirrors and the four cascodes are each
-interleaved finger by finger in a common-centroid order with a dummy at
-each row end, the input pair is drawn ABBA, the sinks side by side, and the
-29 units of R2 in a row with a dummy at each end. Every other device is packed into rows by its kind. Each terminal
-lands on a track of the channel beside its row, Metal3 trunks join a net
-between channels, and each port is labelled at the top of its trunk. A
-closed p+ ring tied to VSS surrounds the whole cell, and the core keeps its
-own ring inside it.
+to themselves: the four mirrors and the four cascodes are each interleaved
+finger by finger in a common-centroid order with a dummy at each row end,
+the input pair is drawn ABBA, the sinks side by side, and the 29 units of
+R2 in a row with a dummy at each end. Every other device is packed into
+rows by its kind. Each terminal lands on a track of the channel beside its
+row, Metal3 trunks join a net between channels, and each port is labelled
+at the top of its trunk. A closed p+ ring tied to VSS surrounds the whole
+cell, and the core keeps its own ring inside it.
 
 The cell measures 315.3 µm by 226.55 µm, 71,431 µm², as lef/bandgap.lef and
 the area figure of ``signoff run signoff/ldo12.toml`` give it.
@@ -334,7 +334,7 @@ ff      8.5 s     9.3 s
 8 Start-up attempts
 ===================
 
-The start-up row missed on the extraction at first, at 4.0 µs to 4.9 µs,
+The start-up row missed on the extraction at first, at 4.4 µs to 4.9 µs,
 while single runs of the schematic gave 2.6 µs to 3.4 µs. Waveforms of the
 extraction at tt and 2.2 V showed three causes. During the pull MIRROR sat
 5 mV above its final value, so the core ran about 11 % low and VREF reached
@@ -383,8 +383,10 @@ No.   Change                                            Start-up, µs           
 
 Attempt 9 was merged as commit 979de7e. Its extraction met the supply
 current at every corner, 9.14 µA to 11.21 µA, but missed the start-up at
-ss and 2.2 V with 4.20 µs, and one of the 30 mismatch samples at tt
-stopped on a time step too small at the release. Inside ldo12 the same
+ss and 2.2 V with 4.20 µs, one of the 30 mismatch samples at tt stopped on
+a time step too small at the release, and VREF σ over 30 samples rose to
+7.27 mV in its signoff run, against the 5.04 mV of this cell, with the
+tail at half its current. Inside ldo12 the same
 netlist stopped five of the twelve start-up runs and five of the 30
 mismatch samples of the regulator on a time step too small about 0.15 µs
 after EN, and the operating point of one dc run did not converge.
@@ -403,16 +405,19 @@ No.   Change                                            Start-up, µs
       the low levels that the pmos cannot               2.61/2.28
 ====  ================================================  ============================
 
-Attempt 12, commit c861283 with that nmos, met every row of the bandgap on
-its extraction. In ldo12 on the schematic, however, six of the eighteen
-operating points of ``benches/ldo12_dc.sp`` at 2.2 V and 2.7 V did not
-converge, where the cell of commit 5a2c475 converges in all of them. The
-first Newton step of every dc run of the regulator meets a NaN in the
-npn13G2 self-heating model and gmin stepping rescues it or not, depending
+Attempt 11 met the start-up over mismatch, and attempt 12, commit c861283
+with that nmos, the start-up at every corner and VIN end, 2.28 µs to
+3.03 µs, with the supply current of attempt 9. The mismatch and dc runs of
+attempt 12 itself were not made. In ldo12 on the schematic, however, six
+of the eighteen operating points of ``benches/ldo12_dc.sp`` at 2.2 V and
+2.7 V did not converge with it, where the cell of commit 5a2c475
+converges in all of them. The first Newton step of every dc run of the
+regulator, 54 of 54 in the CI run of commit 1bd9cab, meets a NaN in the
+npn13G2 self-heating model, and gmin stepping rescues it or not, depending
 on small changes of the netlist. Raising itl1 to 1000 and gminsteps and
-srcsteps to 100 rescued none of six failing runs tried. A row of the regulator met before would then
-fail, so the cell stays at commit 5a2c475, and the attempts stand as a
-record for the next one.
+srcsteps to 100 rescued none of six failing runs tried. A row of the
+regulator met before would then fail, so the cell stays at commit
+5a2c475, and the attempts stand as a record for the next one.
 
 9 Open items
 ============

@@ -447,7 +447,7 @@ figures are those of the run named in "bandgap", section 7.
      - finding 20: the start-up lets go early when hot and leaves a starved
        amplifier to finish
      - high
-     - the tail is 95 µm by 1 µm, 2.235 µA at the 2.014 µA branch, sized
+     - the tail is 95 µm by 1 µm, 2.25 µA at the 2.014 µA branch, sized
        by the sizer for the slew after the release at each corner; the
        sizer's bandgap start-up adds the pull, the release slew and the
        reference settling

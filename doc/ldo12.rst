@@ -110,8 +110,8 @@ overshoot, 100 pF, printed       902 mV        tt                             no
 
 The start-up rows miss mainly at zero load and at ss. With 10 mA the
 start-up takes 8.2 µs to 11.8 µs over the corners, and at zero load
-9.8 µs to 12.9 µs, of which the bandgap takes 4.4 µs to 4.9 µs on its
-extraction.
+9.8 µs to 12.9 µs. The bandgap alone starts in 2.6 µs to 3.4 µs on its
+schematic ("bandgap", section 7.1).
 
 Operating points of the regulator can reach the bandgap's other states
 or an active start-up pull in ngspice's stepping. The benches with EN high
