@@ -10,11 +10,11 @@ bandgap
 1 Function
 ==========
 
-``bandgap`` is the reference of ``ldo12``. It holds the signed-off
-``bgr_core`` as a subcell and adds the cascoded mirrors of branches A, B
-and R2, the amplifier that holds A equal to B, R2, the start-up with its
-release signal, the bias outputs for the error amplifier and the transient
-paths, and the power-down switches. With EN high it gives VREF of about
+``bandgap`` is the reference of ``ldo12``. It holds ``bgr_core`` as a
+subcell and adds the cascoded mirrors of branches A, B and R2, the
+amplifier that holds A equal to B, R2, the start-up with its release
+signal, the bias outputs for the error amplifier and the transient paths,
+and the power-down switches. With EN high it gives VREF of about
 0.600 V, two bias currents of a quarter of the branch current, and READY
 once the start-up has let go. ``kaldo generate`` writes the netlist
 build/spice/bandgap.spice and the layout build/gds/bandgap.gds from the one
@@ -109,7 +109,7 @@ totals over the fingers.
 ===========================================  =====  ==================================
 Devices                                      Count  Size
 ===========================================  =====  ==================================
-bgr_core                                     1      the signed-off core ("bgr_core")
+bgr_core                                     1      the core cell ("bgr_core")
 mirror_a, _b, _reference, _line              4      pmos 85 µm by 10 µm, 20 fingers
 cascode_a, _b, _reference, _line             4      pmos 15 µm by 1 µm, 4 fingers
 r2                                           29     rppd 0.5 µm by 20 µm
@@ -250,7 +250,8 @@ Temperature coefficient    15.80 ppm/K            tt                    printed 
 
 The start-up misses at every corner and VIN end, by 0.43 µs to 0.89 µs,
 while the schematic takes 2.62 µs to 3.41 µs in single runs of
-``signoff sim signoff/ldo12.toml bandgap_startup --schematic``. VREF
+``signoff sim signoff/ldo12.toml bandgap_startup --schematic``, 3.34 µs,
+3.41 µs and 2.89 µs at tt, ss and ff at 2.2 V. VREF
 peaks at 0.638 V to 0.660 V during the start-up. The supply current
 misses at tt and ff at both VIN ends and is met at ss. Both bias outputs
 carry the same current, as their devices are equal copies. The fault

@@ -495,7 +495,7 @@ its extraction while the cell was built. None is in a review.
      - kaldo:case:operating_point_nodesets on signoff/pending
    * - 36
      - on the extraction the bandgap started 1.5 µs slower than on the
-       schematic, 4.0 µs to 4.9 µs against 4 µs: the replica cascode's
+       schematic, 4.4 µs to 4.9 µs against 4 µs: the replica cascode's
        gate and the fold cascodes' gate were fed about 0.11 µA each from
        a tail line that came on late, and the pull landed the core about
        11 % below its current

@@ -56,7 +56,7 @@ enable            EN inverter, G pull-up with EN low, hold of G until READY
 3 Design
 ========
 
-The bandgap is drawn and signed off as a cell of its own, and its design
+The bandgap is drawn and checked as a cell of its own, and its design
 is given in "bandgap", section 3. It hands on VREF, two bias currents of a
 quarter of its branch current and READY. The error amplifier and the
 transient paths each sink their bias current through a diode-connected

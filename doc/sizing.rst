@@ -177,10 +177,10 @@ margin. The headroom is a binding requirement of at least 0 V.
 
 The bandgap amplifier is a pmos pair on an nmos mirror load whose tail is
 a copy of the branch current on the second gate line. Its tail is sized
-for start-up (section 3.7): the least count of 5 µm fingers at the
-design targets' length of 1 µm whose bandgap start-up stays within its share of 4 µs at
-every corner; this record takes 19 fingers, 95 µm, 2.235 µA at the 2 µA
-branch. The pair carries half the tail. The sizer tries every pair of
+for start-up (section 3.7): the least count of 5 µm fingers at the design
+targets' length of 1 µm whose bandgap start-up stays within its share of
+4 µs at every corner; this record takes 19 fingers, 95 µm, 2.235 µA at
+the 2 µA branch. The pair carries half the tail. The sizer tries every pair of
 finger counts from 1 to 60 and keeps the least area whose offset σ meets
 its budget, or the least offset when none does. The load's term
 is referred to the input by gm_load/gm_input. The design targets draw the
@@ -388,6 +388,12 @@ tt      57 %     0.28      0.27       1.19       1.739
 ss      38 %     0.24      0.75       1.26       2.254
 ff      68 %     0.28      0.14       1.13       1.549
 ======  =======  ========  =========  =========  ======
+
+The schematic of the bandgap cell takes 3.34 µs, 3.41 µs and 2.89 µs at
+tt, ss and ff in single runs at 2.2 V ("bandgap", section 7.1), about
+twice these figures, and the sizer's model leaves out the slow feeds of
+the fold and replica gate lines that "bandgap", section 8, found. The
+gap stands on signoff/pending.
 
 The VOUT σ is the root sum of the terms below. The bandgap mirror's terms
 are the R2 branch against branch A, at VOUT directly, with the A against B
