@@ -87,8 +87,8 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // their source, which keeps the fold nodes clear of the sinks' triode.
     let fold_cascode = fixed(NMOS, "20u", "1u", 4);
     let fold_mirror = fixed(PMOS, "10u", "10u", 2);
-    cell.mos("fold_gate_feed", &copy_of(tail, 1, 20), "fold_gate", "tail_gate", "VIN", "VIN");
-    cell.mos("fold_gate_diode", &fixed(NMOS, "0.5u", "20u", 1), "fold_gate", "fold_gate", "VSS", "VSS");
+    cell.mos("fold_gate_feed", &copy_of(tail, 1, 5), "fold_gate", "tail_gate", "VIN", "VIN");
+    cell.mos("fold_gate_diode", &fixed(NMOS, "2u", "20u", 1), "fold_gate", "fold_gate", "VSS", "VSS");
     cell.mos("fold_cascode_b", &fold_cascode, "fold_top", "fold_gate", "fold_b", "VSS");
     cell.mos("fold_cascode_a", &fold_cascode, "MIRROR", "fold_gate", "fold_a", "VSS");
     cell.mos("fold_diode", &fold_mirror, "fold_top", "fold_top", "VIN", "VIN");
