@@ -57,7 +57,9 @@ sinks on the second gate line take the fold nodes, nmos fold cascodes
 carry the difference up to a pmos mirror, and that mirror's output drives
 MIRROR. The fold cascodes' gate line is fed from the tail line into a long
 nmos diode, one nmos VGS above the fold nodes, which keeps the sinks out of
-triode.
+triode. Its feed is a fifth of the tail's width and carries about 0.45 µA
+at 27 °C, so that the line stands within about 0.3 µs of the tail line and
+the fold works before the release (section 8).
 
 The cascode gate follows the mirror gate one nmos VGS below it through a
 source follower, so the cascodes conduct as soon as the mirrors do.
@@ -119,8 +121,9 @@ tail_diode                                   1      pmos 21.25 µm by 1 µm, 5 f
 tail                                         1      pmos 95 µm by 1 µm, 19 fingers
 input_a, input_b                             2      pmos 300 µm by 2.5 µm, 60 fingers
 sink_a, sink_b                               2      nmos 16 µm by 10 µm, 4 fingers
-fold_gate_feed, replica_gate_feed            2      pmos 4.75 µm by 1 µm
-fold_gate_diode                              1      nmos 0.5 µm by 20 µm
+fold_gate_feed                               1      pmos 19 µm by 1 µm, 4 fingers
+replica_gate_feed                            1      pmos 4.75 µm by 1 µm
+fold_gate_diode                              1      nmos 2 µm by 20 µm
 fold_cascode_a, _b                           2      nmos 20 µm by 1 µm, 4 fingers
 fold_diode, fold_mirror                      2      pmos 10 µm by 10 µm, 2 fingers
 cascode_follower                             1      nmos 2 µm by 1 µm
@@ -173,11 +176,12 @@ The cell measures 315.3 µm by 226.55 µm, 71,431 µm², as lef/bandgap.lef and
 the area figure of ``signoff run signoff/ldo12.toml`` give it.
 
 The cell is extracted with parasitics = "c". Magic's resistance extraction
-runs on it and gives 5,257 resistors, but one start-up transient at tt and
-2.2 V on that netlist took 49 s at one core, against 11.2 s on the
-capacitive one and the 15 s that each bandgap transient may take (section
-7.4). Its settle_us was 4.657 µs against 4.672 µs, so the cell keeps the
-capacitive extraction.
+runs on it and gives 5,257 resistors, but on the cell of commit 5a2c475
+one start-up transient at tt and 2.2 V on that netlist took 49 s at one
+core, against 11.2 s on the capacitive one and the 15 s that each bandgap
+transient may take. Its settle_us was 4.657 µs against 4.672 µs, so the
+cell keeps the capacitive extraction. That comparison was not repeated on
+the cell of section 7.1.
 
 6 Benches
 =========
@@ -224,39 +228,52 @@ temperature coefficient.
 7.1 Rows on the extraction
 --------------------------
 
-The figures below are those of ``signoff run signoff/ldo12.toml`` in the
-CI run of commit 1bd9cab on a clean clone, two cores, on the capacitive
-extraction. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V where the
-row names VIN; the start-up mismatch row takes 30 samples at tt and
-2.2 V, and VREF σ 30 samples at tt.
+The figures below are those of ``signoff run signoff/ldo12.toml`` on the
+netlist of commit ee18956, six cores of the development machine, on the
+capacitive extraction. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V
+where the row names VIN; the start-up mismatch row takes 30 samples at tt
+and 2.2 V, and VREF σ 30 samples at tt.
 
 =========================  =====================  ====================  ================  ========
 Row                        Figures                Worst at              Limit             Result
 =========================  =====================  ====================  ================  ========
 VREF                       0.60012 V to           ss, 2.7 V             0.591 V to        met
                            0.60577 V                                    0.609 V
-Line sensitivity           0.0075 mV/V to         ss                    ≤ 0.5 mV/V        met
+Line sensitivity           0.0074 mV/V to         ss                    ≤ 0.5 mV/V        met
                            0.0185 mV/V
-Start-up                   4.43 µs to 4.89 µs     ss, 2.2 V             ≤ 4 µs            missed
-Start-up over mismatch     4.14 µs to 4.80 µs     sample 7              ≤ 4 µs            missed
-Supply current             11.12 µA to 13.68 µA   ff, 2.7 V             ≤ 12 µA           missed
+Start-up                   2.30 µs to 3.38 µs     ff, 2.7 V             ≤ 4 µs            met
+Start-up over mismatch     2.23 µs to 3.47 µs     sample 8              ≤ 4 µs            met
+Supply current             11.43 µA to 14.07 µA   ff, 2.7 V             ≤ 12 µA           missed
 Bias output, amplifier     0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
                                                                         0.629 µA
 Bias output, paths         0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
                                                                         0.629 µA
-VREF σ, stretch            5.04 mV                tt, 30 samples        ≤ 3.35 mV         missed
+VREF σ, stretch            5.53 mV                tt, 30 samples        ≤ 3.35 mV         missed
 Temperature coefficient    15.80 ppm/K            tt                    printed           printed
 =========================  =====================  ====================  ================  ========
 
-The start-up misses at every corner and VIN end, by 0.43 µs to 0.89 µs,
-while the schematic takes 2.62 µs to 3.41 µs in single runs of
-``signoff sim signoff/ldo12.toml bandgap_startup --schematic``, 3.34 µs,
-3.41 µs and 2.89 µs at tt, ss and ff at 2.2 V. VREF
-peaks at 0.638 V to 0.660 V during the start-up. The supply current
-misses at tt and ff at both VIN ends and is met at ss. Both bias outputs
-carry the same current, as their devices are equal copies. The fault
-``bandgap_startup_removed`` passes through the same start-up row, so it
-stays on pending while the row misses.
+The start-up takes 2.30 µs and 2.73 µs at tt, 2.79 µs and 3.25 µs at ss
+and 2.98 µs and 3.38 µs at ff, at 2.2 V and 2.7 V, and VREF peaks at
+0.603 V to 0.616 V on the way. The fault ``bandgap_startup_removed`` fails
+that row in the same run. The supply current is met at ss, 11.43 µA and
+11.47 µA, and misses at tt, 12.62 µA and 12.66 µA, and at ff, 14.03 µA and
+14.07 µA. Both bias outputs carry the same current, as their devices are
+equal copies.
+
+The operating point at ff and 2.7 V on the schematic, read device by
+device, shows where the 14.06 µA go.
+
+==================================================  ==========
+Devices from VIN                                    Current
+==================================================  ==========
+mirrors of A, B, R2 and the second gate line        4 × 2.249 µA
+tail                                                2.554 µA
+tail line's diode                                   0.571 µA
+fold cascodes' gate line feed                       0.521 µA
+fold diode and fold mirror                          0.475 µA and 0.474 µA
+replica gate feed, replica diode and replica copy   0.129 µA, 0.128 µA and 0.108 µA
+cascode follower                                    0.095 µA
+==================================================  ==========
 
 7.2 Start-up with amplifier offset
 ----------------------------------
@@ -268,25 +285,27 @@ B that moves VREF as far as a ±3σ input offset of the amplifier (±0.93 mV)
 does at tt: 35.00 nA into A moves VREF by +5.70 mV and 12.16 nA into B by
 −5.72 mV. The study calls a case hung, with the whole 9 µs window after EN
 as its settle time, when READY is low at the end or VREF ends outside
-0.591 V to 0.609 V. Its run on this netlist printed the figures below.
+0.591 V to 0.609 V. Its run on the netlist of commit ee18956 printed the
+figures below.
 
 =============  ==========  ==========  =====
 Case           VREF, V     Settle, µs  Hung
 =============  ==========  ==========  =====
-tt, A          0.607141    3.054       0
-tt, B          0.595726    3.074       0
-ss cold, A     0.610140    9           1
-ss cold, B     0.597809    3.755       0
-ss, A          0.612098    9           1
-ss, B          0.599367    3.424       0
-ff, A          0.605152    2.611       0
-ff, B          0.594976    2.606       0
+tt, A          0.607141    2.705       0
+tt, B          0.595726    2.701       0
+ss cold, A     0.610163    9           1
+ss cold, B     0.597802    2.900       0
+ss, A          0.612097    9           1
+ss, B          0.599367    3.016       0
+ff, A          0.605152    2.252       0
+ff, B          0.594978    2.218       0
 =============  ==========  ==========  =====
 
 No case stays in the resistor-only state: READY is high at the end of
-every case, read from a copy of the deck that also prints it. The two
-hung cases are those where VREF with +3σ of offset ends above 0.609 V at
-ss, which is the offset's share of the VREF spread, not a start-up fault.
+every case, read from a copy of the deck that also prints it. The two hung
+cases are those where VREF with +3σ of offset ends
+above 0.609 V at ss, which is the offset's share of the VREF spread, not a
+start-up fault.
 
 7.3 Second figures
 ------------------
@@ -319,17 +338,16 @@ signoff/pending.
 7.4 Bench times
 ---------------
 
-Each start-up transient on the capacitive extraction took the time below
-at one core, one run after another with ``ngspice -b`` on the decks that
-``signoff sim signoff/ldo12.toml bandgap_startup --samples 0`` wrote,
-against 15 s.
+Each start-up transient on the capacitive extraction of commit ee18956
+took the time below at one core, one run after another with ``ngspice -b``
+on the decks of the run of section 7.1, against 15 s.
 
 ======  ========  ========
 Corner  2.2 V     2.7 V
 ======  ========  ========
-tt      11.2 s    8.4 s
-ss      10.3 s    10.3 s
-ff      8.5 s     9.3 s
+tt      7.1 s     7.4 s
+ss      7.5 s     9.2 s
+ff      7.8 s     9.1 s
 ======  ========  ========
 
 8 Start-up attempts
@@ -386,7 +404,7 @@ Attempt 9 was merged as commit 979de7e. Its extraction met the supply
 current at every corner, 9.14 µA to 11.21 µA, but missed the start-up at
 ss and 2.2 V with 4.20 µs, one of the 30 mismatch samples at tt stopped on
 a time step too small at the release, and VREF σ over 30 samples rose to
-7.27 mV in its signoff run, against the 5.04 mV of this cell, with the
+7.27 mV in its signoff run, against the 5.04 mV of commit 5a2c475, with the
 tail at half its current. Inside ldo12 the same
 netlist stopped five of the twelve start-up runs and five of the 30
 mismatch samples of the regulator on a time step too small about 0.15 µs
@@ -416,19 +434,78 @@ converges in all of them. The first Newton step of every dc run of the
 regulator, 54 of 54 in the CI run of commit 1bd9cab, meets a NaN in the
 npn13G2 self-heating model, and gmin stepping rescues it or not, depending
 on small changes of the netlist. Raising itl1 to 1000 and gminsteps and
-srcsteps to 100 rescued none of six failing runs tried. A row of the
-regulator met before would then fail, so the cell stays at commit
-5a2c475, and the attempts stand as a record for the next one.
+srcsteps to 100 rescued none of six failing runs tried, so the cell
+stayed at commit 5a2c475 for a while.
+
+Waveforms of the extraction of commit 5a2c475 at tt and 2.2 V then showed
+the slowest node. The fold cascodes' gate line, fed 0.13 µA from the tail
+line, stood at 0.35 V at the release and reached its 0.93 V only 1.2 µs
+later, so the fold nodes sat near 60 mV, the amplifier did not work after
+the release, and MIRROR drifted until VREF overshot. VREF itself follows
+the branch current through R2 and its load with a time constant of about
+0.39 µs on the extraction, so it needs about 1.8 µs to come within 1 %
+once the current is right. The attempts below start from commit 5a2c475,
+each run the same way as the first table, with the dc operating points of
+ldo12 on the schematic from ``signoff sim signoff/ldo12.toml dc
+--schematic --samples 0``.
+
+====  ================================================  ============================  =============
+No.   Change                                            Start-up, µs                  Supply, µA
+====  ================================================  ============================  =============
+13    fold cascodes' gate line fed 0.45 µA at 27 °C     2.30/2.73, 2.79/3.25,         11.43 to
+      from a feed of 19 µm by 1 µm, into a diode of     2.98/3.38                     14.07
+      2 µm by 20 µm
+14    and the line mirror and its cascode at half       2.85/4.36, 3.22/5.09,         10.53 to
+      width, the line's diode at half width             3.51/hung                     12.94
+15    and the fold cascodes' gate on a diode in the     3.15/4.31, 3.69/4.33,         10.13 to
+      line branch                                       3.63/4.99                     12.47
+16    and the pull's clamp fed from a copy of the       3.11/4.17, 3.55/3.50,         10.13 to
+      start-up diode                                    3.58/4.13                     12.47
+17    and two rppd units between the start switch and   3.80/4.56, 3.85/4.42,         10.13 to
+      MIRROR                                            3.94/4.99                     12.47
+18    and a copy of the start-up diode into the line    3.22/3.55, 3.82/4.92,         10.13 to
+      branch during the pull                            5.91/5.21                     12.47
+19    13 with the fold cascodes' gate on a diode in     2.91/hung, 4.05/hung,         11.04 to
+      the whole line branch                             3.23/hung                     13.59
+20    13 with fold cascodes of 5 µm by 1 µm and the     3.57/5.27, 4.57/6.80,         11.12 to
+      feed of 5a2c475                                   4.04/hung                     13.67
+====  ================================================  ============================  =============
+
+Attempt 13 is the cell now. Its rows stand in section 7.1: the start-up
+and its mismatch row are met with 0.53 µs to spare, and the supply current
+rises by 0.39 µA over commit 5a2c475. Attempt 14 halves the line and so
+saves 1.12 µA at ff, but the tail line then comes up later, the release
+finds VREF above its final value at 2.7 V, and the loop, correcting, drops
+the core into the resistor-only state, where ``released`` decays only
+through the weak default and the start-up does not return within the
+window.
+Attempts 15 to 18 each mend part of that and lose time elsewhere, and
+attempt 18 also gave one operating point of ldo12 at VOUT 0.952 V. In
+attempts 19 and 20 the fold cascodes' gate line, moved or made smaller,
+hangs the start at 2.7 V. No attempt met both rows.
+
+The dc runs of ldo12 in attempts 13, 19 and 20 stopped at two minutes in
+one to three of eighteen runs. Their nodesets put ``released`` and READY
+at 2.45 V, above VIN at 2.2 V. The regulator's benches now set both at
+{vdd}, and ``benches/ldo12_line.sp`` at 2.2 V, the first point of its
+sweep, and with that every operating point of attempt 13 converged in the
+run of section 7.1. Pseudo-transient operating points, ngspice's optran,
+were tried on the failing runs of attempt 12 and gave unsettled or wrong
+states, and gmin of 1e-10 moved VOUT by 7.5 mV, so neither is used.
 
 9 Open items
 ============
 
 The items below stand on signoff/pending with their figures.
 
-- The start-up misses its 4 µs at every corner and in every mismatch
-  sample, and the fault ``bandgap_startup_removed`` cannot be judged while
-  its row misses.
-- The supply current misses its 12 µA at ff.
+- The supply current misses its 12 µA at tt and ff, by up to 2.07 µA.
+  The halved line of attempt 14 saves 1.12 µA but needs a start-up that
+  does not drop the core into the resistor-only state after the release.
+- Once the core has dropped into the resistor-only state after a release,
+  the line copy that compares with the replica carries no current, only
+  the weak default pulls ``released`` down, and the start-up returns only
+  after several microseconds (attempts 14 and 19). No row runs that case,
+  and the runs of section 7.1 do not reach it.
 - VREF σ misses the stretch row of 3.35 mV.
 - The temperature coefficient lies 6.3 % from its hand figure, past the
   1 % of ``make second-figures`` (section 7.3).

@@ -354,9 +354,9 @@ the bandgap and transient-path cells are drawn and signed off.
        ngspice's source stepping reaches at every corner
      - high
      - in the bandgap cell the folded cascodes take a gate line of their
-       own, a long nmos diode fed from a copy of the tail line, which does
-       not follow the pair; the benches with EN high start from nodesets
-       of a released start-up (row 35)
+       own, a long nmos diode fed 0.45 µA from a copy of the tail line,
+       which does not follow the pair; the benches with EN high start from
+       nodesets of a released start-up (row 35)
      - kaldo:case:operating_point_nodesets; spec:vout at every corner
    * - 25
      - node A then leaves the fold nodes near 40 mV, the sinks below them
@@ -490,8 +490,11 @@ its extraction while the cell was built. None is in a review.
        ngspice's stepping, and from nodesets at the bench's own {vdd} one
        corner failed at 2.2 V and one at 2.7 V
      - medium
-     - the benches set nodesets of VREF, the released start-up and READY
-       at a fixed 2.45 V
+     - the benches set nodesets of VREF, the released start-up and READY,
+       first at a fixed 2.45 V; that left up to three of the regulator's
+       eighteen dc runs unfinished after small changes of the bandgap
+       (row 39), so the regulator's benches now set ``released`` and READY
+       at VIN
      - kaldo:case:operating_point_nodesets on signoff/pending
    * - 36
      - on the extraction the bandgap started 1.5 µs slower than on the
@@ -500,20 +503,21 @@ its extraction while the cell was built. None is in a review.
        a tail line that came on late, and the pull landed the core about
        11 % below its current
      - high
-     - not mended; twelve attempts are recorded in "bandgap", section 8,
-       and the last met the row at 2.28 µs to 3.03 µs but left six of the
-       regulator's eighteen operating points unconverged, so it was left
-       out
+     - the fold cascodes' gate line is fed four times stronger, 0.45 µA,
+       so the fold works before the release; the row is met at 2.30 µs to
+       3.38 µs and over mismatch at 2.23 µs to 3.47 µs (attempt 13 of
+       "bandgap", section 8)
      - bandgap_startup and bandgap_startup_mismatch on the extraction;
-       ldo12:spec:bandgap_startup on signoff/pending
+       the fault bandgap_startup_removed
    * - 37
      - the supply current of the bandgap reached 13.68 µA at ff and 2.7 V
        against 12 µA, with a fourth full mirror feeding the second gate
-       line and sinks of 0.8 I
+       line and sinks of 0.8 I, and 14.07 µA with the stronger feed of
+       row 36
      - high
      - not mended; the attempts of "bandgap", section 8, that give the
-       line branch half a mirror met the row at 9.14 µA to 11.21 µA and
-       were left out with the start-up attempt
+       line branch half a mirror met the row or came within 0.47 µA of it,
+       but each slowed or hung the start-up
      - bandgap_supply_current at tt, ss and ff, both VIN ends;
        ldo12:spec:bandgap_supply_current on signoff/pending
    * - 38
@@ -525,3 +529,23 @@ its extraction while the cell was built. None is in a review.
        (R2/R1)·VBE + (R2/R0)·ΔVBE over its blocks
      - ``make second-figures``; the unit tests of src/second_figures.rs
        and tests/second_figures.rs
+   * - 39
+     - with nodesets of ``released`` and READY at 2.45 V, above VIN at
+       2.2 V, two or three of the regulator's eighteen dc runs stopped at
+       two minutes in ngspice after a change of the bandgap's fold; with
+       nodesets at VIN all eighteen, the six line runs and the 30 samples
+       converged
+     - medium
+     - the regulator's benches set both nodes at {vdd}, and the line bench
+       at 2.2 V, the first point of its sweep
+     - spec:vout, spec:line_regulation and stretch row vout_spread on the
+       schematic
+   * - 40
+     - after a release that overshoots, the loop can drop the core into
+       the resistor-only state, where the line copy that holds
+       ``released`` low carries no current and only the weak default pulls
+       it down, so the start-up returns after several microseconds
+     - medium
+     - not mended; seen in attempts 14 and 19 of "bandgap", section 8, and
+       not in the runs of the cell
+     - kaldo:case:bandgap_restart on signoff/pending

@@ -72,9 +72,9 @@ while VIN ramps with EN tied to it.
 4 Results on the schematic
 ==========================
 
-The figures below are the worst of each row in the CI run of commit
-1bd9cab, ``signoff run signoff/ldo12.toml`` on a clean clone, with the
-corners and conditions of each row. The bandgap inside is the schematic
+The figures below are the worst of each row in the run of ``signoff run
+signoff/ldo12.toml`` on the netlist of commit ee18956, six cores of the
+development machine, with the corners and conditions of each row. The bandgap inside is the schematic
 of the bandgap cell ("bandgap"). The stretch rows are printed and gate
 nothing.
 
@@ -86,37 +86,36 @@ vout                             1.1951 V to   tt, ss, ff; 2.2 V and 2.7 V;   1.
 line_regulation                  1.80 mV/V     ff, 10 mA                      5 mV/V       met
 load_regulation                  0.056 mV/mA   ss, 2.2 V                      1 mV/mA      met
 phase_margin                     58.5°         ff, 2.7 V, 0 A                 45°          met
-quiescent_current                55.0 µA       ff, 2.7 V                      60 µA        met
-startup_time                     12.9 µs       ss, 2.2 V, 0 A; 7 of 12 runs   10 µs        missed
+quiescent_current                55.4 µA       ff, 2.7 V                      60 µA        met
+startup_time                     12.8 µs       ss, 2.2 V, 0 A; 7 of 12 runs   10 µs        missed
                                                above 10 µs
 phase_margin_load_capacitance    49.3°         ff, 2.7 V, 0 A, 100 pF         45°          met
 startup_load_capacitance         25 µs         ff, 0 A, 100 pF: VOUT not      10 µs        missed
                                                settled in the window; 9 of
                                                12 runs above 10 µs
 release_peak                     2.527 V       ff, 100 pF, 10 mA to 0         1.32 V       missed
-ramp_peak                        2.301 V       ff, 100 pF, 50 µs ramp         1.32 V       missed
+ramp_peak                        2.288 V       ff, 100 pF, 50 µs ramp         1.32 V       missed
 ramp_settling                    15 µs         tt, 1 µs ramp: not settled;    10 µs        missed
                                                11 of 12 runs above 10 µs
 startup_mismatch                 9.81 µs to    tt, 10 mA, 30 samples; 19      10 µs        missed
                                  10.20 µs      above 10 µs
 undershoot, stretch              474 mV        ss                             120 mV       missed
 psrr_1mhz, stretch               +4.9 dB       ff, 10 mA                      −20 dB       missed
-powerdown_current, stretch       18.5 nA       ss                             100 nA       met
-vout_spread, stretch             not measured  tt sample 3's dc run did not   0.0067       not
-                                               finish in 2 min                             measured
+powerdown_current, stretch       18.6 nA       ss                             100 nA       met
+vout_spread, stretch             0.0091        tt, 30 samples                 0.0067       missed
 undershoot, 100 pF, stretch      1056 mV       ss                             120 mV       missed
 overshoot, 100 pF, printed       902 mV        tt                             none         printed
 ===============================  ============  =============================  ===========  ======
 
 The start-up rows miss mainly at zero load and at ss. With 10 mA the
-start-up takes 8.2 µs to 11.8 µs over the corners, and at zero load
-9.8 µs to 12.9 µs. The bandgap alone starts in 2.6 µs to 3.4 µs on its
-schematic ("bandgap", section 7.1).
+start-up takes 8.1 µs to 11.7 µs over the corners, and at zero load
+9.8 µs to 12.8 µs. The bandgap alone starts in 2.3 µs to 3.4 µs on its
+extraction ("bandgap", section 7.1).
 
 Operating points of the regulator can reach the bandgap's other states
 or an active start-up pull in ngspice's stepping. The benches with EN high
 therefore start from nodesets of VREF, the released start-up and READY on
-the schematic's net names, and the operating-point benches stop at two or
+the schematic's net names, with ``released`` and READY at VIN, and the operating-point benches stop at two or
 three minutes, so a run that still wanders fails its item.
 
 5 Start-up with amplifier offset
@@ -129,7 +128,7 @@ loads of its own benches; its figures are in "bandgap", section 7.2.
 =============================
 
 ``make predictions`` ran every prediction of the sizer through
-``signoff sim`` on this netlist at the corner and condition that the
+``signoff sim`` on the netlist of commit ee18956 at the corner and condition that the
 prediction names. Thirteen lie within 25 %; the seven below do not, and
 stand on signoff/pending.
 
@@ -137,14 +136,12 @@ stand on signoff/pending.
 Prediction          Sizer            ngspice          Condition
 ==================  ===============  ===============  ==================
 UGF at 10 mA        58.8 kHz         100.6 kHz        ss, 2.2 V, 100 pF
-Start-up time       7.70 µs          11.81 µs         ss, 2.2 V, 10 mA,
+Start-up time       7.70 µs          11.77 µs         ss, 2.2 V, 10 mA,
                                                       100 pF
 Undershoot          20 mV            376.8 mV         tt, 2.2 V
-PSRR at 1 MHz       −2.61 dB         +1.73 dB         ff, 2.7 V, 0 A
-3σ VOUT spread      1.96 %           no figure        tt, 30 samples;
-                                                      sample 3's dc run
-                                                      did not finish in
-                                                      its 2 min
+PSRR at 1 MHz       −2.61 dB         +1.75 dB         ff, 2.7 V, 0 A
+3σ VOUT spread      1.96 %           2.74 %           tt, 2.5 V,
+                                                      30 samples
 Load regulation     0.026 mV/mA      0.056 mV/mA      ss, 2.2 V
 Line regulation     0.012 mV/V       1.337 mV/V       ss, 2.2 V, 0 A
 ==================  ===============  ===============  ==================
@@ -152,5 +149,5 @@ Line regulation     0.012 mV/V       1.337 mV/V       ss, 2.2 V, 0 A
 The undershoot prediction is a floor that gives the transient path its
 full current from the start of the edge ("ldo12 equation sizer",
 section 4). The start-up prediction counts 2.25 µs for the bandgap, where
-the bandgap's schematic takes 3.41 µs at ss and 2.2 V ("bandgap",
+the bandgap's extraction takes 2.79 µs at ss and 2.2 V ("bandgap",
 section 7.1).

@@ -389,11 +389,12 @@ ss      38 %     0.24      0.75       1.26       2.254
 ff      68 %     0.28      0.14       1.13       1.549
 ======  =======  ========  =========  =========  ======
 
-The schematic of the bandgap cell takes 3.34 µs, 3.41 µs and 2.89 µs at
-tt, ss and ff in single runs at 2.2 V ("bandgap", section 7.1), about
-twice these figures, and the sizer's model leaves out the slow feeds of
-the fold and replica gate lines that "bandgap", section 8, found. The
-gap stands on signoff/pending.
+The extraction of the bandgap cell takes 2.30 µs, 2.79 µs and 2.98 µs at
+tt, ss and ff at 2.2 V ("bandgap", section 7.1), 1.2 to 1.9 times these
+figures. On the extraction VREF follows the branch current with a time
+constant of about 0.39 µs, 1.8 µs to come within 1 %, against the 1.13 µs
+to 1.26 µs of reference settling above ("bandgap", section 8). The gap
+stands on signoff/pending.
 
 The VOUT σ is the root sum of the terms below. The bandgap mirror's terms
 are the R2 branch against branch A, at VOUT directly, with the A against B

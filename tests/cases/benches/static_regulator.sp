@@ -18,4 +18,14 @@ vpass   drive vout 0
 
 * Load current drawn from VIN
 fpass   vin vss vpass 1
+
+* Nets that the benches' nodesets name, each held by 1 TOhm
+rvref     vref vss 1t
+rready    ready vss 1t
+xbandgap  vss bandgap_nets
+.ends
+
+.subckt bandgap_nets vss
+rreleased released vss 1t
+rstart    start vss 1t
 .ends

@@ -26,4 +26,14 @@ vsecond  second vss pwl(0 0 {second_time} 0 {second_time + 0.5u} {second_height}
 * Output and its current meter
 bout     drive vss v = 1.2 - {droop} * v(current, vss) - {kick} * v(kicked, vss) + v(first, vss) + v(second, vss)
 vpass    drive vout 0
+
+* Nets that the benches' nodesets name, each held by 1 TOhm
+rvref     vref vss 1t
+rready    ready vss 1t
+xbandgap  vss bandgap_nets
+.ends
+
+.subckt bandgap_nets vss
+rreleased released vss 1t
+rstart    start vss 1t
 .ends

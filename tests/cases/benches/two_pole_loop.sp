@@ -24,4 +24,14 @@ cslow       slowed vss {1 / (full_turn * 1k * amplifier_pole)}
 gpass       vss vout slowed vss {2 * loop_gain * full_turn * output_pole * 100p / 100}
 routput     vout vss {1 / (full_turn * output_pole * 100p)}
 coutput     vout vss 100p
+
+* Nets that the benches' nodesets name, each held by 1 TOhm
+rvref     vref vss 1t
+rready    ready vss 1t
+xbandgap  vss bandgap_nets
+.ends
+
+.subckt bandgap_nets vss
+rreleased released vss 1t
+rstart    start vss 1t
 .ends
