@@ -469,6 +469,9 @@ No.   Change                                            Start-up, µs           
       the whole line branch                             3.23/hung                     13.59
 20    13 with fold cascodes of 5 µm by 1 µm and the     3.57/5.27, 4.57/6.80,         11.12 to
       feed of 5a2c475                                   4.04/hung                     13.67
+21    13 with the feed of 5a2c475, and a copy of the    2.70/4.15, 3.27/4.15,         11.12 to
+      start-up diode adding about 0.5 µA to it during   3.19/4.90                     13.68
+      the pull
 ====  ================================================  ============================  =============
 
 Attempt 13 is the cell now. Its rows stand in section 7.1: the start-up
@@ -482,7 +485,9 @@ window.
 Attempts 15 to 18 each mend part of that and lose time elsewhere, and
 attempt 18 also gave one operating point of ldo12 at VOUT 0.952 V. In
 attempts 19 and 20 the fold cascodes' gate line, moved or made smaller,
-hangs the start at 2.7 V. No attempt met both rows.
+hangs the start at 2.7 V, and in attempt 21 the line, fed strongly only
+during the pull, slows the start at 2.7 V past 4 µs. No attempt met both
+rows.
 
 The dc runs of ldo12 in attempts 13, 19 and 20 stopped at two minutes in
 one to three of eighteen runs. Their nodesets put ``released`` and READY
