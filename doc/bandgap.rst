@@ -489,6 +489,16 @@ hangs the start at 2.7 V, and in attempt 21 the line, fed strongly only
 during the pull, slows the start at 2.7 V past 4 µs. No attempt met both
 rows.
 
+At ff and 2.7 V the three matched mirrors and the tail alone take
+9.30 µA, which leaves 2.70 µA for everything else. The half line of
+attempt 14, 1.12 µA, the fold cascodes' gate feed of attempt 13, 0.52 µA,
+the release's 0.37 µA and the follower's 0.10 µA were run; fold branches
+of 0.25 µA each and a tail line at an eighth of the branch, 0.28 µA, are
+estimates by hand that no attempt ran. Together they make 2.89 µA, so this
+amplifier, with a tail of about 2.5 µA and a start-up within 4 µs, needs
+about 12.2 µA at ff. Meeting the row takes a different amplifier or
+start-up, not a further trim of this one.
+
 The dc runs of ldo12 in attempts 13, 19 and 20 stopped at two minutes in
 one to three of eighteen runs. Their nodesets put ``released`` and READY
 at 2.45 V, above VIN at 2.2 V. The regulator's benches now set both at
@@ -504,8 +514,8 @@ states, and gmin of 1e-10 moved VOUT by 7.5 mV, so neither is used.
 The items below stand on signoff/pending with their figures.
 
 - The supply current misses its 12 µA at tt and ff, by up to 2.07 µA.
-  The halved line of attempt 14 saves 1.12 µA but needs a start-up that
-  does not drop the core into the resistor-only state after the release.
+  By the count of section 8 this amplifier needs about 12.2 µA at ff, so
+  meeting the row takes a different amplifier or start-up.
 - Once the core has dropped into the resistor-only state after a release,
   the line copy that compares with the replica carries no current, only
   the weak default pulls ``released`` down, and the start-up returns only
