@@ -8,8 +8,8 @@ ldo12 output voltage and quiescent current at the load current
 
 xdut    vin vss en vout sense ldo12
 
-* Start the operating point from a released start-up, READY at VIN
-* and VREF in place, because ngspice's stepping from zero can reach the
+* Start the operating point from a released start-up, READY at VIN and
+* VREF in place, because ngspice's stepping from zero can reach the
 * bandgap's high-current state or its start-up pull, and take minutes there.
 .nodeset v(xdut.vref)=0.6 v(xdut.xbandgap.released)={vdd} v(xdut.xbandgap.start)=0 v(xdut.ready)={vdd}
 vss     vss 0 0

@@ -8,9 +8,10 @@ ldo12 line regulation over VIN 2.2 V to 2.7 V
 
 xdut    vin vss en vout sense ldo12
 
-* Start the operating point from a released start-up, READY at the sweep's first VIN
-* and VREF in place, because ngspice's stepping from zero can reach the
-* bandgap's high-current state or its start-up pull, and take minutes there.
+* Start the operating point from a released start-up, READY at the
+* sweep's first VIN and VREF in place, because ngspice's stepping from zero
+* can reach the bandgap's high-current state or its start-up pull, and take
+* minutes there.
 .nodeset v(xdut.vref)=0.6 v(xdut.xbandgap.released)=2.2 v(xdut.xbandgap.start)=0 v(xdut.ready)=2.2
 vss     vss 0 0
 vin     vin vss {vdd}

@@ -485,8 +485,8 @@ window.
 Attempts 15 to 18 each mend part of that and lose time elsewhere, and
 attempt 18 also gave one operating point of ldo12 at VOUT 0.952 V. In
 attempts 19 and 20 the fold cascodes' gate line, moved or made smaller,
-hangs the start at 2.7 V, and in attempt 21 the line, fed strongly only
-during the pull, slows the start at 2.7 V past 4 µs. No attempt met both
+slows or hangs the start at 2.7 V, and in attempt 21 that gate line, fed
+strongly only during the pull, slows the start at 2.7 V past 4 µs. No attempt met both
 rows.
 
 At ff and 2.7 V the three matched mirrors and the tail alone take
@@ -494,7 +494,7 @@ At ff and 2.7 V the three matched mirrors and the tail alone take
 attempt 14, 1.12 µA, the fold cascodes' gate feed of attempt 13, 0.52 µA,
 the release's 0.37 µA and the follower's 0.10 µA were run; fold branches
 of 0.25 µA each and a tail line at an eighth of the branch, 0.28 µA, are
-estimates by hand that no attempt ran. Together they make 2.89 µA, so this
+scaled from the devices' widths, and no attempt ran them. Together they make 2.89 µA, so this
 amplifier, with a tail of about 2.5 µA and a start-up within 4 µs, needs
 about 12.2 µA at ff. Meeting the row takes a different amplifier or
 start-up, not a further trim of this one.
