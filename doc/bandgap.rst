@@ -232,7 +232,8 @@ The figures below are those of ``signoff run signoff/ldo12.toml`` on the
 netlist of commit ee18956, six cores of the development machine, on the
 capacitive extraction. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V
 where the row names VIN; the start-up mismatch row takes 30 samples at tt
-and 2.2 V, and VREF σ 30 samples at tt.
+and 2.2 V, and VREF σ 30 samples at tt. The CI run of commit 1dbddbf on a clean
+clone, two cores, gave the same figures.
 
 =========================  =====================  ====================  ================  ========
 Row                        Figures                Worst at              Limit             Result

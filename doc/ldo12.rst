@@ -74,7 +74,9 @@ while VIN ramps with EN tied to it.
 
 The figures below are the worst of each row in the run of ``signoff run
 signoff/ldo12.toml`` on the netlist of commit ee18956, six cores of the
-development machine, with the corners and conditions of each row. The bandgap inside is the schematic
+development machine, with the corners and conditions of each row. The CI
+run of commit 1dbddbf on a clean clone, two cores, gave the same figures,
+and its signoff stage took 1641 s. The bandgap inside is the schematic
 of the bandgap cell ("bandgap"). The stretch rows are printed and gate
 nothing.
 
