@@ -85,6 +85,8 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
 
     // The folded cascodes take a gate line of their own one nmos VGS above
     // their source, which keeps the fold nodes clear of the sinks' triode.
+    // Its feed is a fifth of the tail, so the line stands before the
+    // release; a twentieth left the fold dead for a microsecond after it.
     let fold_cascode = fixed(NMOS, "20u", "1u", 4);
     let fold_mirror = fixed(PMOS, "10u", "10u", 2);
     cell.mos("fold_gate_feed", &copy_of(tail, 1, 5), "fold_gate", "tail_gate", "VIN", "VIN");
