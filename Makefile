@@ -16,6 +16,8 @@ SIM_CORES  ?= 2
 TABLES     := build/gmid/tables.done
 CASES      := tests/cases/gmid
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+SWEEPS     := $(addprefix src/gmid/,deck.rs plan.rs sweep.rs table.rs)
+KIT_MODELS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit)
 
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
@@ -34,7 +36,9 @@ all: size
 $(KALDO): $(SOURCES)
 	$(CARGO) build --locked
 
-$(TABLES): $(KALDO) $(LIMITS)
+# The tables follow what writes and runs their sweeps, the kit's models and
+# the corners, not every rebuild of kaldo, which only has to exist.
+$(TABLES): $(SWEEPS) $(KIT_MODELS) $(LIMITS) | $(KALDO)
 	$(KALDO) tables --limits $(LIMITS) --out build/gmid
 	touch $@
 

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bandgap ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 315.3 BY 226.55 ;
+    SIZE 317.62 BY 227.25 ;
     PIN VIN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 189.49 220.67 189.79 222.82 ; 
+                RECT 190.19 221.37 190.49 223.52 ; 
         END 
     END VIN 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO bandgap ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 157.05 0.18 158.25 0.78 ; 
+                RECT 158.21 0.18 159.41 0.78 ; 
         END 
     END VSS 
     PIN EN 
@@ -25,7 +25,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 211.89 220.67 212.19 222.82 ; 
+                RECT 225.89 221.37 226.19 223.52 ; 
         END 
     END EN 
     PIN VREF 
@@ -33,7 +33,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 120.19 220.67 120.49 222.82 ; 
+                RECT 120.19 221.37 120.49 223.52 ; 
         END 
     END VREF 
     PIN IBIAS_AMPLIFIER 
@@ -41,7 +41,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 161.49 220.67 161.79 222.82 ; 
+                RECT 161.49 221.37 161.79 223.52 ; 
         END 
     END IBIAS_AMPLIFIER 
     PIN IBIAS_PATHS 
@@ -49,7 +49,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 172.69 220.67 172.99 222.82 ; 
+                RECT 172.69 221.37 172.99 223.52 ; 
         END 
     END IBIAS_PATHS 
     PIN READY 
@@ -57,20 +57,20 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 242.69 220.67 242.99 222.82 ; 
+                RECT 269.29 221.37 269.59 223.52 ; 
         END 
     END READY 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 315.3 226.55 ; 
+            RECT 0 0 317.62 227.25 ; 
         LAYER Metal2 ;
-            RECT 0 0 315.3 226.55 ; 
+            RECT 0 0 317.62 227.25 ; 
         LAYER Metal3 ;
-            RECT 0 0 315.3 226.55 ; 
+            RECT 0 0 317.62 227.25 ; 
         LAYER Metal4 ;
-            RECT 0 0 315.3 226.55 ; 
+            RECT 0 0 317.62 227.25 ; 
         LAYER Metal5 ;
-            RECT 0 0 315.3 226.55 ; 
+            RECT 0 0 317.62 227.25 ; 
     END 
 END bandgap 
 END LIBRARY 

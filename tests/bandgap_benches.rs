@@ -15,6 +15,7 @@ const ROOM: f64  = 27.0;
 const DC:      &[&str] = &["vref", "iq_ua", "ibias_amplifier_ua", "ibias_paths_ua"];
 const LINE:    &[&str] = &["vref_mv_per_v"];
 const STARTUP: &[&str] = &["settle_us", "vref_peak"];
+const RAMP:    &[&str] = &["settle_us", "ready_early_us"];
 const TEMP:    &[&str] = &["vref_ppm_per_k", "vref_cold", "vref_hot"];
 
 // ============================================================================
@@ -215,6 +216,172 @@ fn startup_reads_the_last_exit_and_the_highest_peak_in_either_order() {
 }
 
 // ============================================================================
+// Ramp
+// ============================================================================
+
+// VIN passes 1 V at 0.4 of the ramp; VREF rises straight from 0 V to 0.6 V
+// and passes a fifth, 0.12 V, a fifth of the way up:
+//   1 us ramp:  VREF from 1 us to 3 us, a fifth at 1.4 us; READY at 1.1 us
+//               with VIN at 2.5 V: 0.3 us early
+//   50 us ramp: VREF from 30 us to 40 us, a fifth at 32 us; READY at 31 us
+//               with VIN at 1.55 V: 1 us early
+#[test]
+fn ramp_reads_ready_ahead_of_a_fifth_of_vref() {
+    let cases = [("ramp_early", 1e-6, 1e-6, 3e-6, 1.1e-6, 0.3), ("ramp_early_slow", 50e-6, 30e-6, 40e-6, 31e-6, 1.0)];
+    for (label, ramp, rise_start, rise_end, ready_time, expected) in cases {
+        let parameters = [("ramp", ramp), ("rise_start", rise_start), ("rise_end", rise_end), ("ready_time", ready_time)];
+        let measures = measured(label, "ramp", "bandgap_ramped", &parameters, RAMP);
+        near(&measures, "ready_early_us", expected, 1e-5);
+    }
+}
+
+// READY high from VIN = 0.5 V counts only from VIN = 1 V, at 0.4 of the ramp:
+//   1 us ramp:  READY at 0.2 us, VREF from 0.5 us to 1.5 us, a fifth at
+//               0.7 us: 0.7 - 0.4 = 0.3 us
+//   50 us ramp: READY at 10 us, VREF from 22 us to 32 us, a fifth at 24 us:
+//               24 - 20 = 4 us
+#[test]
+fn ramp_counts_early_ready_only_with_vin_above_one_volt() {
+    let cases = [("ramp_early_low_vin", 1e-6, 0.5e-6, 1.5e-6, 0.2e-6, 0.3), ("ramp_early_low_vin_slow", 50e-6, 22e-6, 32e-6, 10e-6, 4.0)];
+    for (label, ramp, rise_start, rise_end, ready_time, expected) in cases {
+        let parameters = [("ramp", ramp), ("rise_start", rise_start), ("rise_end", rise_end), ("ready_time", ready_time)];
+        let measures = measured(label, "ramp", "bandgap_ramped", &parameters, RAMP);
+        near(&measures, "ready_early_us", expected, 1e-5);
+    }
+}
+
+// VREF from 1 us to 3 us passes a fifth at 1.4 us: READY at 1.5 us is not
+// early, READY at 1.3 us is 0.1 us early.
+#[test]
+fn ramp_reads_ready_and_vref_in_either_order() {
+    for (label, ready_time, expected) in [("ramp_ready_after", 1.5e-6, 0.0), ("ramp_ready_before", 1.3e-6, 0.1)] {
+        let measures = measured(label, "ramp", "bandgap_ramped", &[("ready_time", ready_time)], RAMP);
+        near(&measures, "ready_early_us", expected, 1e-5);
+    }
+}
+
+// Pulses of READY before VREF passes a fifth at 1.4 us, READY for good at
+// 4 us: 0.6 us to 0.7 us and 0.9 us to 1.2 us, 0.1 + 0.3 = 0.4 us; 0.6 us
+// to 0.9 us and 1.0 us to 1.1 us, 0.3 + 0.1 = 0.4 us.
+#[test]
+fn ramp_totals_two_early_pulses_in_either_order_of_size() {
+    let cases = [("ramp_pulses_short_first", 0.6e-6, 0.7e-6, 0.9e-6, 1.2e-6), ("ramp_pulses_long_first", 0.6e-6, 0.9e-6, 1.0e-6, 1.1e-6)];
+    for (label, first_start, first_end, second_start, second_end) in cases {
+        let parameters = [
+            ("first_pulse_start", first_start),
+            ("first_pulse_end", first_end),
+            ("second_pulse_start", second_start),
+            ("second_pulse_end", second_end),
+        ];
+        let measures = measured(label, "ramp", "bandgap_ramped", &parameters, RAMP);
+        near(&measures, "ready_early_us", 0.4, 1e-5);
+    }
+}
+
+// VREF is inside its band at 1 + 0.99 x 2 = 2.98 us; READY at 4.99 us and
+// 5.01 us settles 3.99 us and 4.01 us after the 1 us ramp, inside and past
+// 4 us. READY at 1.351 us and 1.349 us, before a fifth at 1.4 us, is 0.049 us
+// and 0.051 us early, inside and past 0.05 us; 1e-5 us is well inside the
+// 1 ns either side.
+#[test]
+fn ramp_reads_just_past_its_limits() {
+    for (label, ready_time, expected) in [("ramp_settle_inside", 4.99e-6, 3.99), ("ramp_settle_past", 5.01e-6, 4.01)] {
+        let measures = measured(label, "ramp", "bandgap_ramped", &[("ready_time", ready_time)], RAMP);
+        near(&measures, "settle_us", expected, 1e-5);
+    }
+    for (label, ready_time, expected) in [("ramp_early_inside", 1.351e-6, 0.049), ("ramp_early_past", 1.349e-6, 0.051)] {
+        let measures = measured(label, "ramp", "bandgap_ramped", &[("ready_time", ready_time)], RAMP);
+        near(&measures, "ready_early_us", expected, 1e-5);
+    }
+}
+
+// VREF is inside its band at 2.98 us and READY rises at 4 us: 3 us after
+// the 1 us ramp.
+#[test]
+fn ramp_waits_for_a_late_ready() {
+    let measures = measured("ramp_late_ready", "ramp", "bandgap_ramped", &[], RAMP);
+    near(&measures, "settle_us", 3.0, 1e-5);
+}
+
+// VREF from 1 us to 5 us is inside its band at 1 + 0.99 x 4 = 4.96 us,
+// after READY at 2 us: 3.96 us after the ramp.
+#[test]
+fn ramp_waits_for_a_late_vref() {
+    let measures = measured("ramp_late_vref", "ramp", "bandgap_ramped", &[("rise_end", 5e-6), ("ready_time", 2e-6)], RAMP);
+    near(&measures, "settle_us", 3.96, 1e-5);
+}
+
+// Triangles of +-30 mV, 1 us wide at 7 us, on a settled 0.6 V with a band of
+// 6 mV: back inside at 7.5 + 0.5 (1 - 6 / 30) = 7.9 us, 6.9 us after the
+// ramp, well after READY at 4 us.
+#[test]
+fn ramp_reads_the_last_entry_after_a_late_excursion() {
+    for (label, height) in [("ramp_excursion_above", 0.03), ("ramp_excursion_below", -0.03)] {
+        let measures = measured(label, "ramp", "bandgap_ramped", &[("triangle_time", 7e-6), ("triangle_height", height)], RAMP);
+        near(&measures, "settle_us", 6.9, 1e-5);
+    }
+}
+
+// 50 us ramp: VREF from 30 us to 40 us is inside at 39.9 us and READY rises
+// at 41 us, both before the ramp ends, so 0; VREF from 45 us to 52 us is
+// inside at 45 + 0.99 x 7 = 51.93 us and READY rises at 53 us, 3 us after.
+#[test]
+fn ramp_slow_counts_from_the_end_of_the_ramp() {
+    let cases = [("ramp_slow_settled", 30e-6, 40e-6, 41e-6, 0.0), ("ramp_slow_after", 45e-6, 52e-6, 53e-6, 3.0)];
+    for (label, rise_start, rise_end, ready_time, expected) in cases {
+        let parameters = [("ramp", 50e-6), ("rise_start", rise_start), ("rise_end", rise_end), ("ready_time", ready_time)];
+        let measures = measured(label, "ramp", "bandgap_ramped", &parameters, RAMP);
+        near(&measures, "settle_us", expected, 1e-5);
+    }
+}
+
+// READY at 100 us never rises in the 11 us window: the whole 10 us after
+// the ramp.
+#[test]
+fn ramp_without_ready_reads_the_whole_window() {
+    let measures = measured("ramp_never_ready", "ramp", "bandgap_ramped", &[("ready_time", 100e-6)], RAMP);
+    near(&measures, "settle_us", 10.0, 1e-9);
+}
+
+// With READY at 2.5 us, a final VREF of 0.581 V or 0.619 V is a hung start
+// and reads the whole window; 0.583 V and 0.617 V are inside their bands at
+// 2.98 us as 0.6 V is, 1.98 us after the ramp.
+#[test]
+fn ramp_final_value_band_edges() {
+    let cases = [
+        ("ramp_hung_low",    0.581, 10.0),
+        ("ramp_hung_high",   0.619, 10.0),
+        ("ramp_inside_low",  0.583, 1.98),
+        ("ramp_inside_high", 0.617, 1.98),
+    ];
+    for (label, level, expected) in cases {
+        let measures = measured(label, "ramp", "bandgap_ramped", &[("final_level", level), ("ready_time", 2.5e-6)], RAMP);
+        near(&measures, "settle_us", expected, 1e-5);
+    }
+}
+
+// A start that hangs at 0 V, with READY switched on at 4 us: the fifth is
+// taken of the nominal 0.6 V, so READY is early from 4 us to the end of the
+// 11 us window, 7 us, and the settling reads the whole 10 us.
+#[test]
+fn ramp_reads_an_early_ready_on_a_hung_start() {
+    let measures = measured("ramp_hung_early", "ramp", "bandgap_ramped", &[("final_level", 0.0)], RAMP);
+    near(&measures, "ready_early_us", 7.0, 1e-3);
+    near(&measures, "settle_us", 10.0, 1e-9);
+}
+
+// READY left undriven behind 1e15 Ohm rides up with VIN on the hold device's
+// gate, above VIN/2 from the start: early from VIN passing 1 V at 0.4 us
+// until VREF passes a fifth at 1.4 us, 1 us; with no rise of READY to wait
+// for, VREF's last entry into its band at 2.98 us sets 1.98 us.
+#[test]
+fn ramp_reads_an_undriven_ready_as_early() {
+    let measures = measured("ramp_undriven_ready", "ramp", "bandgap_ramped", &[("ready_resistance", 1e15)], RAMP);
+    near(&measures, "ready_early_us", 1.0, 1e-3);
+    near(&measures, "settle_us", 1.98, 1e-3);
+}
+
+// ============================================================================
 // Temperature
 // ============================================================================
 
@@ -270,6 +437,13 @@ fn startup_with_ready_always_high_fails() {
 #[test]
 fn startup_without_an_exit_from_the_band_fails() {
     let failure = run("startup_always_on", "startup", "bandgap_static", &[("always_on", 1.0)], STARTUP);
+    assert!(failure.is_err(), "printed {failure:?}");
+}
+
+// VREF at its final 0.6 V from time zero never enters its band.
+#[test]
+fn ramp_with_vref_settled_from_the_start_fails() {
+    let failure = run("ramp_settled_from_start", "ramp", "bandgap_ramped", &[("initial_level", 0.6)], RAMP);
     assert!(failure.is_err(), "printed {failure:?}");
 }
 

@@ -120,6 +120,17 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("compare", &fixed(NMOS, "1u", "10u", 1), "released", "line_drain", "VSS", "VSS");
     cell.mos("keeper", &fixed(NMOS, "5u", "0.45u", 1), "released", "VSS", "VSS", "VSS");
 
+    // The release node couples to VIN through the pmos gates it drives, and
+    // a VIN ramp lifted it with the core still off. A gate of 16 um2 to VSS
+    // holds it near VSS from the first volts, and a long stack on the pull's
+    // gate holds it there against coupling and leakage until the replica
+    // outruns the stack, about 0.16 uA at ss to 0.41 uA at ff. The stack
+    // lets go with the pull, so the release also latches.
+    cell.mos("released_cap", &fixed(NMOS, "4u", "4u", 1), "VSS", "released", "VSS", "VSS");
+    let hold = fixed(NMOS, "0.3u", "20u", 1);
+    cell.mos("released_hold_1", &hold, "released", "start", "released_hold", "VSS");
+    cell.mos("released_hold_2", &hold, "released_hold", "start", "VSS", "VSS");
+
     // A stack of diode-connected nmos across VIN runs in weak inversion, and
     // its copy holds the release node low while the core carries no current,
     // also during a slow VIN ramp.
@@ -131,16 +142,20 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     }
     cell.mos("default_pull", &weak, "released", &format!("default_{}", DEFAULT_STACK - 1), "VSS", "VSS");
 
-    // Pull on the gate line until released
+    // Pull on the gate line until released. The pmos is short, so that the
+    // pull's gate follows VIN from the first volts of a ramp, and the nmos
+    // long, so that the gate falls only once the start switch, driven by the
+    // release node itself, has opened.
     let inverter_p = fixed(PMOS, "0.5u", "0.4u", 1);
     let inverter_n = fixed(NMOS, "0.3u", "0.45u", 1);
-    cell.mos("start_p", &fixed(PMOS, "0.3u", "4u", 1), "start", "released", "VIN", "VIN");
-    cell.mos("start_n", &inverter_n, "start", "released", "VSS", "VSS");
+    cell.mos("start_p", &fixed(PMOS, "0.3u", "1u", 1), "start", "released", "VIN", "VIN");
+    cell.mos("start_n", &fixed(NMOS, "0.3u", "4u", 1), "start", "released", "VSS", "VSS");
 
     // Two diodes hold the pull's gate, so that its current is one VGS over
-    // its rppd string whatever VIN is. The inverter's weak pmos feeds them
-    // about a microampere, and EN opens their path to VSS in power-down.
-    let clamp = fixed(NMOS, "2u", "1u", 1);
+    // its rppd string whatever VIN is, and EN opens their path to VSS in
+    // power-down. They are wide for the short pmos, which leaves the gate at
+    // 1.62 V to 1.86 V from ss to ff during the pull.
+    let clamp = fixed(NMOS, "8u", "1u", 2);
     cell.mos("pull_clamp_upper", &clamp, "start", "start", "pull_clamp", "VSS");
     cell.mos("pull_clamp_lower", &clamp, "pull_clamp", "pull_clamp", "clamp_enable", "VSS");
     cell.mos("clamp_enable", &fixed(NMOS, "1u", "0.45u", 1), "clamp_enable", "EN", "VSS", "VSS");
