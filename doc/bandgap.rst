@@ -59,7 +59,7 @@ MIRROR. The fold cascodes' gate line is fed from the tail line into a long
 nmos diode, one nmos VGS above the fold nodes, which keeps the sinks out of
 triode. Its feed is a fifth of the tail's width and carries about 0.45 µA
 at 27 °C, so that the line stands within about 0.3 µs of the tail line and
-the fold works before the release (section 8).
+the fold works before the release (section 8.1).
 
 The cascode gate follows the mirror gate one nmos VGS below it through a
 source follower, so the cascodes conduct as soon as the mirrors do.
@@ -91,9 +91,34 @@ onto the node ``released``. A copy of the second gate line pulls that node
 down. Once the npn13G2 replica conducts more than the copy, ``released``
 rises, the start switch opens, the pull stops, and two inverters raise
 READY. A stack of three weak nmos diodes across VIN keeps ``released`` low
-while the core carries no current, also during a slow VIN ramp.
+while the core carries no current.
 
-3.4 Power-down
+The pull's gate ``start`` is the output of an inverter on ``released``.
+Its pmos is short, so that ``start`` follows VIN from the first volts of a
+ramp, and its nmos is long, so that ``start`` falls only once ``released``
+is well up and the start switch, whose gate is ``released`` itself, has
+opened. The two clamp diodes are 8 µm wide for that pmos and hold
+``start`` at 1.62 V to 1.86 V from ss to ff during the pull.
+
+3.4 Start-up on a VIN ramp
+--------------------------
+
+With EN tied to VIN, ``released`` couples to VIN through the gates it
+drives. In the cell of commit 3b74ca5, on its schematic at tt with a 1 µs
+ramp, it followed VIN to 0.72 of its value, READY rose with VIN, the
+start-up was off, and the core started only once the weak default had
+pulled ``released`` down, 7.7 µs after the ramp. On its extraction both
+ramp rows missed in all six runs (section 8.2). Two parts now hold it. An nmos gate of 4 µm by 4 µm from
+``released`` to VSS keeps the node near VSS from the first volts, and a
+stack of two nmos of 0.3 µm by 20 µm on ``start`` pulls it down while the
+pull runs, about 0.17 µA at ss to 0.44 µA at ff, read from a dc sweep of
+the stack at the level of ``start``. The stack lets go when ``start``
+falls, so the release latches. Neither part carries current once the
+cell is released, and the supply current did not change (section 7.1).
+With ``released`` held low, the pull runs while VIN rises and the core
+starts during the ramp.
+
+3.5 Power-down
 --------------
 
 With EN low, pmos switches pull MIRROR, CASCODE and the tail line to VIN,
@@ -136,10 +161,12 @@ replica_diode                                1      pmos 1 µm by 2 µm
 replica_copy                                 1      pmos 8 µm by 2 µm
 compare                                      1      nmos 1 µm by 10 µm
 keeper                                       1      nmos 5 µm by 0.45 µm
+released_cap                                 1      nmos 4 µm by 4 µm, a gate to VSS
+released_hold_1, _2                          2      nmos 0.3 µm by 20 µm
 default, default_pull                        4      nmos 0.3 µm by 20 µm
-start_p                                      1      pmos 0.3 µm by 4 µm
-start_n                                      1      nmos 0.3 µm by 0.45 µm
-pull_clamp_upper, _lower                     2      nmos 2 µm by 1 µm
+start_p                                      1      pmos 0.3 µm by 1 µm
+start_n                                      1      nmos 0.3 µm by 4 µm
+pull_clamp_upper, _lower                     2      nmos 8 µm by 1 µm, 2 fingers
 clamp_enable                                 1      nmos 1 µm by 0.45 µm
 pull                                         1      nmos 10 µm by 1 µm, 2 fingers
 pull_enable                                  1      nmos 5 µm by 0.45 µm
@@ -172,8 +199,8 @@ row, Metal3 trunks join a net between channels, and each port is labelled
 at the top of its trunk. A closed p+ ring tied to VSS surrounds the whole
 cell, and the core keeps its own ring inside it.
 
-The cell measures 315.3 µm by 226.55 µm, 71,431 µm², as lef/bandgap.lef and
-the area figure of ``signoff run signoff/ldo12.toml`` give it.
+The cell measures 317.62 µm by 227.25 µm, 72,179 µm², as lef/bandgap.lef
+gives it. The cell of commit 3b74ca5 measured 315.3 µm by 226.55 µm.
 
 The cell is extracted with parasitics = "c". Magic's resistance extraction
 runs on it and gives 5,257 resistors, but on the cell of commit 5a2c475
@@ -194,11 +221,13 @@ from a diode-connected sg13_hv_pmos of 20 µm by 10 µm on a supply of its
 own, VREF drives the gate of the error amplifier's input device, 35 µm by
 10 µm, and READY the gate of the hold device, 5 µm by 0.4 µm. The loads'
 supply is apart from VIN, so the bench's VIN current is the bandgap's own.
+The ramp bench supplies the same loads from VIN, as ``ldo12`` does, since
+the coupling of their gates to VIN is part of what a ramp does.
 
 6.2 Measurements
 ----------------
 
-The four benches print the figures below.
+The five benches print the figures below.
 
 ================  =====================  =============================================
 Bench             Figure                 Measurement
@@ -214,13 +243,29 @@ bandgap_startup   settle_us              EN rising at 1 µs to the later of the 
                                          0.618 V
 bandgap_temp      vref_ppm_per_k         box of VREF from −40 °C to 125 °C in 5 °C
                                          steps, over VREF at 27 °C and 165 K
+bandgap_ramp      settle_us              VIN from 0 V to {vdd} in {ramp}, EN tied to
+                                         VIN, all nodes from zero: end of the ramp to
+                                         the later of the last entry of VREF into 1 %
+                                         of its final value and the last rise of
+                                         READY; 10 µs as for a hung start
+bandgap_ramp      ready_early_us         time with VIN above 1 V, READY above VIN/2
+                                         and VREF below a fifth of its final value,
+                                         or of 0.6 V when the start hangs; each
+                                         margin is taken as linear within a step
 ================  =====================  =============================================
 
 tests/bandgap_benches.rs runs each bench's measurement on small circuits
 of known answer with ideal sources in place of the bandgap: a case just
 past each limit, a late second excursion of either size for the start-up,
 a hung start, and both orders of the greatest and least VREF for the
-temperature coefficient.
+temperature coefficient. For the ramp bench, tests/cases/benches/
+bandgap_ramped.sp draws VREF and READY as straight lines in time, and the
+tests read a READY that rises a known time before VREF passes a fifth, on
+both ramps; READY and VREF edges in both orders; two early pulses in
+either order of size; a READY that comes on below 1 V; settling set by a
+late READY, a late VREF or a late excursion; a hung start; and a READY
+left undriven. The bench reads only its own nets, so no stand-in can take
+a vector away from it; a VREF that never enters its band fails the run.
 
 7 Figures
 =========
@@ -228,38 +273,62 @@ temperature coefficient.
 7.1 Rows on the extraction
 --------------------------
 
-The figures below are those of ``signoff run signoff/ldo12.toml`` on the
-netlist of commit ee18956, six cores of the development machine, on the
-capacitive extraction. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V
-where the row names VIN; the start-up mismatch row takes 30 samples at tt
-and 2.2 V, and VREF σ 30 samples at tt. The CI run of commit 1dbddbf on a clean
-clone, two cores, gave the same figures.
+The figures below are those of ``signoff sim signoff/ldo12.toml
+bandgap_dc bandgap_line bandgap_startup bandgap_ramp bandgap_temp`` on the
+capacitive extraction of the netlist of commit edd5f85, eight cores of the
+development machine. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V
+where the row names VIN and at each corner's own VIN for the ramps; the
+start-up mismatch row takes 30 samples at tt and 2.2 V, and VREF σ 30
+samples at tt.
 
 =========================  =====================  ====================  ================  ========
 Row                        Figures                Worst at              Limit             Result
 =========================  =====================  ====================  ================  ========
 VREF                       0.60012 V to           ss, 2.7 V             0.591 V to        met
                            0.60577 V                                    0.609 V
-Line sensitivity           0.0074 mV/V to         ss                    ≤ 0.5 mV/V        met
-                           0.0185 mV/V
-Start-up                   2.30 µs to 3.38 µs     ff, 2.7 V             ≤ 4 µs            met
-Start-up over mismatch     2.23 µs to 3.47 µs     sample 8              ≤ 4 µs            met
+Line sensitivity           0.0075 mV/V to         ss                    ≤ 0.5 mV/V        met
+                           0.0192 mV/V
+Start-up                   2.46 µs to 3.41 µs     ff, 2.7 V             ≤ 4 µs            met
+Start-up over mismatch     2.15 µs to 3.01 µs     sample 22             ≤ 4 µs            met
+Start-up on a VIN ramp     0.064 µs to 10 µs      ss, 1 µs ramp         ≤ 4 µs            missed
+READY early on a ramp      0 µs to 18.4 µs        ff, 50 µs ramp        ≤ 0.05 µs         missed
 Supply current             11.43 µA to 14.07 µA   ff, 2.7 V             ≤ 12 µA           missed
 Bias output, amplifier     0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
                                                                         0.629 µA
 Bias output, paths         0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
                                                                         0.629 µA
-VREF σ, stretch            5.53 mV                tt, 30 samples        ≤ 3.35 mV         missed
+VREF σ, stretch            6.69 mV                tt, 30 samples        ≤ 3.35 mV         missed
 Temperature coefficient    15.80 ppm/K            tt                    printed           printed
 =========================  =====================  ====================  ================  ========
 
-The start-up takes 2.30 µs and 2.73 µs at tt, 2.79 µs and 3.25 µs at ss
-and 2.98 µs and 3.38 µs at ff, at 2.2 V and 2.7 V, and VREF peaks at
-0.603 V to 0.616 V on the way. The fault ``bandgap_startup_removed`` fails
-that row in the same run. The supply current is met at ss, 11.43 µA and
-11.47 µA, and misses at tt, 12.62 µA and 12.66 µA, and at ff, 14.03 µA and
-14.07 µA. Both bias outputs carry the same current, as their devices are
-equal copies.
+The start-up takes 2.69 µs and 3.21 µs at tt, 2.85 µs and 3.16 µs at ss
+and 2.46 µs and 3.41 µs at ff, at 2.2 V and 2.7 V, and VREF peaks at
+0.600 V to 0.641 V on the way. The supply current is met at ss and misses
+at tt and ff, 14.07 µA at ff and 2.7 V, within 0.01 µA of the cell of
+commit 3b74ca5 at every corner, since the parts of section 3.4 carry no
+current once the cell is released. Both bias outputs carry the same
+current, as their devices are equal copies. VREF σ rose from 5.53 mV: the
+new devices take their own mismatch draws, so the 30 samples are another
+set, and no device that carries current at the operating point changed.
+
+The ramp rows give the figures below, settling first and the time of an
+early READY after it.
+
+======  ===================  ===================
+Corner  1 µs ramp            50 µs ramp
+======  ===================  ===================
+tt      3.31 µs, 0 µs        0.093 µs, 0 µs
+ss      10 µs, 8.79 µs       0.064 µs, 0 µs
+ff      2.53 µs, 0 µs        7.48 µs, 18.4 µs
+======  ===================  ===================
+
+At ss with the 1 µs ramp, node A is charged to 0.44 V by the ramp, the
+npn13G2 VBE at 125 °C, while the mirrors carry almost no current; the
+replica conducts, the cell releases at 1.1 µs, and the core never starts,
+with READY high. At ff with the 50 µs ramp the core starts at VIN 1.5 V and
+releases at 1.6 V, where the loop cannot hold it; the core loses its
+current with READY high and starts again only 5.5 µs after the ramp.
+Both are the restart case of section 9.
 
 The operating point at ff and 2.7 V on the schematic, read device by
 device, shows where the 14.06 µA go.
@@ -341,7 +410,7 @@ signoff/pending.
 
 Each start-up transient on the capacitive extraction of commit ee18956
 took the time below at one core, one run after another with ``ngspice -b``
-on the decks of the run of section 7.1, against 15 s.
+on the decks of that run, against 15 s.
 
 ======  ========  ========
 Corner  2.2 V     2.7 V
@@ -351,8 +420,25 @@ ss      7.5 s     9.2 s
 ff      7.8 s     9.1 s
 ======  ========  ========
 
+Each ramp transient on the extraction of commit edd5f85 took the time
+below at one core, the six runs of section 7.1 with ``ngspice -b`` side by
+side on six cores, against 30 s. The 50 µs ramp takes steps of up to
+100 ns; with steps of up to 250 ns ngspice stopped on a time step too
+small in the replica's npn13G2 at the release.
+
+======  ==========  ===========
+Corner  1 µs ramp   50 µs ramp
+======  ==========  ===========
+tt      7.1 s       8.4 s
+ss      6.8 s       8.1 s
+ff      6.2 s       8.6 s
+======  ==========  ===========
+
 8 Start-up attempts
 ===================
+
+8.1 Start-up from EN
+--------------------
 
 The start-up row missed on the extraction at first, at 4.4 µs to 4.9 µs,
 while single runs of the schematic gave 2.6 µs to 3.4 µs. Waveforms of the
@@ -509,19 +595,97 @@ run of section 7.1. Pseudo-transient operating points, ngspice's optran,
 were tried on the failing runs of attempt 12 and gave unsettled or wrong
 states, and gmin of 1e-10 moved VOUT by 7.5 mV, so neither is used.
 
+8.2 Start-up on a VIN ramp
+--------------------------
+
+On the extraction of commit 3b74ca5 both ramp rows missed in all six
+runs: the settling read the whole 10 µs window and READY was early for
+9.0 µs to 37.3 µs. The attempts below start from that cell. Attempt 22 was
+drawn and extracted; attempts 23 to 33 change devices in the extracted
+netlist of attempt 22 and were not drawn, and attempt 31 was then drawn
+and extracted as the cell now is (section 7.1). Each was run with
+``signoff sim signoff/ldo12.toml bandgap_ramp bandgap_startup``, one run
+at each corner and ramp or VIN end. The ramp columns give the settling at
+tt, ss and ff, and the start-up column tt, ss and ff, each at 2.2 V and
+2.7 V. READY was early only where the last column says so.
+
+====  ======================================  ===============  ================  ========================  =====================
+No.   Change                                  1 µs ramp, µs    50 µs ramp, µs    Start-up, µs              READY early
+====  ======================================  ===============  ================  ========================  =====================
+22    a gate of 4 µm by 4 µm on               2.57/4.77/3.45   0.088/0.057/      3.25/4.15, 3.19/3.23,     none
+      ``released``, a stack of two on                          0.100             3.44/4.64; VREF peaks
+      ``start``, start_p 0.3 µm by 1 µm,                                         at 0.77 V
+      the start switch on an inverter of
+      ``start``
+23    22 with start_p 0.3 µm by 4 µm          hung/hung/5.25   0.088/0.057/      4.00/4.06, 3.42/3.27,     none
+                                                               0.100             3.68/3.44
+24    23 and a second replica copy switched   2.95/5.39/2.89   0.088/0.057/      4.48/4.01, 3.64/3.42,     none
+      on by not_ready                                          0.100             4.91/4.69
+25    23 with the start switch on             hung/hung/hung   0.087/hung/hung   2.64/4.13, 2.98/4.07,     3.0 µs at tt, 1 µs
+      ``released`` again                                                         2.92/hung
+26    23 without the gate on ``released``     hung/hung/hung   stopped/hung/     3.89/4.01, 3.41/3.22,     2.1 µs at tt and
+                                                               0.100             3.46/3.37                 4.2 µs at ff, 1 µs
+27    25 with start_n 0.3 µm by 4 µm          hung/hung/3.39   0.087/0.057/hung  2.64/2.77, 2.95/3.23,     none
+                                                                                 2.93/3.42
+28    22 with one hold device of 0.3 µm by    2.55/2.80/3.40   0.088/0.057/      4.04/4.14, 3.32/3.22,     none
+      20 µm for the stack                                      0.100             4.72/4.79
+29    28 with clamp diodes 8 µm wide          2.15/4.14/1.91   0.087/0.057/      4.33/3.93, 3.40/3.23,     none
+                                                               0.100             4.94/3.97
+30    29 with the switch driven by a copy     3.39/4.21/2.54   0.82/0.13/hung    9.10/4.07, 2.63/3.47,     none
+      of the upper clamp diode against a                                         hung/3.96
+      weak pmos
+31    27 with start_p 0.3 µm by 1 µm and      3.28/hung/2.47   0.088/0.057/9.24  2.90/3.22, 2.90/3.20,     20.8 µs at ff, 50 µs
+      clamp diodes 8 µm wide                                                     2.52/3.43
+32    31 with one hold device                 3.05/3.94/hung   0.088/0.057/hung  2.88/3.23, 2.98/3.23,     21.2 µs at ff, 50 µs
+                                                                                 hung/hung
+33    31 and a stack of two 0.3 µm by 20 µm   3.22/6.14/hung   0.088/0.057/      2.89/3.11, 2.99/3.27,     0.89 µs at ss, 1 µs
+      from ``released`` to VSS on the                          0.100             2.48/hung
+      default stack's upper node
+====  ======================================  ===============  ================  ========================  =====================
+
+"Stopped" is a run that ngspice ended on a time step too small. The
+supply current was run for attempt 31, the cell of section 7.1, where it
+is within 0.01 µA of commit 3b74ca5, and for attempt 33 and the single
+device after it; the other attempts add no device that conducts once the
+cell is released, and their supply current was not run. Attempt 22
+met both ramp rows at tt and ff but lifted VREF to 0.77 V during the
+start-up from EN at 2.7 V: the short start_p raises the clamp of the
+pull's gate and with it the pull's current. With the start switch on an
+inverter of ``start`` the pull weakens as ``start`` falls while the switch
+is still on, the start-up diode then lifts MIRROR, and VREF dips after the
+release (attempts 23, 28 and 29, up to 4.94 µs). With the switch on
+``released`` itself (attempt 25) the switch opens first only if ``start``
+falls late, which the long start_n of attempt 27 gives; that attempt keeps
+the start-up from EN within 3.42 µs, but with start_p of 4 µm ``start``
+rises too slowly on a 1 µs ramp, the pull does not act before node A is
+charged, and the false release hangs the core. Attempt 31 gives start_p
+back its short length and the clamp diodes the width that keeps the pull's
+current, and it is the cell now. Attempt 33 pulls ``released`` down at all
+times so that a core that lost its current would start again; it added
+0.2 µA to 0.48 µA of supply current and hung the start-up from EN at ff
+and 2.7 V. One more, a single such device, put the dc operating point at
+ff and 2.7 V at VREF 0.664 V and 53 µA and hung three start-ups.
+
+The two runs that still miss need the release to mean that the core
+carries its current, not only that node A stands at a VBE, and a restart
+when the core loses its current after a release. Both need a second
+condition on the release, the line current, which no attempt here added.
+
 9 Open items
 ============
 
 The items below stand on signoff/pending with their figures.
 
 - The supply current misses its 12 µA at tt and ff, by up to 2.07 µA.
-  By the count of section 8 this amplifier needs about 12.2 µA at ff, so
+  By the count of section 8.1 this amplifier needs about 12.2 µA at ff, so
   meeting the row takes a different amplifier or start-up.
-- Once the core has dropped into the resistor-only state after a release,
-  the line copy that compares with the replica carries no current, only
-  the weak default pulls ``released`` down, and the start-up returns only
-  after several microseconds (attempts 14 and 19). No row runs that case,
-  and the runs of section 7.1 do not reach it.
+- The ramp rows miss in two of six runs each, at ss with the 1 µs ramp and
+  at ff with the 50 µs ramp (sections 7.1 and 8.2).
+- Once the core has lost its current after a release, the line copy that
+  compares with the replica carries no current, only the weak default
+  pulls ``released`` down, and the start-up returns only after several
+  microseconds or not at all (attempts 14 and 19, and the two ramp runs
+  that miss).
 - VREF σ misses the stretch row of 3.35 mV.
 - The temperature coefficient lies 6.3 % from its hand figure, past the
   1 % of ``make second-figures`` (section 7.3).

@@ -506,7 +506,7 @@ its extraction while the cell was built. None is in a review.
      - the fold cascodes' gate line is fed four times stronger, 0.45 µA,
        so the fold works before the release; the row is met at 2.30 µs to
        3.38 µs and over mismatch at 2.23 µs to 3.47 µs (attempt 13 of
-       "bandgap", section 8)
+       "bandgap", section 8.1)
      - bandgap_startup and bandgap_startup_mismatch on the extraction;
        the fault bandgap_startup_removed
    * - 37
@@ -515,7 +515,7 @@ its extraction while the cell was built. None is in a review.
        line and sinks of 0.8 I, and 14.07 µA with the stronger feed of
        row 36
      - high
-     - not mended; the attempts of "bandgap", section 8, that give the
+     - not mended; the attempts of "bandgap", section 8.1, that give the
        line branch half a mirror met the row or came within 0.47 µA of it,
        but each slowed or hung the start-up
      - bandgap_supply_current at tt, ss and ff, both VIN ends;
@@ -546,6 +546,55 @@ its extraction while the cell was built. None is in a review.
        ``released`` low carries no current and only the weak default pulls
        it down, so the start-up returns after several microseconds
      - medium
-     - not mended; seen in attempts 14 and 19 of "bandgap", section 8, and
-       not in the runs of the cell
-     - kaldo:case:bandgap_restart on signoff/pending
+     - not mended; seen in attempts 14 and 19 of "bandgap", section 8.1,
+       and in two ramp runs of the cell, where a release came before the
+       core carried its current ("bandgap", section 7.1)
+     - kaldo:case:bandgap_restart on signoff/pending; bandgap_ramp_settling
+       and bandgap_ready_early at ss with a 1 µs ramp and at ff with a
+       50 µs ramp
+
+10 The bandgap on a VIN ramp
+============================
+
+The findings below came from the bench of a VIN ramp with EN tied to VIN,
+run on the bandgap alone and in ``ldo12``. Row 41 is finding 24 of the
+second review, "Review of the gate drive's second design", with the case
+that led to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 41
+     - READY on a ramp: with EN tied to VIN, ``released`` followed VIN
+       through the gates it drives, READY rose while VREF stayed near
+       0 V, and the core started only after the ramp; on the extraction of
+       commit 3b74ca5 READY was early for 9.0 µs to 37.3 µs and no ramp
+       run settled in its 10 µs window. Finding 24: READY is the start-up
+       release, so it can mean that the core conducts, not that VREF has
+       settled
+     - high
+     - an nmos gate of 16 µm² holds ``released`` at VSS, a stack on the
+       pull's gate holds it low until the release, the pull's gate follows
+       VIN through a short pmos, and the start-up runs during the ramp
+       ("bandgap", sections 3.3 and 3.4); two of six runs still miss
+     - bandgap_ramp_settling and bandgap_ready_early, ramps of 1 µs and
+       50 µs at tt, ss and ff on the extraction; ramp_peak and
+       ramp_settling of ``ldo12`` on the schematic; the measurements'
+       tests in tests/bandgap_benches.rs
+   * - 42
+     - ``make test`` or ``make size`` after any source change swept the
+       gm/ID tables again, one ngspice process for each of three corners
+       at once, because the tables depended on the kaldo binary
+     - low
+     - the tables depend on the files of src/gmid that write and run the
+       sweeps, the kit's model libraries and the limits file; kaldo is
+       only needed to exist
+     - ``make -n test`` after a touch of src/cells/bandgap.rs lists no
+       table sweep, and ``make -n tables`` after a touch of
+       src/gmid/deck.rs lists one

@@ -120,6 +120,34 @@ therefore start from nodesets of VREF, the released start-up and READY on
 the schematic's net names, with ``released`` and READY at VIN, and the operating-point benches stop at two or
 three minutes, so a run that still wanders fails its item.
 
+4.1 On a VIN ramp
+-----------------
+
+The bandgap now holds READY low on a VIN ramp until its core conducts
+("bandgap", section 3.4). ``signoff sim signoff/ldo12.toml ramp
+--schematic --samples 0`` on the netlist of commit edd5f85 gave the
+figures below, the VOUT peak and the settling after the ramp, at each
+corner's own VIN, without and with 100 pF added.
+
+======  ==========  ====================  ====================
+Corner  Ramp        Peak, V               Settling, µs
+======  ==========  ====================  ====================
+tt      1 µs        2.142, 2.234          10.34, 15
+tt      50 µs       1.789, 1.802          0.355, 0.472
+ss      1 µs        2.044, 2.117          11.84, 15
+ss      50 µs       1.638, 1.654          0.863, 1.072
+ff      1 µs        2.313, 2.422          9.08, 15
+ff      50 µs       1.830, 1.843          0, 0
+======  ==========  ====================  ====================
+
+Every peak is above 1.32 V and five settling runs are above 10 µs,
+against every peak and 11 of 12 settling runs before. In the run at ff
+with the 1 µs ramp and 100 pF, the hold keeps G at VIN and VOUT below
+0.15 V through the ramp, READY rises at 1.7 µs with VREF at 0.64 V, and
+2.5 µs later the error amplifier pulls G from 2.66 V to 1.82 V within
+0.5 µs and VOUT overshoots to 2.42 V. That is the large-signal start-up of
+the gate drive, which its second design replaces.
+
 5 Start-up with amplifier offset
 ================================
 

@@ -393,7 +393,7 @@ The extraction of the bandgap cell takes 2.30 µs, 2.79 µs and 2.98 µs at
 tt, ss and ff at 2.2 V ("bandgap", section 7.1), 1.2 to 1.9 times these
 figures. On the extraction VREF follows the branch current with a time
 constant of about 0.39 µs, 1.8 µs to come within 1 %, against the 1.13 µs
-to 1.26 µs of reference settling above ("bandgap", section 8). The gap
+to 1.26 µs of reference settling above ("bandgap", section 8.1). The gap
 stands on signoff/pending.
 
 The VOUT σ is the root sum of the terms below. The bandgap mirror's terms

@@ -124,7 +124,7 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     // a VIN ramp lifted it with the core still off. A gate of 16 um2 to VSS
     // holds it near VSS from the first volts, and a long stack on the pull's
     // gate holds it there against coupling and leakage until the replica
-    // outruns the stack, about 0.16 uA at ss to 0.41 uA at ff. The stack
+    // outruns the stack, about 0.17 uA at ss to 0.44 uA at ff. The stack
     // lets go with the pull, so the release also latches.
     cell.mos("released_cap", &fixed(NMOS, "4u", "4u", 1), "VSS", "released", "VSS", "VSS");
     let hold = fixed(NMOS, "0.3u", "20u", 1);
@@ -132,8 +132,8 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
     cell.mos("released_hold_2", &hold, "released_hold", "start", "VSS", "VSS");
 
     // A stack of diode-connected nmos across VIN runs in weak inversion, and
-    // its copy holds the release node low while the core carries no current,
-    // also during a slow VIN ramp.
+    // its copy keeps the release node low while the core carries no current
+    // once VIN is up; it is nanoamperes, and weaker still on a ramp.
     let weak = fixed(NMOS, "0.3u", "20u", 1);
     for index in 1..=DEFAULT_STACK {
         let top = if index == 1 { "VIN".to_string() } else { format!("default_{}", index - 1) };
