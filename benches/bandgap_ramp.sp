@@ -3,6 +3,10 @@ bandgap start-up on a VIN ramp from zero with EN tied to VIN
 * bandgap_ramp.sp    VREF settling and READY on a VIN ramp
 * ----------------------------------------------------------------------------
 
+* ngspice stopped one run in thirty on a time step too small in a core
+* npn13G2 at the release; a tighter relative tolerance runs it through.
+.options reltol=1e-4
+
 .param ramp = 1u
 .csparam ramp_time = {ramp}
 

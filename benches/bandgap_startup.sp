@@ -3,6 +3,10 @@ bandgap start-up from EN low to VREF within 1 % and READY high
 * bandgap_startup.sp    EN edge at 1 us to VREF settled and READY high
 * ----------------------------------------------------------------------------
 
+* ngspice stopped one run in thirty on a time step too small in a core
+* npn13G2 at the release; a tighter relative tolerance runs it through.
+.options reltol=1e-4
+
 xdut        vin vss en vref ibias_amplifier ibias_paths ready bandgap
 vss         vss 0 0
 vin         vin vss {vdd}

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bandgap ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 317.62 BY 227.25 ;
+    SIZE 317.62 BY 226.55 ;
     PIN VIN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 190.19 221.37 190.49 223.52 ; 
+                RECT 190.19 220.67 190.49 222.82 ; 
         END 
     END VIN 
     PIN VSS 
@@ -25,7 +25,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 225.89 221.37 226.19 223.52 ; 
+                RECT 230.09 220.67 230.39 222.82 ; 
         END 
     END EN 
     PIN VREF 
@@ -33,7 +33,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 120.19 221.37 120.49 223.52 ; 
+                RECT 120.19 220.67 120.49 222.82 ; 
         END 
     END VREF 
     PIN IBIAS_AMPLIFIER 
@@ -41,7 +41,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 161.49 221.37 161.79 223.52 ; 
+                RECT 161.49 220.67 161.79 222.82 ; 
         END 
     END IBIAS_AMPLIFIER 
     PIN IBIAS_PATHS 
@@ -49,7 +49,7 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 172.69 221.37 172.99 223.52 ; 
+                RECT 172.69 220.67 172.99 222.82 ; 
         END 
     END IBIAS_PATHS 
     PIN READY 
@@ -57,20 +57,20 @@ MACRO bandgap ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 269.29 221.37 269.59 223.52 ; 
+                RECT 269.29 220.67 269.59 222.82 ; 
         END 
     END READY 
     OBS 
         LAYER Metal1 ;
-            RECT 0 0 317.62 227.25 ; 
+            RECT 0 0 317.62 226.55 ; 
         LAYER Metal2 ;
-            RECT 0 0 317.62 227.25 ; 
+            RECT 0 0 317.62 226.55 ; 
         LAYER Metal3 ;
-            RECT 0 0 317.62 227.25 ; 
+            RECT 0 0 317.62 226.55 ; 
         LAYER Metal4 ;
-            RECT 0 0 317.62 227.25 ; 
+            RECT 0 0 317.62 226.55 ; 
         LAYER Metal5 ;
-            RECT 0 0 317.62 227.25 ; 
+            RECT 0 0 317.62 226.55 ; 
     END 
 END bandgap 
 END LIBRARY 

@@ -2,7 +2,7 @@
 // netlist.rs    SPICE writer for device lists
 // ----------------------------------------------------------------------------
 
-use crate::devices::{DeviceList, Kind};
+use crate::devices::{Device, DeviceList, Kind};
 
 /// Terminal order of each kit model or cell, as its subcircuit declares it.
 fn terminal_order(kind: &Kind) -> Vec<&str> {
@@ -20,7 +20,12 @@ pub fn subcircuit(list: &DeviceList) -> Result<String, String> {
     text.push_str(&format!("* {}    {}\n", list.cell, list.about));
     text.push_str(&format!(".subckt {} {}\n", list.cell, list.ports.join(" ")));
     let width = list.devices.iter().map(|device| device.name.len()).max().unwrap_or(0);
-    for device in &list.devices {
+
+    // A dummy with every terminal on one net carries nothing, and LVS drops
+    // it from both views. The netlist leaves it out, because ngspice's first
+    // Newton step met a singular matrix at the inner nodes of such an
+    // npn13G2 and the gmin stepping after it took minutes.
+    for device in list.devices.iter().filter(|device| !shorted(device)) {
         let mut nets = Vec::new();
         for terminal in terminal_order(&device.kind) {
             let net = device.net(terminal)
@@ -35,6 +40,11 @@ pub fn subcircuit(list: &DeviceList) -> Result<String, String> {
     }
     text.push_str(&format!(".ends {}\n", list.cell));
     Ok(text)
+}
+
+/// True for a device whose terminals all sit on one net
+fn shorted(device: &Device) -> bool {
+    device.terminals.len() > 1 && device.terminals.iter().all(|(_, net)| *net == device.terminals[0].1)
 }
 
 pub fn file(list: &DeviceList) -> Result<String, String> {
@@ -84,11 +94,11 @@ mod tests {
                 finger_w: Size::parse("w", "0.37u").expect("size"),
                 l:        Size::parse("l", "0.45u").expect("size"),
             },
-            terminals: ["D", "G", "S", "B"].iter().map(|name| (name.to_string(), "VSS".to_string())).collect(),
+            terminals: [("D", "A"), ("G", "B"), ("S", "VSS"), ("B", "VSS")].iter().map(|(name, net)| (name.to_string(), net.to_string())).collect(),
             slot:      Slot::Resistor { row: 0, column: 0 },
         });
         let text = subcircuit(&list).expect("netlist");
-        for device in &list.devices {
+        for device in list.devices.iter().filter(|device| !shorted(device)) {
             let line = text.lines().find(|line| line.split_whitespace().next() == Some(device.name.as_str()))
                 .unwrap_or_else(|| panic!("{} missing from the netlist", device.name));
             let written = instance_parameters(line);
@@ -117,13 +127,27 @@ mod tests {
     fn repeated_devices_are_repeated_instances() {
         let text = subcircuit(&list()).expect("netlist");
         assert!(!text.lines().any(|line| line.split_whitespace().any(|word| word.starts_with("m="))));
-        assert_eq!(text.lines().filter(|line| line.starts_with('x') && line.contains(" npn13G2 ")).count(), 280);
+        assert_eq!(text.lines().filter(|line| line.starts_with('x') && line.contains(" npn13G2 ")).count(), 216);
+    }
+
+    #[test]
+    fn dummies_on_one_net_are_left_out_and_others_kept() {
+        let list = list();
+        let text = subcircuit(&list).expect("netlist");
+        let shorted_count = list.devices.iter().filter(|device| shorted(device)).count();
+        assert_eq!(shorted_count, 64 + 4, "npn13G2 ring and resistor row ends");
+        assert!(!text.contains("_dummy"), "a dummy reached the netlist");
+        let mut kept = list.clone();
+        let dummy = kept.devices.iter_mut().find(|device| device.name == "xq_dummy1").expect("xq_dummy1");
+        dummy.terminals[0].1 = "A".to_string();
+        assert!(subcircuit(&kept).expect("netlist").lines().any(|line| line.starts_with("xq_dummy1 ")));
     }
 
     #[test]
     fn unconnected_terminal_fails() {
         let mut list = list();
-        list.devices[0].terminals.retain(|(name, _)| name != "E");
+        let device = list.devices.iter_mut().find(|device| !shorted(device)).expect("a connected device");
+        device.terminals.retain(|(name, _)| name != "E");
         assert!(subcircuit(&list).is_err());
     }
 }

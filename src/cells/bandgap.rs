@@ -122,14 +122,23 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
 
     // The release node couples to VIN through the pmos gates it drives, and
     // a VIN ramp lifted it with the core still off. A gate of 16 um2 to VSS
-    // holds it near VSS from the first volts, and a long stack on the pull's
-    // gate holds it there against coupling and leakage until the replica
-    // outruns the stack, about 0.17 uA at ss to 0.44 uA at ff. The stack
-    // lets go with the pull, so the release also latches.
+    // holds it near VSS from the first volts.
     cell.mos("released_cap", &fixed(NMOS, "4u", "4u", 1), "VSS", "released", "VSS", "VSS");
-    let hold = fixed(NMOS, "0.3u", "20u", 1);
-    cell.mos("released_hold_1", &hold, "released", "start", "released_hold", "VSS");
-    cell.mos("released_hold_2", &hold, "released_hold", "start", "VSS", "VSS");
+
+    // Until READY, line_low rises whenever the second gate line carries less
+    // than its pmos source, 0.39 uA at ss and 2.2 V to 1.29 uA at ff and
+    // 2.7 V, a fifth to three fifths of the line's own current. It holds the
+    // release node low, so that a replica lit by a ramp on node A cannot
+    // release a core whose amplifier has no bias yet, and it holds the fold
+    // nodes at VSS, where the ramp would leave them charged. After READY its
+    // source is off, and none of it carries current.
+    let off_n = fixed(NMOS, "1u", "0.45u", 1);
+    cell.mos("line_low_source", &fixed(PMOS, "0.3u", "20u", 1), "line_low_feed", "VSS", "VIN", "VIN");
+    cell.mos("line_low_switch", &fixed(PMOS, "0.3u", "0.4u", 1), "line_low", "READY", "line_low_feed", "VIN");
+    cell.mos("line_low_sense", &fixed(NMOS, "20u", "10u", 4), "line_low", "line_drain", "VSS", "VSS");
+    cell.mos("released_hold", &fixed(NMOS, "1u", "10u", 1), "released", "line_low", "VSS", "VSS");
+    cell.mos("fold_hold_a", &off_n, "fold_a", "line_low", "VSS", "VSS");
+    cell.mos("fold_hold_b", &off_n, "fold_b", "line_low", "VSS", "VSS");
 
     // A stack of diode-connected nmos across VIN runs in weak inversion, and
     // its copy keeps the release node low while the core carries no current
@@ -180,7 +189,6 @@ pub fn devices(record: &Record, core: &DeviceList) -> Result<DeviceList, RecordE
 
     // Power-down switches
     let off_p = fixed(PMOS, "1u", "0.4u", 1);
-    let off_n = fixed(NMOS, "1u", "0.45u", 1);
     for net in ["MIRROR", "CASCODE", "tail_gate"] {
         cell.mos(&format!("off_{}", net.to_lowercase()), &off_p, net, "EN", "VIN", "VIN");
     }
