@@ -108,13 +108,21 @@ drives. In the cell of commit 3b74ca5, on its schematic at tt with a 1 µs
 ramp, it followed VIN to 0.72 of its value, READY rose with VIN, the
 start-up was off, and the core started only once the weak default had
 pulled ``released`` down, 7.7 µs after the ramp. On its extraction both
-ramp rows missed in all six runs (section 8.2). Two parts now hold it. An nmos gate of 4 µm by 4 µm from
-``released`` to VSS keeps the node near VSS from the first volts, and a
-stack of two nmos of 0.3 µm by 20 µm on ``start`` pulls it down while the
-pull runs, about 0.17 µA at ss to 0.44 µA at ff, read from a dc sweep of
-the stack at the level of ``start``. The stack lets go when ``start``
-falls, so the release latches. Neither part carries current once the
-cell is released, and the supply current did not change (section 7.1).
+ramp rows missed in all six runs (section 8.2).
+
+Three parts now hold the release while VIN rises. An nmos gate of 4 µm by
+4 µm from ``released`` to VSS keeps the node near VSS from the first
+volts. The node ``line_low`` rises whenever the second gate line carries
+less than its pmos source of 0.3 µm by 20 µm with its gate at VSS, 0.39 µA
+at ss and 2.2 V to 1.29 µA at ff and 2.7 V, a fifth to three fifths of the
+line's own current; a full copy of the line diode pulls it down against
+that source. While ``line_low`` is high, an nmos of 1 µm by 10 µm holds
+``released`` at VSS, and two small nmos hold the fold nodes at VSS. So a
+replica lit by a ramp that charges node A cannot release a core whose
+amplifier has no bias yet, and the fold nodes, which a ramp charged to
+1.4 V through the input pair's junctions, start from VSS as they do after
+EN. READY turns the source off, and after that none of these parts
+carries current, so the supply current did not change (section 7.1).
 With ``released`` held low, the pull runs while VIN rises and the core
 starts during the ramp.
 
@@ -162,7 +170,11 @@ replica_copy                                 1      pmos 8 µm by 2 µm
 compare                                      1      nmos 1 µm by 10 µm
 keeper                                       1      nmos 5 µm by 0.45 µm
 released_cap                                 1      nmos 4 µm by 4 µm, a gate to VSS
-released_hold_1, _2                          2      nmos 0.3 µm by 20 µm
+line_low_source                              1      pmos 0.3 µm by 20 µm
+line_low_switch                              1      pmos 0.3 µm by 0.4 µm
+line_low_sense                               1      nmos 20 µm by 10 µm, 4 fingers
+released_hold                                1      nmos 1 µm by 10 µm
+fold_hold_a, _b                              2      nmos 1 µm by 0.45 µm
 default, default_pull                        4      nmos 0.3 µm by 20 µm
 start_p                                      1      pmos 0.3 µm by 1 µm
 start_n                                      1      nmos 0.3 µm by 4 µm
@@ -199,8 +211,8 @@ row, Metal3 trunks join a net between channels, and each port is labelled
 at the top of its trunk. A closed p+ ring tied to VSS surrounds the whole
 cell, and the core keeps its own ring inside it.
 
-The cell measures 317.62 µm by 227.25 µm, 72,179 µm², as lef/bandgap.lef
-gives it. The cell of commit 3b74ca5 measured 315.3 µm by 226.55 µm.
+The cell measures 317.62 µm by 226.55 µm, 71,957 µm², as lef/bandgap.lef
+and the area figure of ``signoff run`` give it. The cell of commit 3b74ca5 measured 315.3 µm by 226.55 µm.
 
 The cell is extracted with parasitics = "c". Magic's resistance extraction
 runs on it and gives 5,257 resistors, but on the cell of commit 5a2c475
@@ -273,13 +285,12 @@ a vector away from it; a VREF that never enters its band fails the run.
 7.1 Rows on the extraction
 --------------------------
 
-The figures below are those of ``signoff sim signoff/ldo12.toml
-bandgap_dc bandgap_line bandgap_startup bandgap_ramp bandgap_temp`` on the
-capacitive extraction of the netlist of commit edd5f85, eight cores of the
-development machine. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V
-where the row names VIN and at each corner's own VIN for the ramps; the
-start-up mismatch row takes 30 samples at tt and 2.2 V, and VREF σ 30
-samples at tt.
+The figures below are those of ``signoff run signoff/ldo12.toml`` in the
+CI run of commit 3b30a73 on a clean clone, two cores, on the capacitive
+extraction. Each row runs at tt, ss and ff, at 2.2 V and 2.7 V where the
+row names VIN and at each corner's own VIN for the ramps; the start-up
+mismatch row takes 30 samples at tt and 2.2 V, and VREF σ 30 samples at
+tt.
 
 =========================  =====================  ====================  ================  ========
 Row                        Figures                Worst at              Limit             Result
@@ -287,29 +298,30 @@ Row                        Figures                Worst at              Limit   
 VREF                       0.60012 V to           ss, 2.7 V             0.591 V to        met
                            0.60577 V                                    0.609 V
 Line sensitivity           0.0075 mV/V to         ss                    ≤ 0.5 mV/V        met
-                           0.0192 mV/V
-Start-up                   2.46 µs to 3.41 µs     ff, 2.7 V             ≤ 4 µs            met
-Start-up over mismatch     2.15 µs to 3.01 µs     sample 22             ≤ 4 µs            met
-Start-up on a VIN ramp     0.064 µs to 10 µs      ss, 1 µs ramp         ≤ 4 µs            missed
-READY early on a ramp      0 µs to 18.4 µs        ff, 50 µs ramp        ≤ 0.05 µs         missed
+                           0.0183 mV/V
+Start-up                   3.01 µs to 3.62 µs     ff, 2.7 V             ≤ 4 µs            met
+Start-up over mismatch     2.94 µs to 3.09 µs     sample 27             ≤ 4 µs            met
+Start-up on a VIN ramp     0.060 µs to 3.19 µs    ff, 1 µs ramp         ≤ 4 µs            met
+READY early on a ramp      0 µs in all six runs                         ≤ 0.05 µs         met
 Supply current             11.43 µA to 14.07 µA   ff, 2.7 V             ≤ 12 µA           missed
 Bias output, amplifier     0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
                                                                         0.629 µA
 Bias output, paths         0.457 µA to 0.570 µA   ff, 2.7 V             0.378 µA to       met
                                                                         0.629 µA
-VREF σ, stretch            6.69 mV                tt, 30 samples        ≤ 3.35 mV         missed
+VREF σ, stretch            4.13 mV                tt, 30 samples        ≤ 3.35 mV         missed
 Temperature coefficient    15.80 ppm/K            tt                    printed           printed
 =========================  =====================  ====================  ================  ========
 
-The start-up takes 2.69 µs and 3.21 µs at tt, 2.85 µs and 3.16 µs at ss
-and 2.46 µs and 3.41 µs at ff, at 2.2 V and 2.7 V, and VREF peaks at
-0.600 V to 0.641 V on the way. The supply current is met at ss and misses
-at tt and ff, 14.07 µA at ff and 2.7 V, within 0.01 µA of the cell of
-commit 3b74ca5 at every corner, since the parts of section 3.4 carry no
-current once the cell is released. Both bias outputs carry the same
-current, as their devices are equal copies. VREF σ rose from 5.53 mV: the
-new devices take their own mismatch draws, so the 30 samples are another
-set, and no device that carries current at the operating point changed.
+The start-up takes 3.01 µs and 3.45 µs at tt, 3.46 µs and 3.47 µs at ss
+and 3.48 µs and 3.62 µs at ff, at 2.2 V and 2.7 V, and VREF peaks at
+0.603 V to 0.659 V on the way. The fault ``bandgap_startup_removed`` fails
+that row in the same run. The supply current is met at ss and misses at
+tt and ff, 14.07 µA at ff and 2.7 V, within 0.01 µA of the cell of commit
+3b74ca5 at every corner, since the parts of section 3.4 carry no current
+once READY is high. Both bias outputs carry the same current, as their
+devices are equal copies. VREF σ moved from 5.53 mV: the new devices take
+their own mismatch draws, so the 30 samples are another set, and no
+device that carries current at the operating point changed.
 
 The ramp rows give the figures below, settling first and the time of an
 early READY after it.
@@ -317,18 +329,13 @@ early READY after it.
 ======  ===================  ===================
 Corner  1 µs ramp            50 µs ramp
 ======  ===================  ===================
-tt      3.31 µs, 0 µs        0.093 µs, 0 µs
-ss      10 µs, 8.79 µs       0.064 µs, 0 µs
-ff      2.53 µs, 0 µs        7.48 µs, 18.4 µs
+tt      2.69 µs, 0 µs        0.089 µs, 0 µs
+ss      2.80 µs, 0 µs        0.060 µs, 0 µs
+ff      3.19 µs, 0 µs        0.101 µs, 0 µs
 ======  ===================  ===================
 
-At ss with the 1 µs ramp, node A is charged to 0.44 V by the ramp, the
-npn13G2 VBE at 125 °C, while the mirrors carry almost no current; the
-replica conducts, the cell releases at 1.1 µs, and the core never starts,
-with READY high. At ff with the 50 µs ramp the core starts at VIN 1.5 V and
-releases at 1.6 V, where the loop cannot hold it; the core loses its
-current with READY high and starts again only 5.5 µs after the ramp.
-Both are the restart case of section 9.
+On the 50 µs ramp the core starts and settles while VIN still rises, so
+VREF is within 1 % when the ramp ends.
 
 The operating point at ff and 2.7 V on the schematic, read device by
 device, shows where the 14.06 µA go.
@@ -355,27 +362,26 @@ B that moves VREF as far as a ±3σ input offset of the amplifier (±0.93 mV)
 does at tt: 35.00 nA into A moves VREF by +5.70 mV and 12.16 nA into B by
 −5.72 mV. The study calls a case hung, with the whole 9 µs window after EN
 as its settle time, when READY is low at the end or VREF ends outside
-0.591 V to 0.609 V. Its run on the netlist of commit ee18956 printed the
+0.591 V to 0.609 V. Its run on the netlist of commit 3b30a73 printed the
 figures below.
 
 =============  ==========  ==========  =====
 Case           VREF, V     Settle, µs  Hung
 =============  ==========  ==========  =====
-tt, A          0.607141    2.705       0
-tt, B          0.595726    2.701       0
-ss cold, A     0.610163    9           1
-ss cold, B     0.597802    2.900       0
+tt, A          0.607141    2.637       0
+tt, B          0.595726    2.261       0
+ss cold, A     0.610157    9           1
+ss cold, B     0.597801    2.946       0
 ss, A          0.612097    9           1
-ss, B          0.599367    3.016       0
-ff, A          0.605152    2.252       0
-ff, B          0.594978    2.218       0
+ss, B          0.599368    3.138       0
+ff, A          0.605152    2.128       0
+ff, B          0.594978    2.154       0
 =============  ==========  ==========  =====
 
-No case stays in the resistor-only state: READY is high at the end of
-every case, read from a copy of the deck that also prints it. The two hung
-cases are those where VREF with +3σ of offset ends
-above 0.609 V at ss, which is the offset's share of the VREF spread, not a
-start-up fault.
+The two hung cases are those where VREF with +3σ of offset ends above
+0.609 V at ss, which is the offset's share of the VREF spread. A copy of
+the deck that also prints READY at the end of each case showed it at VIN
+in all eight, so no case stayed in the resistor-only state.
 
 7.3 Second figures
 ------------------
@@ -408,31 +414,21 @@ signoff/pending.
 7.4 Bench times
 ---------------
 
-Each start-up transient on the capacitive extraction of commit ee18956
-took the time below at one core, one run after another with ``ngspice -b``
-on the decks of that run, against 15 s.
+Each transient on the capacitive extraction of commit 3b30a73 took the
+time below at one core, the decks of the CI run of section 7.1 run again
+with ``ngspice -b``, six side by side on six cores, against 15 s for a
+start-up and 30 s for a ramp. Both benches run with a relative tolerance
+of 1e-4 (section 8.2), and the 50 µs ramp takes steps of up to 100 ns;
+with steps of up to 250 ns ngspice stopped on a time step too small in the
+replica's npn13G2 at the release.
 
-======  ========  ========
-Corner  2.2 V     2.7 V
-======  ========  ========
-tt      7.1 s     7.4 s
-ss      7.5 s     9.2 s
-ff      7.8 s     9.1 s
-======  ========  ========
-
-Each ramp transient on the extraction of commit edd5f85 took the time
-below at one core, the six runs of section 7.1 with ``ngspice -b`` side by
-side on six cores, against 30 s. The 50 µs ramp takes steps of up to
-100 ns; with steps of up to 250 ns ngspice stopped on a time step too
-small in the replica's npn13G2 at the release.
-
-======  ==========  ===========
-Corner  1 µs ramp   50 µs ramp
-======  ==========  ===========
-tt      7.1 s       8.4 s
-ss      6.8 s       8.1 s
-ff      6.2 s       8.6 s
-======  ==========  ===========
+======  ==============  ==============  ==========  ===========
+Corner  Start-up 2.2 V  Start-up 2.7 V  1 µs ramp   50 µs ramp
+======  ==============  ==============  ==========  ===========
+tt      9.4 s           9.7 s           11.0 s      10.7 s
+ss      10.1 s          9.7 s           10.7 s      10.2 s
+ff      9.9 s           10.3 s          13.5 s      12.6 s
+======  ==============  ==============  ==========  ===========
 
 8 Start-up attempts
 ===================
@@ -561,9 +557,9 @@ No.   Change                                            Start-up, µs           
       the pull
 ====  ================================================  ============================  =============
 
-Attempt 13 is the cell now. Its rows stand in section 7.1: the start-up
-and its mismatch row are met with 0.53 µs to spare, and the supply current
-rises by 0.39 µA over commit 5a2c475. Attempt 14 halves the line and so
+Attempt 13 became the cell of commit 3b74ca5: on its extraction the
+start-up and its mismatch row were met with 0.53 µs to spare, and the
+supply current rose by 0.39 µA over commit 5a2c475. Attempt 14 halves the line and so
 saves 1.12 µA at ff, but the tail line then comes up later, the release
 finds VREF above its final value at 2.7 V, and the loop, correcting, drops
 the core into the resistor-only state, where ``released`` decays only
@@ -603,7 +599,7 @@ runs: the settling read the whole 10 µs window and READY was early for
 9.0 µs to 37.3 µs. The attempts below start from that cell. Attempt 22 was
 drawn and extracted; attempts 23 to 33 change devices in the extracted
 netlist of attempt 22 and were not drawn, and attempt 31 was then drawn
-and extracted as the cell now is (section 7.1). Each was run with
+and extracted. Each was run with
 ``signoff sim signoff/ldo12.toml bandgap_ramp bandgap_startup``, one run
 at each corner and ramp or VIN end. The ramp columns give the settling at
 tt, ss and ff, and the start-up column tt, ss and ff, each at 2.2 V and
@@ -644,10 +640,10 @@ No.   Change                                  1 µs ramp, µs    50 µs ramp, µ
 ====  ======================================  ===============  ================  ========================  =====================
 
 "Stopped" is a run that ngspice ended on a time step too small. The
-supply current was run for attempt 31, the cell of section 7.1, where it
-is within 0.01 µA of commit 3b74ca5, and for attempt 33 and the single
-device after it; the other attempts add no device that conducts once the
-cell is released, and their supply current was not run. Attempt 22
+supply current was run for attempts 31, 33, the single device after 33,
+34 and 38; it was within 0.01 µA of commit 3b74ca5 in 31, 34 and 38. The
+other attempts add no device that conducts once the cell is released,
+and their supply current was not run. Attempt 22
 met both ramp rows at tt and ff but lifted VREF to 0.77 V during the
 start-up from EN at 2.7 V: the short start_p raises the clamp of the
 pull's gate and with it the pull's current. With the start switch on an
@@ -660,16 +656,55 @@ the start-up from EN within 3.42 µs, but with start_p of 4 µm ``start``
 rises too slowly on a 1 µs ramp, the pull does not act before node A is
 charged, and the false release hangs the core. Attempt 31 gives start_p
 back its short length and the clamp diodes the width that keeps the pull's
-current, and it is the cell now. Attempt 33 pulls ``released`` down at all
+current. Drawn and extracted, it met the start-up rows and four of six
+runs of each ramp row. Attempt 33 pulls ``released`` down at all
 times so that a core that lost its current would start again; it added
 0.2 µA to 0.48 µA of supply current and hung the start-up from EN at ff
 and 2.7 V. One more, a single such device, put the dc operating point at
 ff and 2.7 V at VREF 0.664 V and 53 µA and hung three start-ups.
 
-The two runs that still miss need the release to mean that the core
-carries its current, not only that node A stands at a VBE, and a restart
-when the core loses its current after a release. Both need a second
-condition on the release, the line current, which no attempt here added.
+The two runs that still missed with attempt 31 showed what the release
+lacked. At ss with the 1 µs ramp the ramp charged node A to 0.44 V, the
+npn13G2 VBE at 125 °C, while the mirrors carried almost no current; the
+replica conducted, the cell released at 1.1 µs and the core never
+started. At ff with the 50 µs ramp the cell released at VIN 1.6 V, where
+the amplifier could not hold the core. A release must therefore also mean
+that the second gate line, which biases the amplifier, carries its
+current. Attempts 34 to 40 add that condition as the node ``line_low`` of
+section 3.4. Attempts 34 to 37 change the extracted netlist of attempt
+31, attempt 38 is attempt 37 drawn and extracted, and attempts 39 and 40
+change the extracted netlist of attempt 38.
+
+====  ======================================  ===============  ================  ========================  =====================
+No.   Change                                  1 µs ramp, µs    50 µs ramp, µs    Start-up, µs              READY early
+====  ======================================  ===============  ================  ========================  =====================
+34    31 and ``line_low``, its sense a        hung/3.89/hung   0.093/0.064/hung  2.69/hung, 2.88/hung,     20.8 µs at ff, 50 µs
+      fifth of the line diode                                                    hung/hung
+35    34 with the sense a full copy of the    3.27/4.04/2.54   0.093/0.064/      2.69/3.36, 2.97/3.28,     none
+      line diode                                               0.104             2.53/3.54
+36    35 and the fold nodes held while        1.90/2.38/2.20   0.093/0.064/      2.70/3.36, 2.97/3.28,     none
+      ``line_low`` is high                                     0.104             2.53/3.54
+37    36 without the stack on ``start``       1.88/2.45/2.27   0.093/0.064/      2.30/3.35, 2.89/3.24,     none
+                                                               0.104             2.56/3.52
+38    37 drawn, with ``line_low`` switched    3.14/4.20/2.33   0.093/0.064/      2.92/3.44, 3.28/3.41,     0.21 µs at ss, 1 µs
+      off by READY                                             0.103             2.55/3.58; one of 30
+                                                                                 mismatch samples stopped
+39    38 with the hold on ``released`` of     2.92/2.54/2.63   0.093/0.064/      2.92/3.44, 3.29/stopped,  none
+      1 µm by 10 µm                                            0.103             2.55/3.58
+40    39 and a pmos gate of 4 µm by 4 µm      2.74/2.45/hung   0.093/0.064/      as 39                     4.3 µs at ff, 1 µs
+      from ``line_low`` to VIN                                 0.103
+====  ======================================  ===============  ================  ========================  =====================
+
+In attempt 38 ``line_low`` rose only to 1.29 V by the end of the 1 µs
+ramp at ss, and its hold of 0.3 µm by 20 µm lost to the replica; the
+stronger hold of attempt 39 does not. The runs that stopped met a time
+step too small in a core npn13G2 at the release, at 2.77 µs and 2.87 µs.
+With a relative tolerance of 1e-4 in the start-up and ramp benches, the
+runs of attempt 39 all finish, and their figures lie within 0.01 µs of
+those that finished with the default tolerance. Attempt 39, drawn and
+extracted, with that tolerance in both benches, is the cell now
+(section 7.1): both ramp rows are met in all six runs, and the start-up
+rows keep their status.
 
 9 Open items
 ============
@@ -679,16 +714,15 @@ The items below stand on signoff/pending with their figures.
 - The supply current misses its 12 µA at tt and ff, by up to 2.07 µA.
   By the count of section 8.1 this amplifier needs about 12.2 µA at ff, so
   meeting the row takes a different amplifier or start-up.
-- The ramp rows miss in two of six runs each, at ss with the 1 µs ramp and
-  at ff with the 50 µs ramp (sections 7.1 and 8.2).
-- Once the core has lost its current after a release, the line copy that
-  compares with the replica carries no current, only the weak default
-  pulls ``released`` down, and the start-up returns only after several
-  microseconds or not at all (attempts 14 and 19, and the two ramp runs
-  that miss).
+- Once the core has lost its current after READY, the line copy that
+  compares with the replica carries no current, ``line_low`` has no
+  source, only the weak default pulls ``released`` down, and the start-up
+  returns only after several microseconds or not at all (attempts 14 and
+  19, and the ramp runs of attempt 31). No row runs that case.
 - VREF σ misses the stretch row of 3.35 mV.
 - The temperature coefficient lies 6.3 % from its hand figure, past the
   1 % of ``make second-figures`` (section 7.3).
 - Rs degeneration of the mirrors is left out (section 3.1).
-- The operating points need nodesets (row 35 of "ldo12 design review").
+- The operating points need nodesets and skip ngspice's first Newton
+  iterations (rows 35 and 43 of "ldo12 design review").
 - The cell keeps the capacitive extraction (section 5).

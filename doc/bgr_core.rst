@@ -52,6 +52,11 @@ R1b            50     rppd, w 0.5 µm, l 20 µm           B to VSS
 rppd dummies   4      rppd, w 0.5 µm, l 20 µm           both ends on VSS
 =============  =====  ================================  ==================
 
+The dummies are drawn, but the netlist leaves them out, because every
+terminal of each sits on VSS and LVS drops such devices from the layout
+too. In ngspice the inner nodes of an npn13G2 dummy gave a singular matrix
+at the first Newton step of every operating point of the regulator.
+
 The ratio makes VBE + (R1/R0)·ΔVBE, to which VREF is proportional, equal
 at −40 °C and 125 °C. ``make study-ratio`` runs
 ``studies/bgr_core_ratio.sp`` on the schematic with hbt_typ and res_typ,

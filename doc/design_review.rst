@@ -579,10 +579,11 @@ that led to it.
        release, so it can mean that the core conducts, not that VREF has
        settled
      - high
-     - an nmos gate of 16 µm² holds ``released`` at VSS, a stack on the
-       pull's gate holds it low until the release, the pull's gate follows
-       VIN through a short pmos, and the start-up runs during the ramp
-       ("bandgap", sections 3.3 and 3.4); two of six runs still miss
+     - an nmos gate of 16 µm² holds ``released`` at VSS, a hold on
+       ``released`` and on the fold nodes stays on until the second gate
+       line carries its current, the pull's gate follows VIN through a
+       short pmos, and the start-up runs during the ramp ("bandgap",
+       sections 3.3 and 3.4); all six runs of both rows are met
      - bandgap_ramp_settling and bandgap_ready_early, ramps of 1 µs and
        50 µs at tt, ss and ff on the extraction; ramp_peak and
        ramp_settling of ``ldo12`` on the schematic; the measurements'
@@ -598,3 +599,17 @@ that led to it.
      - ``make -n test`` after a touch of src/cells/bandgap.rs lists no
        table sweep, and ``make -n tables`` after a touch of
        src/gmid/deck.rs lists one
+   * - 43
+     - the first Newton step of every operating point of ``ldo12`` met a
+       singular matrix at the inner nodes of the npn13G2 dummies and a NaN
+       in the npn13G2 model, and the gmin stepping after it took 4 s to
+       more than 400 s depending on small netlist changes; a loop run at
+       tt and 10 mA passed the bench's two minutes in CI
+     - high
+     - the netlist leaves out dummies whose terminals all sit on one net,
+       which LVS drops from the layout as well, and the operating points
+       skip the first plain Newton iterations (noopiter); every dc and
+       loop run of the regulator's schematic then took 66 s at the most
+       at one core
+     - spec rows of ``ldo12`` on the schematic in CI; the netlist test
+       dummies_on_one_net_are_left_out_and_others_kept

@@ -109,6 +109,10 @@ undershoot, 100 pF, stretch      1056 mV       ss                             12
 overshoot, 100 pF, printed       902 mV        tt                             none         printed
 ===============================  ============  =============================  ===========  ======
 
+The CI run of commit 3b30a73 gave every row the same status, with the
+start-up at up to 12.94 µs, the start-up over mismatch at 9.98 µs to
+10.27 µs with 29 samples above 10 µs, and vout_spread at 0.0077.
+
 The start-up rows miss mainly at zero load and at ss. With 10 mA the
 start-up takes 8.1 µs to 11.7 µs over the corners, and at zero load
 9.8 µs to 12.8 µs. The bandgap alone starts in 2.3 µs to 3.4 µs on its
@@ -125,19 +129,19 @@ three minutes, so a run that still wanders fails its item.
 
 The bandgap now holds READY low on a VIN ramp until its core conducts
 ("bandgap", section 3.4). ``signoff sim signoff/ldo12.toml ramp
---schematic --samples 0`` on the netlist of commit edd5f85 gave the
-figures below, the VOUT peak and the settling after the ramp, at each
-corner's own VIN, without and with 100 pF added.
+--schematic --samples 0`` on the netlist and options of commit 3b30a73
+gave the figures below, the VOUT peak and the settling after the ramp, at
+each corner's own VIN, without and with 100 pF added.
 
 ======  ==========  ====================  ====================
 Corner  Ramp        Peak, V               Settling, µs
 ======  ==========  ====================  ====================
-tt      1 µs        2.142, 2.234          10.34, 15
-tt      50 µs       1.789, 1.802          0.355, 0.472
-ss      1 µs        2.044, 2.117          11.84, 15
-ss      50 µs       1.638, 1.654          0.863, 1.072
-ff      1 µs        2.313, 2.422          9.08, 15
-ff      50 µs       1.830, 1.843          0, 0
+tt      1 µs        2.143, 2.235          10.42, 15
+tt      50 µs       1.795, 1.808          0.355, 0.473
+ss      1 µs        2.045, 2.117          11.94, 15
+ss      50 µs       1.641, 1.657          0.864, 1.073
+ff      1 µs        2.312, 2.422          9.14, 15
+ff      50 µs       1.835, 1.847          0, 0
 ======  ==========  ====================  ====================
 
 Every peak is above 1.32 V and five settling runs are above 10 µs,

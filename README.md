@@ -49,9 +49,8 @@ benches run on that schematic in signoff, because only the bandgap core,
 `bgr_core`, and the bandgap around it, `bandgap`, are drawn. Both pass DRC,
 LVS, extraction and the LEF check. The core's own rows hold at tt, ss and
 ff on its extracted netlist, and so do the bandgap's binding rows but its
-supply current, which reaches 14.07 µA at ff against 12 µA, and its two
-rows of a VIN ramp with EN tied to VIN, which miss in two of six runs each
-("bandgap", section 7.1). Every row, cell, fault and variant not built or not met stands on
+supply current, which reaches 14.07 µA at ff against 12 µA ("bandgap",
+section 7.1). Its two rows of a VIN ramp with EN tied to VIN are met. Every row, cell, fault and variant not built or not met stands on
 signoff/pending ("ldo12 schematic", "ldo12 design review").
 
 The gm/ID and npn13G2 tables, the sizer's first input, are built at every
