@@ -3,8 +3,9 @@ bandgap start-up on a VIN ramp from zero with EN tied to VIN
 * bandgap_ramp.sp    VREF settling and READY on a VIN ramp
 * ----------------------------------------------------------------------------
 
+* The ramp crosses the release that the start-up bench crosses, where
 * ngspice stopped one run in thirty on a time step too small in a core
-* npn13G2 at the release; a tighter relative tolerance runs it through.
+* npn13G2, so it runs at the same tighter relative tolerance.
 .options reltol=1e-4
 
 .param ramp = 1u
