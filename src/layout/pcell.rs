@@ -99,8 +99,14 @@ pub fn draw_kinds(name: &str, kinds: &[Kind], script: &Path, folder: &Path) -> R
         }
     }
 
+    // The kit's PCell library writes a preprocessed module under a fixed
+    // name in the temporary folder, and two klayout runs at once removed
+    // each other's copy, so each run gets a temporary folder of its own.
+    let scratch = folder.join(format!("{name}.tmp"));
+    fs::create_dir_all(&scratch).map_err(|error| format!("cannot make {}: {error}", scratch.display()))?;
     let output = Command::new("klayout")
         .env("KLAYOUT_PATH", kit_klayout())
+        .env("TMPDIR", &scratch)
         .arg("-zz")
         .arg("-r").arg(script)
         .arg("-rd").arg(format!("devices={}", devices_path.display()))
