@@ -395,6 +395,13 @@ the bandgap and transient-path cells are drawn and signed off.
        undershoot to 260 mV to 380 mV in single step runs at tt, ss and ff,
        but slowed the start-up at ss past 20 µs, and were not kept
      - own row release_peak and stretch row undershoot on the schematic
+   * - 44
+     - with 100 pF added VOUT oscillates at zero load after start-up and
+       after a release from 10 mA; the notes offered that load
+     - high
+     - the notes offer no added load
+     - own row startup_load_capacitance; no row reads settling after
+       release
 
 8 Findings 17 to 21 on the bandgap cell
 =======================================

@@ -28,7 +28,8 @@ Port   Direction  Description
 VIN    supply     2.2 V to 2.7 V
 VSS    ground     the only substrate tie
 EN     input      VIN-referred CMOS level, high enables
-VOUT   output     1.2 V, 0 to 10 mA, up to 100 pF of added load
+VOUT   output     1.2 V, 0 to 10 mA, no added load capacitance; with
+                  100 pF added, VOUT keeps oscillating at zero load
 SENSE  input      divider top, tied to VOUT at the load
 =====  =========  =====================================================
 
@@ -92,9 +93,9 @@ quiescent_current                55.4 µA       ff, 2.7 V                      6
 startup_time                     12.8 µs       ss, 2.2 V, 0 A; 7 of 12 runs   10 µs        missed
                                                above 10 µs
 phase_margin_load_capacitance    49.3°         ff, 2.7 V, 0 A, 100 pF         45°          met
-startup_load_capacitance         25 µs         ff, 0 A, 100 pF: VOUT not      10 µs        missed
-                                               settled in the window; 9 of
-                                               12 runs above 10 µs
+startup_load_capacitance         25 µs         ff, 0 A, 100 pF: VOUT          10 µs        missed
+                                               oscillates and never settles;
+                                               9 of 12 runs above 10 µs
 release_peak                     2.527 V       ff, 100 pF, 10 mA to 0         1.32 V       missed
 ramp_peak                        2.288 V       ff, 100 pF, 50 µs ramp         1.32 V       missed
 ramp_settling                    15 µs         tt, 1 µs ramp: not settled;    10 µs        missed
@@ -108,6 +109,9 @@ vout_spread, stretch             0.0091        tt, 30 samples                 0.
 undershoot, 100 pF, stretch      1056 mV       ss                             120 mV       missed
 overshoot, 100 pF, printed       902 mV        tt                             none         printed
 ===============================  ============  =============================  ===========  ======
+
+With 100 pF added, VOUT does not return to regulation at zero load, after
+the start-up or after a release from 10 mA to 0.
 
 The CI run of commit 3b30a73 gave every row the same status, with the
 start-up at up to 12.94 µs, the start-up over mismatch at 9.98 µs to

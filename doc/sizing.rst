@@ -217,16 +217,15 @@ the count of 70 µm squares that reaches 100 pF.
 3.6 Loop and compensation
 -------------------------
 
-Each loop case is a corner, an end of VIN, a load of the specification
-and either no added capacitance or the datasheet's largest, 100 pF. The
-model is the two-stage Miller loop with G and VOUT as nodes, Cc, the
-right-half-plane zero gm_p/(2π·Cc), and two further poles: the stage 1
-load node and the stage 2 pmos mirror. C_G is the pass device's
-gate-to-source capacitance with the drain overlaps of the devices on G,
-and the pass device's gate-to-drain capacitance and the two coupling
-capacitors, whose paths mirror at a gain near one, add to Cc. The
-crossing is found by bisection on the magnitude, and the margin is 180°
-less the sum of the lags there.
+Each loop case is a corner, an end of VIN, a load of the specification and
+either no added capacitance or 100 pF added. The model is the two-stage
+Miller loop with G and VOUT as nodes, Cc, the right-half-plane zero
+gm_p/(2π·Cc), and two further poles: the stage 1 load node and the stage 2
+pmos mirror. C_G is the pass device's gate-to-source capacitance with the
+drain overlaps of the devices on G, and the pass device's gate-to-drain
+capacitance and the two coupling capacitors, whose paths mirror at a gain
+near one, add to Cc. The crossing is found by bisection on the magnitude,
+and the margin is 180° less the sum of the lags there.
 
 Cc is solved for each zero-load case with 100 pF added, so that
 Gm·β/(2π·Cc) is 0.4 of the output pole gm_p/(2π(C_L + C_G + C_G·C_L/Cc)).
