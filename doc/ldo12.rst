@@ -165,24 +165,25 @@ loads of its own benches; its figures are in "bandgap", section 7.2.
 6 Predictions against ngspice
 =============================
 
-``make predictions`` ran every prediction of the sizer through
-``signoff sim`` on the netlist of commit ee18956 at the corner and condition that the
-prediction names. Thirteen lie within 25 %; the seven below do not, and
+``make predictions`` ran every prediction of the sizer through ``signoff
+sim`` on the netlist of commit ce88efb, at the corner and condition that
+the prediction names. Fourteen lie within 25 %. The six below do not, and
 stand on signoff/pending.
 
 ==================  ===============  ===============  ==================
 Prediction          Sizer            ngspice          Condition
 ==================  ===============  ===============  ==================
 UGF at 10 mA        58.8 kHz         100.6 kHz        ss, 2.2 V, 100 pF
-Start-up time       7.70 µs          11.77 µs         ss, 2.2 V, 10 mA,
+Start-up time       7.70 µs          11.89 µs         ss, 2.2 V, 10 mA,
                                                       100 pF
 Undershoot          20 mV            376.8 mV         tt, 2.2 V
-PSRR at 1 MHz       −2.61 dB         +1.75 dB         ff, 2.7 V, 0 A
-3σ VOUT spread      1.96 %           2.74 %           tt, 2.5 V,
-                                                      30 samples
+PSRR at 1 MHz       −2.61 dB         +1.58 dB         ff, 2.7 V, 0 A
 Load regulation     0.026 mV/mA      0.056 mV/mA      ss, 2.2 V
 Line regulation     0.012 mV/V       1.337 mV/V       ss, 2.2 V, 0 A
 ==================  ===============  ===============  ==================
+
+The 3σ VOUT spread, 1.96 % in the sizer, came to 2.30 % over 30 samples
+at tt and 2.5 V, within 25 %.
 
 The undershoot prediction is a floor that gives the transient path its
 full current from the start of the edge ("ldo12 equation sizer",
