@@ -392,8 +392,8 @@ tt with figures that other runs give by hand. VREF from ``bandgap_dc`` at
 at 27 °C, with one rppd unit of 10,296 Ω from ``studies/rppd_unit.sp``.
 The box coefficient of ``bandgap_temp`` is compared with the box of
 (R2/R1)·VBE + (R2/R0)·ΔVBE over the ratio study's blocks, every 5 °C from
-−40 °C to 125 °C, over its value at 27 °C and 165 K. Its run on this
-netlist printed the figures below.
+−40 °C to 125 °C, over its value at 27 °C and 165 K. Its run on the
+netlist of commit 1bd9cab printed the figures below.
 
 ========================  ============  ============  ======  ======
 Figure                    Bench         By hand       Ratio   Within
@@ -409,7 +409,9 @@ bench's. The bench's box is 1.58 mV against 1.49 mV by hand. The ratio
 study holds A equal to B with ideal equal currents, and the bench's
 amplifier, mirrors and leakage add the rest, so the comparison catches a
 factor of two or a wrong sign but not 1 %. It stands as a listed miss on
-signoff/pending.
+signoff/pending. On the netlist of commit ce88efb the ratio study's sweep
+at 90 °C stepped gmin at every point and was stopped unfinished, so the
+comparison has not been repeated there.
 
 7.4 Bench times
 ---------------
